@@ -1,0 +1,43 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
+KITS := sky130A
+CONFIGS := prims_sky130
+LIBRARY := $(wildcard tcl/delta/*.tcl tcl/delta/kits/*.tcl) tcl/build.tcl tcl/magic/draw.tcl
+CATALOGUE := $(foreach kit,$(KITS),$(wildcard catalogue/$(kit)/*.tcl))
+CELLS := $(patsubst catalogue/%.tcl,build/%.mag,$(CATALOGUE))
+
+.PHONY: all cells views signoff check test clean
+
+all: signoff
+
+cells: $(CELLS)
+
+# One run writes the cell's .mag, .gds, .spice and .sym together.
+build/%.mag: catalogue/%.tcl $(LIBRARY)
+	tclsh tcl/build.tcl $< $(@D)
+
+# Refreshes the committed views from the build; signoff's rebuilt check holds them equal.
+views: cells
+	$(foreach cell,$(CELLS),mkdir -p $(dir $(subst build/,views/,$(cell))) && \
+	    cp $(cell:.mag=.spice) $(cell:.mag=.sym) $(dir $(subst build/,views/,$(cell)));)
+
+signoff: cells
+	$(MAKE) --no-print-directory -j2 $(addprefix signoff-,$(CONFIGS))
+
+signoff-%:
+	signoff run signoff/$*.toml > build/signoff-$*.txt 2>&1; status=$$?; \
+	    cat build/signoff-$*.txt; exit $$status
+
+check:
+	tclsh tests/all.tcl
+
+test:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory check signoff; status=$$?; \
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
+	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,9 @@
+namespace eval ::delta {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {grid kit spec row ring route pair emit} {
+    source [file join $::delta::home $part.tcl]
+}
+
+package provide delta 0.1

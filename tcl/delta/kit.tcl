@@ -1,0 +1,47 @@
+namespace eval ::delta::kit {
+    variable tables [dict create]
+}
+
+proc ::delta::kit::known {} {
+    set names {}
+    foreach path [glob -nocomplain -directory [file join $::delta::home kits] *.tcl] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return [lsort $names]
+}
+
+# Loads kits/NAME.tcl once. The file sets the dict ::delta::kit::table.
+proc ::delta::kit::get {name} {
+    variable tables
+    if {[dict exists $tables $name]} {
+        return [dict get $tables $name]
+    }
+    if {$name ni [known]} {
+        error "key kit: value '$name': not a kit of this library (known: [join [known] {, }])"
+    }
+    variable table
+    source [file join $::delta::home kits $name.tcl]
+    dict set tables $name $table
+    return $table
+}
+
+proc ::delta::kit::device {kit name} {
+    set devices [dict get [get $kit] devices]
+    if {![dict exists $devices $name]} {
+        error "key device: value '$name': not a device of kit $kit (devices: [join [dict keys $devices] {, }])"
+    }
+    return [dict get $devices $name]
+}
+
+# Rule values of a kit in internal units.
+proc ::delta::kit::rules {kit} {
+    set out [dict create]
+    dict for {rule um} [dict get [get $kit] rules] {
+        dict set out $rule [::delta::grid::units $um "rule $rule"]
+    }
+    return $out
+}
+
+proc ::delta::kit::layer {kit role} {
+    return [dict get [get $kit] layers $role]
+}

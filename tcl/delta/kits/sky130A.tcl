@@ -1,0 +1,64 @@
+# Lengths in um, from the SKY130 periphery design rules; the rule is named after each value.
+set table [dict create name sky130A tech sky130A]
+dict set table magicrc libs.tech/magic/sky130A.magicrc
+dict set table spice_lib libs.tech/combined/sky130.lib.spice
+
+# DEVICES
+dict set table devices nfet_01v8 {
+    class mos polarity n model sky130_fd_pr__nfet_01v8 Wmin 0.42 Lmin 0.15 Lmax 100 body ptap
+}
+dict set table devices pfet_01v8 {
+    class mos polarity p model sky130_fd_pr__pfet_01v8 Wmin 0.42 Lmin 0.15 Lmax 100 body ntap
+}
+dict set table devices cap_mim_m3_1 {
+    class mim model sky130_fd_pr__cap_mim_m3_1
+}
+
+# MAGIC LAYERS
+dict set table layers {
+    ndiff ndiff  nfet nfet  ndcont ndc
+    pdiff pdiff  pfet pfet  pdcont pdc
+    ptap psd  ptapcont psc
+    ntap nsd  ntapcont nsc
+    well nwell
+    poly poly  polycont pc
+    li locali  mcon mcon
+    m1 metal1  via1 via1  m2 metal2
+}
+
+# RULES
+dict set table rules cont 0.17                  ;# licon.1
+dict set table rules cont_gate 0.055            ;# licon.11
+dict set table rules diff_cont_enc 0.04         ;# licon.5a
+dict set table rules diff_cont_enc_long 0.06    ;# licon.5c
+dict set table rules tap_cont_enc_long 0.12     ;# licon.7
+dict set table rules poly_cont_enc 0.05         ;# licon.8
+dict set table rules poly_cont_enc_long 0.08    ;# licon.8a
+dict set table rules polycont_diff 0.19         ;# licon.14
+dict set table rules poly_space 0.21            ;# poly.2
+dict set table rules poly_diff 0.075            ;# poly.4
+dict set table rules poly_endcap 0.13           ;# poly.8
+dict set table rules li_width 0.17              ;# li.1
+dict set table rules li_space 0.17              ;# li.3
+dict set table rules li_cont_enc_long 0.08      ;# li.5
+dict set table rules mcon 0.17                  ;# ct.1
+dict set table rules m1_mcon_enc 0.03           ;# m1.4
+dict set table rules m1_mcon_enc_long 0.06      ;# m1.5
+dict set table rules m1_width 0.14              ;# m1.1
+dict set table rules m1_space 0.14              ;# m1.2
+dict set table rules via1 0.15                  ;# via.1a
+dict set table rules m1_via_enc 0.055           ;# via.4a
+dict set table rules m1_via_enc_long 0.085      ;# via.5a
+dict set table rules m2_via_enc 0.055           ;# m2.4
+dict set table rules m2_via_enc_long 0.085      ;# m2.5
+dict set table rules m2_space 0.14              ;# m2.2
+dict set table rules diff_tap 0.27              ;# difftap.3
+dict set table rules well_enc 0.18              ;# difftap.8, difftap.10
+
+# Own choices, not rules: ring band width and the extra clearance between a ring and the
+# tracks inside it, so that a wider metal spacing rule never applies.
+dict set table rules ring_width 0.29
+dict set table rules ring_clearance 0.2
+
+# Magic draws via1 as the cut grown by this border on every side (squares-grid 55 150 170).
+dict set table rules via1_border 0.055

@@ -1,0 +1,170 @@
+namespace eval ::delta::spec {
+    variable keys {
+        pair {primitive kit device W L fingers pattern dummies ring}
+    }
+    variable rings {ptap ntap none}
+}
+
+proc ::delta::spec::fail {key value rule} {
+    return -code error -errorcode {DELTA SPEC} "key $key: value '$value': $rule"
+}
+
+# Reads one catalogue file. The cell takes the file's name.
+proc ::delta::spec::read_file {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {DELTA SPEC} "catalogue file $path: not readable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trim $line]]} continue
+        lappend lines $line
+    }
+    set text [join $lines \n]
+    if {[catch {llength $text} count] || $count % 2 != 0} {
+        return -code error -errorcode {DELTA SPEC} \
+            "catalogue file $path: not a Tcl dict (key value pairs)"
+    }
+    set spec [dict create]
+    foreach {key value} $text {
+        if {[dict exists $spec $key]} {
+            fail $key $value "given twice"
+        }
+        dict set spec $key $value
+    }
+    return $spec
+}
+
+proc ::delta::spec::positive_integer {key value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        fail $key $value "must be a whole number of 1 or more"
+    }
+}
+
+# Checks one dict and returns it with derived keys added (finger_W, sequence).
+proc ::delta::spec::validate {spec} {
+    variable keys
+    variable rings
+
+    if {![dict exists $spec primitive]} {
+        fail primitive "" "missing (one of: [join [dict keys $keys] {, }])"
+    }
+    set primitive [dict get $spec primitive]
+    if {![dict exists $keys $primitive]} {
+        fail primitive $primitive "not a primitive of this library (known: [join [dict keys $keys] {, }])"
+    }
+    set wanted [dict get $keys $primitive]
+    foreach key [dict keys $spec] {
+        if {$key ni $wanted} {
+            fail $key [dict get $spec $key] "not a key of primitive $primitive (keys: [join $wanted {, }])"
+        }
+    }
+    foreach key $wanted {
+        if {![dict exists $spec $key]} {
+            fail $key "" "missing; primitive $primitive needs it"
+        }
+    }
+
+    set kit [dict get $spec kit]
+    ::delta::kit::get $kit
+    set device [::delta::kit::device $kit [dict get $spec device]]
+    if {[dict get $device class] ne "mos"} {
+        fail device [dict get $spec device] "primitive $primitive needs a MOS device"
+    }
+    return [validate_$primitive $spec $device]
+}
+
+proc ::delta::spec::validate_pair {spec info} {
+    variable rings
+    dict with spec {}
+
+    foreach key {W L} {
+        set value [dict get $spec $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail $key $value "must be a length in um above 0"
+        }
+        if {![::delta::grid::on_grid $value]} {
+            fail $key $value "off the 5 nm grid"
+        }
+    }
+    positive_integer fingers $fingers
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        fail dummies $dummies "must be a whole number of 1 or more (every row ends in dummies)"
+    }
+
+    set finger_W [expr {$W / double($fingers)}]
+    if {![::delta::grid::on_grid $finger_W]} {
+        fail W $W "finger width W / fingers = [format %.6g $finger_W] um is off the 5 nm grid"
+    }
+    set Wmin [dict get $info Wmin]
+    if {$finger_W < $Wmin - 1e-9} {
+        fail W $W "finger width W / fingers = [format %.6g $finger_W] um is below the minimum $Wmin um of $device"
+    }
+    set Lmin [dict get $info Lmin]
+    set Lmax [dict get $info Lmax]
+    if {$L < $Lmin - 1e-9} {
+        fail L $L "below the minimum $Lmin um of $device"
+    }
+    if {$L > $Lmax + 1e-9} {
+        fail L $L "above the maximum $Lmax um of $device"
+    }
+
+    if {$ring ni $rings} {
+        fail ring $ring "must be one of [join $rings {, }]"
+    }
+    if {$ring ne "none" && $ring ne [dict get $info body]} {
+        fail ring $ring "$device sits in a body tapped by [dict get $info body]"
+    }
+
+    dict set spec finger_W [format %.3f $finger_W]
+    dict set spec sequence [pattern_sequence $pattern {A B} $fingers]
+    return $spec
+}
+
+# Repeats a one-row pattern until every device has its fingers, and checks that sources and
+# drains can alternate along it.
+proc ::delta::spec::pattern_sequence {pattern letters fingers} {
+    if {[string first / $pattern] >= 0} {
+        fail pattern $pattern "the pair draws one row; common-centroid rows are not built yet"
+    }
+    if {![regexp {^[A-Z]+$} $pattern]} {
+        fail pattern $pattern "must be capital letters, one a finger"
+    }
+    set counts [dict create]
+    foreach letter [split $pattern ""] {
+        if {$letter ni $letters} {
+            fail pattern $pattern "letter $letter is not a device (devices: [join $letters {, }])"
+        }
+        dict incr counts $letter
+    }
+    foreach letter $letters {
+        if {![dict exists $counts $letter]} {
+            fail pattern $pattern "device $letter has no finger"
+        }
+    }
+    set per [dict get $counts [lindex $letters 0]]
+    foreach letter $letters {
+        if {[dict get $counts $letter] != $per} {
+            fail pattern $pattern "devices have unequal finger counts"
+        }
+    }
+    if {$fingers % $per != 0} {
+        fail fingers $fingers "pattern $pattern holds $per fingers a device per repeat, and $fingers is no multiple of $per"
+    }
+    set sequence [split [string repeat $pattern [expr {$fingers / $per}]] ""]
+
+    # Every change of device must fall on a source strip, so all changes need one parity.
+    set parity ""
+    for {set strip 1} {$strip < [llength $sequence]} {incr strip} {
+        if {[lindex $sequence $strip-1] ne [lindex $sequence $strip]} {
+            if {$parity eq ""} {
+                set parity [expr {$strip % 2}]
+            } elseif {$parity != $strip % 2} {
+                fail pattern $pattern "sources and drains cannot alternate: device changes fall on strips of both parities"
+            }
+        }
+    }
+    return $sequence
+}

@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_g5v0d10v5
+W 4
+L 0.5
+fingers 2
+pattern ABBA
+dummies 1
+ring ptap

@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device pfet_01v8
+W 8.08
+L 0.505
+fingers 4
+pattern AABBBBAA
+dummies 2
+ring ntap

@@ -1,0 +1,76 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# Reads a subcircuit with its own parser: ports, then per gate net the summed width, the
+# lengths seen and the instance count.
+proc read_subckt {text} {
+    set ports {}
+    set gates [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
+            set ports $names
+        } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} \
+                $line -> drain gate source body model w l]} {
+            dict update gates $gate entry {
+                dict incr entry count
+                dict set entry width [expr {([dict exists $entry width] ? [dict get $entry width] : 0) + $w}]
+                dict lappend entry lengths $l
+            }
+        } elseif {[regexp {^X} $line]} {
+            error "unparsed instance line: $line"
+        }
+    }
+    return [list $ports $gates]
+}
+
+foreach path [lsort [glob [file join $root catalogue sky130A *.tcl]]] {
+    set cell [file rootname [file tail $path]]
+    set spec [::delta::spec::validate [::delta::spec::read_file $path]]
+    set text [::delta::emit::spice $cell $spec $path]
+    lassign [read_subckt $text] ports gates
+
+    test emit-ports-$cell "$cell ports in the plan's order" -body {
+        set ports
+    } -result {DA DB GA GB S B}
+
+    test emit-width-$cell "$cell device widths add up to W" -body {
+        set W [dict get $spec W]
+        list [expr {abs([dict get $gates GA width] - $W) < 1e-9}] \
+            [expr {abs([dict get $gates GB width] - $W) < 1e-9}]
+    } -result {1 1}
+
+    test emit-length-$cell "$cell every finger has length L" -body {
+        lsort -unique [concat [dict get $gates GA lengths] [dict get $gates GB lengths] \
+            [dict get $gates B lengths]]
+    } -result [list [::delta::grid::show [dict get $spec L]]]
+
+    test emit-dummies-$cell "$cell one dummy instance a dummy finger" -body {
+        dict get $gates B count
+    } -result [expr {2 * [dict get $spec dummies]}]
+
+    test emit-no-m-$cell "$cell no m= on any instance" -body {
+        regexp -nocase {\sm=} $text
+    } -result 0
+}
+
+test emit-parser-rejects "the test's parser fails on an instance it cannot read" -body {
+    read_subckt ".subckt x DA DB GA GB S B\nXA1 DA GA S B model w=2\n.ends"
+} -returnCodes error -match glob -result {unparsed instance line*}
+
+test emit-width-catches "summed width catches a finger of the wrong width" -body {
+    lassign [read_subckt ".subckt x DA DB GA GB S B\nXA1 DA GA S B m w=2 l=0.5\nXA2 DA GA S B m w=1 l=0.5\n.ends"] ports gates
+    dict get $gates GA width
+} -result 3
+
+test emit-symbol-pins "symbol pins follow the port order" -body {
+    set text [::delta::emit::symbol cell $::delta::pair::ports]
+    regexp -all -inline {name=(\S+) dir=inout} $text
+} -result {{name=DA dir=inout} DA {name=DB dir=inout} DB {name=GA dir=inout} GA {name=GB dir=inout} GB {name=S dir=inout} S {name=B dir=inout} B}
+
+test emit-write-atomic "a failed write leaves no file" -body {
+    set out [scratch emit-atomic]
+    file mkdir $out
+    catch {::delta::emit::write_file [file join $out missing sub.spice] text}
+    left_in $out
+} -result {}
+
+cleanupTests

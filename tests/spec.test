@@ -1,0 +1,43 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# AT THE LIMITS
+foreach case {good_min good_grid} {
+    test spec-pass-$case "$case validates" -body {
+        dict get [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A $case.tcl]]] primitive
+    } -result pair
+}
+
+test spec-finger-width-derived "finger width is W / fingers" -body {
+    dict get [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A good_grid.tcl]]] finger_W
+} -result 2.020
+
+# ONE STEP PAST EACH LIMIT, THROUGH THE BUILD
+set bad {
+    unknown_key         {key colour: value 'red': not a key of primitive pair}
+    missing_key         {key L: value '': missing}
+    narrow_finger       {key W: value '0.83': finger width W / fingers = 0.415 um is below the minimum 0.42 um}
+    short_L             {key L: value '0.145': below the minimum 0.15 um}
+    off_grid_L          {key L: value '0.501': off the 5 nm grid}
+    off_grid_finger     {key W: value '4.01': finger width W / fingers = 1.0025 um is off the 5 nm grid}
+    pattern_cannot_hold {key fingers: value '3': pattern ABBA holds 2 fingers a device}
+    device_not_in_kit   {key device: value 'nfet_g5v0d10v5': not a device of kit sky130A}
+    nokit               {key kit: value 'nokit': not a kit of this library}
+    pattern_parity      {key pattern: value 'ABAB': sources and drains cannot alternate}
+    no_dummies          {key dummies: value '0': must be a whole number of 1 or more}
+    wrong_ring          {key ring: value 'ntap': nfet_01v8 sits in a body tapped by ptap}
+    given_twice         {key W: value '8': given twice}
+    empty               {key primitive: value '': missing}
+    garbled             {not a Tcl dict}
+    odd_words           {not a Tcl dict}
+    does_not_exist      {not readable}
+}
+dict for {case message} $bad {
+    test spec-fail-$case "$case stops the build with one error and leaves nothing" -body {
+        set out [scratch spec-$case]
+        lassign [build_case [file join $cases sky130A $case.tcl] $out] code output left
+        list $code [string match "*$message*" $output] \
+            [llength [regexp -all -inline -line {^delta: } $output]] $left
+    } -result {1 1 1 {}}
+}
+
+cleanupTests
