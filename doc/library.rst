@@ -1,0 +1,82 @@
+Library notes
+=============
+
+A primitive is one Tcl dict in ``catalogue/KIT/CELL.tcl``, one key and value a line, and the cell
+takes the file's name. ``tcl/build.tcl`` validates the dict in ``tclsh`` before anything is drawn,
+then writes the netlist and the symbol, and runs Magic on ``tcl/magic/draw.tcl`` to draw and save
+the layout. Every file is written into a scratch folder and moved into ``build/KIT/`` only when all
+four exist, so a failed build leaves nothing behind.
+
+Dict
+----
+
+============ ==================================================================================
+key          meaning
+============ ==================================================================================
+primitive    ``pair`` today; the mirror, the array and the MiM array will add their own names
+kit          ``sky130A``; ``ihp-sg13g2`` follows with its kit table
+device       ``nfet_01v8`` or ``pfet_01v8`` for a pair (``cap_mim_m3_1`` is the kit's third device)
+W            total width of one device in um, as in the kit's schematic symbols
+L            channel length in um
+fingers      fingers of one device; the finger width W / fingers must lie on the 5 nm grid
+pattern      devices of the row, one capital letter a finger (``ABBA``, ``AABBBBAA``)
+dummies      dummy fingers at each row end, 1 or more
+ring         ``ptap`` for NMOS, ``ntap`` for PMOS, or ``none``
+============ ==================================================================================
+
+The pattern is repeated until each device has its fingers, so ``ABBA`` with 4 fingers a device
+draws ``ABBAABBA``. A finger count that is no multiple of the letter's count in the pattern is an
+error. Validation also rejects an unknown or missing key, a key given twice, a length off the grid,
+a finger width or length below the device's minimum (0.42 um and 0.15 um for both sky130A 1.8 V
+devices), a device the kit does not accept, a kit the library does not know and a ring that does
+not tap the device's body. Each error names the key, the value and the rule, and the build exits 1.
+
+Rows
+----
+
+Fingers share one diffusion, and sources and drains alternate along it. Wherever the device
+changes, the shared strip must be the common source ``S``, so every change must fall on strips of
+one parity; ``ABAB`` is refused for that reason. The other strips are drains of their device.
+
+Note that a pattern of one finger a letter puts drains at both row ends. In ``ABBA`` the two end
+strips are ``DA`` and the single middle drain is ``DB``, so ``DA`` carries twice the junction area
+of ``DB``. ``AABBBBAA`` puts sources at the row ends and gives each drain two interior strips, and
+is the form to use where drain capacitance must match. ``nmos_abba`` keeps the one-letter form
+that its issue asked for; ``pmos_abba`` uses the doubled form.
+
+Dummy fingers end every row. Their gates, and the diffusion outside them, are tied on li to the
+ring, which is the off rail ``B`` of both polarities. The netlist lists each dummy as a device, so
+LVS counts them.
+
+Routing
+-------
+
+``A`` gates are contacted above the row and ``B`` gates below it, one poly pad a finger, joined by
+a gate strap on met1 (ports ``GA`` and ``GB``). Each source and drain strip carries a met1 strap
+with a via to a met2 riser. Above the row, the risers reach a source track and then a ``DA``
+track on met1; below it, the mirror image holds a source track and a ``DB`` track. Every shape
+above the row has its mirror image below, so the two drains see the same wiring. Short gates
+widen the strips, so that neighbouring gate pads keep the poly spacing.
+
+A ring is a closed tap band with contacts on li and met1 along every side, labelled ``B``. The
+cell's abutment box lies on the ring's outer edge, and an ``ntap`` ring sits in an n-well that
+covers the whole cell. Every port is labelled on met1 in the cell, in the order
+``DA DB GA GB S B``.
+
+Kit tables
+----------
+
+``tcl/delta/kits/KIT.tcl`` holds every layer name and rule value of a kit, each rule with its
+name in the kit's rule deck. No other file holds a kit number. Lengths are converted to Magic's
+internal units (5 nm, from ``magscale 1 2``) in ``grid.tcl`` only, and a length off the grid is
+refused, never rounded.
+
+Primitives still to come
+------------------------
+
+* The cascode mirror, with ports ``IN OUT S B`` and ``VC`` in its cascoded form.
+* The binary-weighted array, with one gate a bit and a common drain: ports ``G0 G1 G2 G3 S B D``.
+  The OTA's trim switches each bit's gate between the bias and the off rail, which one common gate
+  cannot do, and a switch in series with a drain would take the tail's headroom. Its bench selects
+  bits by their gates.
+* The MiM capacitor array and the standalone guard ring.
