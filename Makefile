@@ -7,7 +7,7 @@ LIBRARY := $(wildcard tcl/delta/*.tcl tcl/delta/kits/*.tcl) tcl/build.tcl tcl/ma
 CATALOGUE := $(foreach kit,$(KITS),$(wildcard catalogue/$(kit)/*.tcl))
 CELLS := $(patsubst catalogue/%.tcl,build/%.mag,$(CATALOGUE))
 
-.PHONY: all cells views signoff check test clean
+.PHONY: all cells views signoff check check-dummies check-ring test clean
 
 all: signoff
 
@@ -20,7 +20,8 @@ build/%.mag: catalogue/%.tcl $(LIBRARY)
 # Refreshes the committed views from the build; signoff's rebuilt check holds them equal.
 views: cells
 	$(foreach cell,$(CELLS),mkdir -p $(dir $(subst build/,views/,$(cell))) && \
-	    cp $(cell:.mag=.spice) $(cell:.mag=.sym) $(dir $(subst build/,views/,$(cell)));)
+	    cp $(cell:.mag=.spice) $(cell:.mag=.sym) $(cell:.mag=_abut.spice) \
+	    $(dir $(subst build/,views/,$(cell)));)
 
 signoff: cells
 	$(MAKE) --no-print-directory -j2 $(addprefix signoff-,$(CONFIGS))
@@ -32,9 +33,17 @@ signoff-%:
 check:
 	tclsh tests/all.tcl
 
+# The own layout checks on every catalogue cell as built.
+check-dummies check-ring: check-%: cells
+	@status=0; \
+	for cell in $(CELLS:build/%.mag=%); do \
+	    tclsh tcl/check.tcl $* catalogue/$$cell.tcl build/$$cell.mag || status=1; \
+	done; \
+	exit $$status
+
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory check signoff; status=$$?; \
+	$(MAKE) --no-print-directory check check-dummies check-ring signoff; status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status

@@ -88,10 +88,14 @@ First review
        ``.ext`` or from an empty cell saved after the tech failed to load.
      - Each check compares the layout with the dict's inventory, fails on zero and reads a
        flattened extraction; every Magic script checks ``tech name`` and exits 1.
-     - The tech check is built: test ``build-tech-check`` runs the entry script with no tech and
-       expects exit 1 and no file, and ``build-magic-error`` expects exit 1 on a Tcl error inside
-       Magic. The three own checks are not built yet (pending ``delta:dummies_test``,
-       ``delta:ring_test``, ``delta:centroid_test``).
+     - Test ``build-tech-check`` runs the draw script with no tech and expects exit 1 and no
+       file, and ``build-magic-error`` expects exit 1 on a Tcl error inside Magic. The dummies and
+       ring tests read Magic's extraction of a flattened copy and compare it with the dict's
+       inventory: tests ``check-*-ring_only`` (a well-formed extraction with no device),
+       ``check-*-empty`` (a cell Magic does not extract), ``check-*-wrapper`` (a hierarchical
+       cell, which passes after flattening) and ``check-ext-hierarchical`` (an unflattened
+       extraction) cover the cases of the finding. The centroid test is not built yet (pending
+       ``delta:centroid_test``).
    * - R10
      - medium
      - The SG13G2 fallback back end and the ngspice fallback of the benches are reached only when
@@ -111,7 +115,9 @@ First review
        with itself.
      - The locked files are copied once by hand and committed; nothing in CI names the shared
        folder.
-     - signoff ``lock`` passes in every ``make test`` run of ``prims_sky130``.
+     - signoff ``lock`` passes in every ``make test`` run of ``prims_sky130`` in the working
+       copy. In a clone without the shared folder beside it, signoff reports ``lock`` as N/A,
+       and no file of CI, the Makefile or the tests names that folder.
 
 Second review
 -------------

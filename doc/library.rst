@@ -4,8 +4,9 @@ Library notes
 A primitive is one Tcl dict in ``catalogue/KIT/CELL.tcl``, one key and value a line, and the cell
 takes the file's name. ``tcl/build.tcl`` validates the dict in ``tclsh`` before anything is drawn,
 then writes the netlist and the symbol, and runs Magic on ``tcl/magic/draw.tcl`` to draw and save
-the layout. Every file is written into a scratch folder and moved into ``build/KIT/`` only when all
-four exist, so a failed build leaves nothing behind.
+the layout. The same run writes ``CELL_abut``, a 2 x 2 array of the cell placed on its abutment
+box, with its own layout and netlist. Every file is written into a scratch folder and moved into
+``build/KIT/`` only when all exist, so a failed build leaves nothing behind.
 
 Dict
 ----
@@ -60,8 +61,50 @@ widen the strips, so that neighbouring gate pads keep the poly spacing.
 
 A ring is a closed tap band with contacts on li and met1 along every side, labelled ``B``. The
 cell's abutment box lies on the ring's outer edge, and an ``ntap`` ring sits in an n-well that
-covers the whole cell. Every port is labelled on met1 in the cell, in the order
-``DA DB GA GB S B``.
+covers the whole cell. The contacts sit half a cut spacing in from both edges of the band, so two
+rings abutted side by side keep the licon and mcon spacing. Every port is labelled on met1 in the
+cell, in the order ``DA DB GA GB S B``.
+
+Abutted arrays
+--------------
+
+``CELL_abut`` holds instances ``x1`` (lower left), ``x2`` (to its right), ``x3`` (above ``x1``)
+and ``x4``. The rings of neighbours touch, so ``B`` is one net, and every other port is brought
+out once an instance with the instance's number (``DA_1`` to ``S_4``, then ``B``). Its netlist
+calls the cell four times and repeats no instance count.
+
+Symbols
+-------
+
+The xschem symbol is a primitive symbol with the format ``@name @pinlist @symname``, so xschem
+writes a call to the cell's subcircuit and never an empty subcircuit of its own. Gates are on the
+left, drains on the right, ``S`` on top and ``B`` at the bottom, and the pins follow the port
+order. A test netlists a schematic of every symbol and compares each call with the ``.subckt``
+line.
+
+Own checks
+----------
+
+``tcl/check.tcl`` runs Magic to flatten a layout and extract the flat copy, then judges what
+Magic wrote: the devices of the ``.ext`` file and the shapes of the flat ``.mag``. It compares both
+with the inventory that the dict states, and a missing, empty, hierarchical or unreadable
+extraction fails.
+
+============ ==================================================================================
+test         passes when
+============ ==================================================================================
+dummies      the fingers by gate net equal the dict's, and every row begins and ends in the
+             stated number of fingers with their gate on ``B``
+ring         the fingers equal the dict's; a flood fill from outside, over the tap shapes of the
+             stated kind on a grid compressed to their edges, reaches no channel (it also steps
+             diagonally, so shapes that meet at a corner do not close the ring); and each side
+             beyond the channels carries a tap contact joined to the label ``B`` through tap, li
+             and met1
+============ ==================================================================================
+
+``make check-dummies`` and ``make check-ring`` run them on every catalogue cell. Each planted
+fault in ``tests/faults`` (a deleted ring segment, a missing dummy) must make one of them fail,
+which signoff's ``faults`` check confirms.
 
 Kit tables
 ----------

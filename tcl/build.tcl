@@ -39,10 +39,13 @@ file mkdir $out
 set scratch [file join $out .$cell.part]
 file delete -force $scratch
 file mkdir $scratch
-set outputs [list $cell.spice $cell.sym $cell.mag $cell.gds]
+set outputs [list $cell.spice $cell.sym $cell.mag $cell.gds ${cell}_abut.spice ${cell}_abut.mag \
+    ${cell}_abut.gds]
 set failed [catch {
     ::delta::emit::write_file [file join $scratch $cell.spice] [::delta::emit::spice $cell $spec $source]
     ::delta::emit::write_file [file join $scratch $cell.sym] [::delta::emit::symbol $cell $::delta::pair::ports]
+    ::delta::emit::write_file [file join $scratch ${cell}_abut.spice] \
+        [::delta::emit::abut_spice $cell $::delta::pair::ports $source]
     set env(DELTA_SPEC) [file normalize $source]
     set env(DELTA_TCL) [file dirname [file normalize [info script]]]
     set env(DELTA_CELL) $cell

@@ -2,11 +2,11 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set catalogue [file join $root catalogue sky130A]
 
-test build-cell "a build writes the four views of a cell and nothing else" -body {
+test build-cell "a build writes the views of a cell and its abutted array, and nothing else" -body {
     set out [scratch build-cell]
     lassign [build_case [file join $catalogue nmos_ab_min.tcl] $out] code output left
     list $code $left
-} -result {0 {nmos_ab_min.gds nmos_ab_min.mag nmos_ab_min.spice nmos_ab_min.sym}}
+} -result {0 {nmos_ab_min.gds nmos_ab_min.mag nmos_ab_min.spice nmos_ab_min.sym nmos_ab_min_abut.gds nmos_ab_min_abut.mag nmos_ab_min_abut.spice}}
 
 test build-mag-ports "the saved layout is sky130A and labels every port" -body {
     set text [read_text [file join $root build test build-cell nmos_ab_min.mag]]

@@ -2,7 +2,7 @@ namespace eval ::delta {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {grid kit spec row ring route pair emit} {
+foreach part {grid kit spec row ring route pair emit check} {
     source [file join $::delta::home $part.tcl]
 }
 

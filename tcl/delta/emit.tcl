@@ -51,7 +51,7 @@ proc ::delta::emit::symbol {cell ports} {
         S {0 -60 t} B {0 60 b}
     }
     set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" \
-        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+        "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
         "V {}" "S {}" "E {}"]
     lappend lines "L 4 -40 -40 40 -40 {}" "L 4 40 -40 40 40 {}" "L 4 40 40 -40 40 {}" \
         "L 4 -40 40 -40 -40 {}"
@@ -98,4 +98,78 @@ proc ::delta::emit::magic_cell {kit layout} {
         incr index
     }
     ::magic::property FIXED_BBOX [join [dict get $layout box] " "]
+}
+
+# ABUTTED ARRAY
+# Instances x1 to x4 sit on the cell's abutment box, x1 lower left, x2 to its right, x3 above
+# x1 and x4 above x2. Every port but B is brought out once an instance, as PORT_N.
+namespace eval ::delta::emit {
+    variable abut_places {x1 0 0 x2 1 0 x3 0 1 x4 1 1}
+}
+
+proc ::delta::emit::abut_ports {ports} {
+    variable abut_places
+    set out {}
+    foreach {instance column row} $abut_places {
+        set n [string range $instance 1 end]
+        foreach port $ports {
+            if {$port ne "B"} {
+                lappend out ${port}_$n
+            }
+        }
+    }
+    return [concat $out B]
+}
+
+proc ::delta::emit::abut_spice {cell ports source} {
+    variable abut_places
+    set lines [list "* ${cell}_abut: 2 x 2 array of $cell on its abutment box, written by delta from $source" \
+        ".subckt ${cell}_abut [abut_ports $ports]"]
+    foreach {instance column row} $abut_places {
+        set n [string range $instance 1 end]
+        set nets [lmap port $ports {expr {$port eq "B" ? "B" : "${port}_$n"}}]
+        lappend lines "X$n $nets $cell"
+    }
+    lappend lines ".ends ${cell}_abut"
+    return [join $lines \n]\n
+}
+
+# Places the array into the open Magic cell. Runs inside Magic only.
+proc ::delta::emit::magic_abut {kit cell layout} {
+    variable abut_places
+    set layers [dict get [::delta::kit::get $kit] layers]
+    lassign [dict get $layout box] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    set labels [dict create]
+    foreach label [dict get $layout labels] {
+        dict set labels [lindex $label 0] [lrange $label 1 end]
+    }
+    ::magic::units internal
+    ::magic::snap internal
+    foreach {instance column row} $abut_places {
+        set dx [expr {$column * $width}]
+        set dy [expr {$row * $height}]
+        ::magic::box values 0 0 0 0
+        ::magic::getcell $cell child 0 0 parent $dx $dy
+        ::magic::identify $instance
+        dict set offsets $instance [list $dx $dy]
+    }
+    set index 1
+    foreach name [abut_ports [dict get $layout ports]] {
+        if {$name eq "B"} {
+            set port B
+            set instance x1
+        } else {
+            regexp {^(.*)_(\d+)$} $name -> port n
+            set instance x$n
+        }
+        lassign [dict get $labels $port] role lx0 ly0 lx1 ly1
+        lassign [dict get $offsets $instance] dx dy
+        ::magic::box values [expr {$lx0 + $dx}] [expr {$ly0 + $dy}] [expr {$lx1 + $dx}] [expr {$ly1 + $dy}]
+        ::magic::label $name c [dict get $layers $role]
+        ::magic::port $name make $index
+        incr index
+    }
+    ::magic::property FIXED_BBOX [list $x0 $y0 [expr {$x0 + 2 * $width}] [expr {$y0 + 2 * $height}]]
 }

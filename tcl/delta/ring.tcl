@@ -1,16 +1,18 @@
 namespace eval ::delta::ring {}
 
 # A closed tap band outside the box {x0 y0 x1 y1}, contacted on li and m1 along every side.
-# Contacts stop one contact short of each corner to keep the cut spacing at the corners.
+# Contacts stop one contact short of each corner to keep the cut spacing at the corners. They
+# sit half a cut spacing in from the band's edges, so two rings abutted side by side keep it.
 proc ::delta::ring::draw {rules kind box} {
     dict with rules {}
     lassign $box x0 y0 x1 y1
-    set w $ring_width
+    set margin [expr {max($diff_cont_enc, $m1_mcon_enc, ($mcon_space + 1) / 2, ($cont_space + 1) / 2)}]
+    set w [expr {$cont + 2 * $margin}]
     set X0 [expr {$x0 - $w}]
     set Y0 [expr {$y0 - $w}]
     set X1 [expr {$x1 + $w}]
     set Y1 [expr {$y1 + $w}]
-    set across [expr {($w - $cont) / 2}]
+    set across $margin
     set shapes {}
     foreach layer [list $kind li m1] {
         lappend shapes [list $layer $X0 $Y0 $X1 $y0] [list $layer $X0 $y1 $X1 $Y1]

@@ -16,6 +16,11 @@ if {[catch {
     ::delta::emit::magic_cell $kit $layout
     save $cell
     gds write $cell.gds
+
+    load ${cell}_abut -silent
+    ::delta::emit::magic_abut $kit $cell $layout
+    save ${cell}_abut
+    gds write ${cell}_abut.gds
 } message]} {
     puts stderr "delta draw: $message\n$::errorInfo"
     exit 1

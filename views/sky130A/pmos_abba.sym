@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 }

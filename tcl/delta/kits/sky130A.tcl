@@ -42,6 +42,8 @@ dict set table rules li_width 0.17              ;# li.1
 dict set table rules li_space 0.17              ;# li.3
 dict set table rules li_cont_enc_long 0.08      ;# li.5
 dict set table rules mcon 0.17                  ;# ct.1
+dict set table rules mcon_space 0.19            ;# ct.2
+dict set table rules cont_space 0.17            ;# licon.2
 dict set table rules m1_mcon_enc 0.03           ;# m1.4
 dict set table rules m1_mcon_enc_long 0.06      ;# m1.5
 dict set table rules m1_width 0.14              ;# m1.1
@@ -55,10 +57,23 @@ dict set table rules m2_space 0.14              ;# m2.2
 dict set table rules diff_tap 0.27              ;# difftap.3
 dict set table rules well_enc 0.18              ;# difftap.8, difftap.10
 
-# Own choices, not rules: ring band width and the extra clearance between a ring and the
-# tracks inside it, so that a wider metal spacing rule never applies.
-dict set table rules ring_width 0.29
+# Own choice, not a rule: the clearance between a ring and the tracks inside it, so that a
+# wider metal spacing rule never applies.
 dict set table rules ring_clearance 0.2
 
 # Magic draws via1 as the cut grown by this border on every side (squares-grid 55 150 170).
 dict set table rules via1_border 0.055
+
+# TYPES AS MAGIC SAVES THEM
+# The own checks read a flattened .mag; these are its type names and the planes they join.
+dict set table saved channel {nmos pmos}
+dict set table saved ptap {psubdiff psubdiffcont}
+dict set table saved ntap {nsubdiff nsubdiffcont}
+dict set table saved ptapcont psubdiffcont
+dict set table saved ntapcont nsubdiffcont
+dict set table saved planes {
+    active {psubdiff psubdiffcont nsubdiff nsubdiffcont}
+    li {locali psubdiffcont nsubdiffcont viali ndiffc pdiffc polycont}
+    m1 {metal1 viali via1}
+}
+dict set table saved label_planes {locali li metal1 m1}

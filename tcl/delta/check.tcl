@@ -1,0 +1,381 @@
+namespace eval ::delta::check {
+    variable ext_kinds {
+        timestamp version tech style scale resistclasses parameters port node substrate cap
+        device merge equiv attr subcap killnode distance
+    }
+}
+
+proc ::delta::check::read_lines {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# The name a net has in its own cell: flattening prefixes subcell labels with "x1.".
+proc ::delta::check::short {name} {
+    return [lindex [split $name .] end]
+}
+
+# Devices of a flat Magic extraction: a list of {model x y sub gate source drain}.
+proc ::delta::check::read_ext {path} {
+    variable ext_kinds
+    set devices {}
+    set tech ""
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {lindex $line 0} kind]} {
+            error "$path:$number: unparsed line: $line"
+        }
+        if {$kind eq "use"} {
+            error "$path: hierarchical extraction (a use line); the checks read a flattened copy"
+        }
+        if {$kind ni $ext_kinds} {
+            error "$path:$number: unparsed line: $line"
+        }
+        switch -- $kind {
+            tech { set tech [lindex $line 1] }
+            device {
+                if {[lindex $line 1] ni {msubckt mosfet}} {
+                    error "$path:$number: unparsed device class: $line"
+                }
+                set words [lrange $line 7 end]
+                while {[llength $words] && ([string is double -strict [lindex $words 0]] || \
+                        [string match *=* [lindex $words 0]])} {
+                    set words [lrange $words 1 end]
+                }
+                if {[llength $words] < 8} {
+                    error "$path:$number: unparsed device line: $line"
+                }
+                lassign $words sub gate - - first - - second
+                lappend devices [list [lindex $line 2] [lindex $line 3] [lindex $line 4] \
+                    [short $sub] [short $gate] [short $first] [short $second]]
+            }
+        }
+    }
+    if {$tech eq ""} {
+        error "$path: no tech line; not a Magic extraction"
+    }
+    return $devices
+}
+
+# Rectangles by type and labels of a flat .mag.
+proc ::delta::check::read_mag {path} {
+    set rects [dict create]
+    set labels {}
+    set type ""
+    set number 0
+    set ended 0
+    foreach line [read_lines $path] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+            if {$type eq "end"} {
+                set ended 1
+            }
+            continue
+        }
+        if {[catch {lindex $line 0} kind]} {
+            error "$path:$number: unparsed line: $line"
+        }
+        switch -- $kind {
+            magic - tech - magscale - timestamp - port - properties - string - checkpaint {}
+            use - transform - box {
+                error "$path: holds a subcell; the checks read a flattened copy"
+            }
+            rect {
+                if {[llength $line] != 5 || $type eq ""} {
+                    error "$path:$number: unparsed line: $line"
+                }
+                foreach value [lrange $line 1 4] {
+                    if {![string is integer -strict $value]} {
+                        error "$path:$number: unparsed line: $line"
+                    }
+                }
+                dict lappend rects $type [lrange $line 1 4]
+            }
+            rlabel {
+                lappend labels [list [short [lindex $line end]] [lindex $line 1] {*}[lrange $line 2 5]]
+            }
+            flabel {
+                lappend labels [list [short [lindex $line end]] [lindex $line 1] {*}[lrange $line 3 6]]
+            }
+            default {
+                error "$path:$number: unparsed line: $line"
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path: no << end >> line; not a complete Magic layout"
+    }
+    return [dict create rects $rects labels $labels]
+}
+
+# The inventory that a dict states: fingers by gate net, dummies at each row end, rows.
+proc ::delta::check::inventory {spec} {
+    set rows [llength [split [dict get $spec pattern] /]]
+    set dummies [dict get $spec dummies]
+    set gates [dict create B [expr {2 * $dummies * $rows}]]
+    foreach letter [lsort -unique [dict get $spec sequence]] {
+        dict set gates G$letter [dict get $spec fingers]
+    }
+    return [dict create rows $rows dummies $dummies gates $gates]
+}
+
+proc ::delta::check::count_gates {devices} {
+    set counts [dict create]
+    foreach device $devices {
+        dict incr counts [lindex $device 4]
+    }
+    return $counts
+}
+
+proc ::delta::check::same_counts {found stated} {
+    if {[dict size $found] != [dict size $stated]} {
+        return 0
+    }
+    dict for {net count} $stated {
+        if {![dict exists $found $net] || [dict get $found $net] != $count} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Every row begins and ends in the stated number of dummies, gates on B. Returns problems.
+proc ::delta::check::dummies {spec devices} {
+    set stated [inventory $spec]
+    if {[llength $devices] == 0} {
+        return [list "no devices found in the extraction"]
+    }
+    set problems {}
+    set found [count_gates $devices]
+    if {![same_counts $found [dict get $stated gates]]} {
+        lappend problems "fingers by gate net are {$found}, the dict states {[dict get $stated gates]}"
+    }
+    set rows [dict create]
+    foreach device $devices {
+        dict lappend rows [lindex $device 2] $device
+    }
+    if {[dict size $rows] != [dict get $stated rows]} {
+        lappend problems "[dict size $rows] rows found, the dict states [dict get $stated rows]"
+    }
+    set want [dict get $stated dummies]
+    foreach y [lsort -integer [dict keys $rows]] {
+        set row [lsort -integer -index 1 [dict get $rows $y]]
+        foreach end {left right} {
+            set run 0
+            foreach device [expr {$end eq "left" ? $row : [lreverse $row]}] {
+                if {[lindex $device 4] ne "B"} break
+                incr run
+            }
+            if {$run != $want} {
+                lappend problems "row at y = $y: the $end end has $run dummy fingers, the dict states $want"
+            }
+        }
+    }
+    return $problems
+}
+
+proc ::delta::check::touch {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+    return [expr {$dx >= 0 && $dy >= 0 && ($dx > 0 || $dy > 0)}]
+}
+
+proc ::delta::check::find {parent i} {
+    upvar $parent up
+    while {$up($i) != $i} {
+        set up($i) $up($up($i))
+        set i $up($i)
+    }
+    return $i
+}
+
+# Shapes joined to the labelled net through the given planes, as a list of shape indices.
+proc ::delta::check::net_of {layout planes label_planes name} {
+    set shapes {}
+    dict for {type rects} [dict get $layout rects] {
+        foreach rect $rects {
+            lappend shapes [list $type $rect]
+        }
+    }
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    set members [dict create]
+    dict for {plane types} $planes {
+        set ids {}
+        for {set i 0} {$i < $count} {incr i} {
+            if {[lindex $shapes $i 0] in $types} {
+                lappend ids $i
+            }
+        }
+        dict set members $plane $ids
+        foreach i $ids {
+            foreach j $ids {
+                if {$j <= $i} continue
+                if {[touch [lindex $shapes $i 1] [lindex $shapes $j 1]]} {
+                    set parent([find parent $i]) [find parent $j]
+                }
+            }
+        }
+    }
+    set roots {}
+    foreach label [dict get $layout labels] {
+        lassign $label text layer x0 y0 x1 y1
+        if {$text ne $name || ![dict exists $label_planes $layer]} continue
+        foreach i [dict get $members [dict get $label_planes $layer]] {
+            if {[touch [lindex $shapes $i 1] [list $x0 $y0 $x1 $y1]] || \
+                    ($x0 >= [lindex $shapes $i 1 0] && $x1 <= [lindex $shapes $i 1 2] && \
+                     $y0 >= [lindex $shapes $i 1 1] && $y1 <= [lindex $shapes $i 1 3])} {
+                lappend roots [find parent $i]
+            }
+        }
+    }
+    set net {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[find parent $i] in $roots} {
+            lappend net [lindex $shapes $i]
+        }
+    }
+    return $net
+}
+
+# Flood fill from outside on the grid compressed to the edges of taps and channels. True
+# when some channel cell is reached. The fill also steps diagonally, so two tap shapes that
+# meet only at a corner do not close a ring.
+proc ::delta::check::leaks {taps channels} {
+    set xs {}
+    set ys {}
+    foreach rect [concat $taps $channels] {
+        lassign $rect x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set i 0
+    foreach x $xs { set xi($x) $i; incr i }
+    set i 0
+    foreach y $ys { set yi($y) $i; incr i }
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+
+    foreach rect $taps {
+        lassign $rect x0 y0 x1 y1
+        for {set i $xi($x0)} {$i < $xi($x1)} {incr i} {
+            for {set j $yi($y0)} {$j < $yi($y1)} {incr j} {
+                set blocked($i,$j) 1
+            }
+        }
+    }
+    set queue [list {0 0}]
+    set seen(0,0) 1
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            lassign $cell i j
+            foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
+                if {[info exists seen($a,$b)] || [info exists blocked($a,$b)]} continue
+                set seen($a,$b) 1
+                lappend next [list $a $b]
+            }
+        }
+        set queue $next
+    }
+    foreach rect $channels {
+        lassign $rect x0 y0 x1 y1
+        for {set i $xi($x0)} {$i < $xi($x1)} {incr i} {
+            for {set j $yi($y0)} {$j < $yi($y1)} {incr j} {
+                if {[info exists seen($i,$j)]} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# The ring encloses every channel and carries contacts to B on each of its four sides.
+proc ::delta::check::ring {spec layout devices} {
+    set kind [dict get $spec ring]
+    if {$kind eq "none"} {
+        return [list "the dict states no ring, so there is nothing for the ring test to judge"]
+    }
+    set saved [dict get [::delta::kit::get [dict get $spec kit]] saved]
+    set rects [dict get $layout rects]
+    set problems {}
+
+    set stated [dict get [inventory $spec] gates]
+    set found [count_gates $devices]
+    if {![same_counts $found $stated]} {
+        lappend problems "fingers by gate net are {$found}, the dict states {$stated}"
+    }
+    set channels {}
+    foreach type [dict get $saved channel] {
+        if {[dict exists $rects $type]} {
+            lappend channels {*}[dict get $rects $type]
+        }
+    }
+    set taps {}
+    foreach type [dict get $saved $kind] {
+        if {[dict exists $rects $type]} {
+            lappend taps {*}[dict get $rects $type]
+        }
+    }
+    if {[llength $channels] == 0} {
+        return [lappend problems "no channel found"]
+    }
+    if {[llength $taps] == 0} {
+        return [lappend problems "no $kind shape found"]
+    }
+    if {[leaks $taps $channels]} {
+        lappend problems "the $kind ring does not separate the channels from the outside"
+    }
+
+    # CONTACTS ON EVERY SIDE
+    set cx0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 0}]]
+    set cy0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 1}]]
+    set cx1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 2}]]
+    set cy1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 3}]]
+    set contact [dict get $saved ${kind}cont]
+    set net [net_of $layout [dict get $saved planes] [dict get $saved label_planes] B]
+    foreach side {left right bottom top} {
+        set joined 0
+        foreach shape $net {
+            lassign $shape type rect
+            if {$type ne $contact} continue
+            lassign $rect x0 y0 x1 y1
+            set beside [expr {min($y1, $cy1) > max($y0, $cy0)}]
+            set above [expr {min($x1, $cx1) > max($x0, $cx0)}]
+            switch -- $side {
+                left { set on [expr {$x1 <= $cx0 && $beside}] }
+                right { set on [expr {$x0 >= $cx1 && $beside}] }
+                bottom { set on [expr {$y1 <= $cy0 && $above}] }
+                top { set on [expr {$y0 >= $cy1 && $above}] }
+            }
+            if {$on} {
+                incr joined
+            }
+        }
+        if {$joined == 0} {
+            lappend problems "the $side side carries no $contact joined to B"
+        }
+    }
+    return $problems
+}

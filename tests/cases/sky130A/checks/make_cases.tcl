@@ -1,0 +1,124 @@
+# Writes the own checks' test layouts from a clean build of nmos_abba:
+#   tclsh tests/cases/sky130A/checks/make_cases.tcl build/sky130A/nmos_abba.mag
+# Each case changes the clean layout in one place; the coordinates are those of that build.
+set here [file dirname [file normalize [info script]]]
+lassign $argv clean
+
+proc load_mag {path} {
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return $lines
+}
+
+# Rectangle a minus box, as up to four rectangles.
+proc subtract {a box} {
+    lassign $a x0 y0 x1 y1
+    lassign $box bx0 by0 bx1 by1
+    if {$bx0 >= $x1 || $bx1 <= $x0 || $by0 >= $y1 || $by1 <= $y0} {
+        return [list $a]
+    }
+    set out {}
+    if {$by0 > $y0} { lappend out [list $x0 $y0 $x1 $by0] }
+    if {$by1 < $y1} { lappend out [list $x0 $by1 $x1 $y1] }
+    set my0 [expr {max($y0, $by0)}]
+    set my1 [expr {min($y1, $by1)}]
+    if {$bx0 > $x0} { lappend out [list $x0 $my0 $bx0 $my1] }
+    if {$bx1 < $x1} { lappend out [list $bx1 $my0 $x1 $my1] }
+    return $out
+}
+
+# Applies edits {cut TYPES BOX} {delete TYPE RECT} {retype TYPE RECT NEWTYPE} {keep TYPES}
+# to the lines.
+proc edit {lines edits} {
+    set sections [dict create]
+    set order {}
+    set type ""
+    set head {}
+    set tail {}
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+            if {$type in {labels properties end}} {
+                lappend tail $line
+                continue
+            }
+            lappend order $type
+            dict set sections $type {}
+            continue
+        }
+        if {$type eq ""} {
+            lappend head $line
+        } elseif {$type in {labels properties end}} {
+            lappend tail $line
+        } else {
+            dict lappend sections $type [lrange $line 1 4]
+        }
+    }
+    foreach change $edits {
+        switch -- [lindex $change 0] {
+            cut {
+                lassign $change - types box
+                foreach type $types {
+                    set kept {}
+                    foreach rect [dict get $sections $type] {
+                        lappend kept {*}[subtract $rect $box]
+                    }
+                    dict set sections $type $kept
+                }
+            }
+            delete {
+                lassign $change - type rect
+                set rects [dict get $sections $type]
+                set index [lsearch -exact $rects $rect]
+                if {$index < 0} { error "no $type rect $rect" }
+                dict set sections $type [lreplace $rects $index $index]
+            }
+            keep {
+                set order [lmap type $order {expr {$type in [lindex $change 1] ? $type : [continue]}}]
+            }
+            retype {
+                lassign $change - type rect new
+                set rects [dict get $sections $type]
+                set index [lsearch -exact $rects $rect]
+                if {$index < 0} { error "no $type rect $rect" }
+                dict set sections $type [lreplace $rects $index $index]
+                if {$new ni $order} { lappend order $new }
+                dict lappend sections $new $rect
+            }
+        }
+    }
+    set out $head
+    foreach type $order {
+        lappend out "<< $type >>"
+        foreach rect [dict get $sections $type] {
+            lappend out "rect $rect"
+        }
+    }
+    set out [concat $out $tail]
+    set end [lsearch -exact $out "<< end >>"]
+    set out [linsert $out $end "string generated_by tests/cases/sky130A/checks/make_cases.tcl"]
+    if {[lsearch -exact $out "<< properties >>"] < 0} {
+        set out [linsert $out $end "<< properties >>"]
+    }
+    return [join $out \n]\n
+}
+
+proc write {name text} {
+    set channel [open [file join $::here $name.mag] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set lines [load_mag $clean]
+set taps {psubdiff psubdiffcont}
+write nmos_abba [edit $lines {}]
+write no_left_dummy [edit $lines {{delete nmos {58 0 158 400}}}]
+write no_right_dummy [edit $lines {{delete nmos {848 0 948 400}}}]
+write dummy_gate_floating [edit $lines {{cut locali {-54 442 0 508}}}]
+write gap_left [edit $lines [list [list cut $taps {-126 200 -54 201}]]]
+write gap_top [edit $lines [list [list cut $taps {500 698 501 770}]]]
+write no_contacts_left [edit $lines {{retype psubdiffcont {-107 -264 -73 664} psubdiff}}]
+write no_contacts_right [edit $lines {{retype psubdiffcont {1079 -264 1113 664} psubdiff}}]
+write no_ring_label [edit [lsearch -all -inline -not -regexp $lines { B$}] {}]
+write ring_only [edit [lsearch -all -inline -not -regexp $lines {^rlabel .* [DGS][AB]?$}] \
+    [list [list keep [concat $taps locali viali metal1]]]]

@@ -1,0 +1,100 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set checks [file join $cases sky130A checks]
+
+# Runs the own check on a case layout; returns {exit-code output}.
+proc own_check {kind case} {
+    set command [list [info nameofexecutable] [file join $::root tcl check.tcl] $kind \
+        [file join $::checks nmos_abba.tcl] [file join $::checks $case.mag] [scratch check-$kind-$case]]
+    set code [catch {exec {*}$command 2>@1} output]
+    return [list $code $output]
+}
+
+# CASES THROUGH MAGIC
+set expected {
+    nmos_abba           {0 {dummies test pass} 0 {ring test pass}}
+    wrapper             {0 {dummies test pass} 0 {ring test pass}}
+    no_left_dummy       {1 {the left end has 0 dummy fingers} 1 {dict states}}
+    no_right_dummy      {1 {the right end has 0 dummy fingers} 1 {dict states}}
+    dummy_gate_floating {1 {the left end has 0 dummy fingers} 1 {dict states}}
+    gap_left            {0 {dummies test pass} 1 {ring does not separate the channels}}
+    gap_top             {0 {dummies test pass} 1 {ring does not separate the channels}}
+    no_contacts_left    {0 {dummies test pass} 1 {the left side carries no psubdiffcont joined to B}}
+    no_contacts_right   {0 {dummies test pass} 1 {the right side carries no psubdiffcont joined to B}}
+    no_ring_label       {1 {the left end has 0 dummy fingers} 1 {the top side carries no psubdiffcont}}
+    ring_only           {1 {no devices found} 1 {no channel found}}
+    empty               {1 {_flat.ext: missing} 1 {_flat.ext: missing}}
+    garbled             {1 {FAIL garbled} 1 {FAIL garbled}}
+    does_not_exist      {1 {is missing} 1 {is missing}}
+}
+dict for {case outcome} $expected {
+    lassign $outcome dummies_code dummies_says ring_code ring_says
+    test check-dummies-$case "dummies test on $case" -body {
+        lassign [own_check dummies $case] code output
+        list $code [string match "*$dummies_says*" $output]
+    } -result [list $dummies_code 1]
+    test check-ring-$case "ring test on $case" -body {
+        lassign [own_check ring $case] code output
+        list $code [string match "*$ring_says*" $output]
+    } -result [list $ring_code 1]
+}
+
+# READERS
+proc write_scratch {name text} {
+    set path [file join [scratch $name] $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set ext_head "timestamp 0\nversion 8.3\ntech sky130A\nstyle ngspice()\nscale 1000 1 500000\n"
+
+test check-ext-garbled "an extraction with an unknown line fails" -body {
+    ::delta::check::read_ext [write_scratch garbled.ext "${ext_head}node \"B\" 0\nwhatever 1 2\n"]
+} -returnCodes error -match glob -result {*:7: unparsed line: whatever 1 2}
+
+test check-ext-hierarchical "a hierarchical extraction fails" -body {
+    ::delta::check::read_ext [write_scratch hier.ext "${ext_head}use nmos_abba x1 1 0 0 0 1 0\n"]
+} -returnCodes error -match glob -result {*hierarchical extraction*}
+
+test check-ext-no-tech "a file without a tech line is no extraction" -body {
+    ::delta::check::read_ext [write_scratch notech.ext "node \"B\" 0 0 0 0 m1\n"]
+} -returnCodes error -match glob -result {*no tech line*}
+
+test check-ext-short-device "a device line without its terminals fails" -body {
+    ::delta::check::read_ext [write_scratch short.ext "${ext_head}device msubckt m 1 0 2 1 l=1 w=2 \"B\" \"GA\"\n"]
+} -returnCodes error -match glob -result {*unparsed device line*}
+
+test check-ext-empty "a well-formed extraction with no devices fails the dummies test" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $checks nmos_abba.tcl]]]
+    ::delta::check::dummies $spec [::delta::check::read_ext [write_scratch none.ext $ext_head]]
+} -result {{no devices found in the extraction}}
+
+test check-mag-garbled "a layout with a broken rect fails" -body {
+    ::delta::check::read_mag [write_scratch broken.mag "magic\ntech sky130A\n<< nmos >>\nrect 1 2 x 4\n<< end >>\n"]
+} -returnCodes error -match glob -result {*:4: unparsed line: rect 1 2 x 4}
+
+test check-mag-cut-short "a layout without its end line fails" -body {
+    ::delta::check::read_mag [write_scratch cut.mag "magic\ntech sky130A\n<< nmos >>\nrect 1 2 3 4\n"]
+} -returnCodes error -match glob -result {*no << end >> line*}
+
+test check-mag-subcell "a layout that still holds a subcell fails" -body {
+    ::delta::check::read_mag [file join $checks wrapper.mag]
+} -returnCodes error -match glob -result {*holds a subcell*}
+
+# FLOOD FILL
+test check-leak-closed "a closed band holds a channel" -body {
+    ::delta::check::leaks {{0 0 10 1} {0 9 10 10} {0 0 1 10} {9 0 10 10}} {{4 4 6 6}}
+} -result 0
+
+test check-leak-gap "a gap of one unit lets the fill reach the channel" -body {
+    ::delta::check::leaks {{0 0 10 1} {0 9 10 10} {0 0 1 5} {0 6 1 10} {9 0 10 10}} {{4 4 6 6}}
+} -result 1
+
+test check-leak-corner "two bands that meet only at a corner do not close the ring" -body {
+    ::delta::check::leaks {{0 0 5 1} {5 1 10 2} {0 0 1 10} {0 9 10 10} {9 1 10 10}} {{4 4 6 6}}
+} -result 1
+
+cleanupTests
