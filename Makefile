@@ -7,7 +7,7 @@ LIBRARY := $(wildcard tcl/delta/*.tcl tcl/delta/kits/*.tcl) tcl/build.tcl tcl/ma
 CATALOGUE := $(foreach kit,$(KITS),$(wildcard catalogue/$(kit)/*.tcl))
 CELLS := $(patsubst catalogue/%.tcl,build/%.mag,$(CATALOGUE))
 
-.PHONY: all cells views signoff check check-dummies check-ring test clean
+.PHONY: all cells views signoff check check-dummies check-ring check-centroid test clean
 
 all: signoff
 
@@ -34,7 +34,7 @@ check:
 	tclsh tests/all.tcl
 
 # The own layout checks on every catalogue cell as built.
-check-dummies check-ring: check-%: cells
+check-dummies check-ring check-centroid: check-%: cells
 	@status=0; \
 	for cell in $(CELLS:build/%.mag=%); do \
 	    tclsh tcl/check.tcl $* catalogue/$$cell.tcl build/$$cell.mag || status=1; \
@@ -43,7 +43,7 @@ check-dummies check-ring: check-%: cells
 
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory check check-dummies check-ring signoff; status=$$?; \
+	$(MAKE) --no-print-directory check check-dummies check-ring check-centroid signoff; status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status

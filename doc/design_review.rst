@@ -94,8 +94,8 @@ First review
        inventory: tests ``check-*-ring_only`` (a well-formed extraction with no device),
        ``check-*-empty`` (a cell Magic does not extract), ``check-*-wrapper`` (a hierarchical
        cell, which passes after flattening) and ``check-ext-hierarchical`` (an unflattened
-       extraction) cover the cases of the finding. The centroid test is not built yet (pending
-       ``delta:centroid_test``).
+       extraction) cover the cases of the finding for both tests, and ``check-centroid-*``
+       covers the centroid test in the same way.
    * - R10
      - medium
      - The SG13G2 fallback back end and the ngspice fallback of the benches are reached only when

@@ -14,19 +14,22 @@ Dict
 ============ ==================================================================================
 key          meaning
 ============ ==================================================================================
-primitive    ``pair`` today; the mirror, the array and the MiM array will add their own names
+primitive    ``pair`` today (a pair or a quad); the mirror, the array and the MiM array will
+             add their own names
 kit          ``sky130A``; ``ihp-sg13g2`` follows with its kit table
 device       ``nfet_01v8`` or ``pfet_01v8`` for a pair (``cap_mim_m3_1`` is the kit's third device)
 W            total width of one device in um, as in the kit's schematic symbols
 L            channel length in um
 fingers      fingers of one device; the finger width W / fingers must lie on the 5 nm grid
-pattern      devices of the row, one capital letter a finger (``ABBA``, ``AABBBBAA``)
+pattern      devices along each row, one capital letter a finger, rows separated by ``/``
+             (``ABBA``, ``AABBBBAA``, ``ABBA/BAAB``); letters A and B make a pair, A to D a quad
 dummies      dummy fingers at each row end, 1 or more
 ring         ``ptap`` for NMOS, ``ntap`` for PMOS, or ``none``
 ============ ==================================================================================
 
-The pattern is repeated until each device has its fingers, so ``ABBA`` with 4 fingers a device
-draws ``ABBAABBA``. A finger count that is no multiple of the letter's count in the pattern is an
+Every row of the pattern is repeated until each device has its fingers, so ``ABBA`` with 4
+fingers a device draws ``ABBAABBA``. All rows must have the same length, and every device must have
+the same number of fingers in the pattern. A finger count that is no multiple of the letter's count in the pattern is an
 error. Validation also rejects an unknown or missing key, a key given twice, a length off the grid,
 a finger width or length below the device's minimum (0.42 um and 0.15 um for both sky130A 1.8 V
 devices), a device the kit does not accept, a kit the library does not know and a ring that does
@@ -49,15 +52,28 @@ Dummy fingers end every row. Their gates, and the diffusion outside them, are ti
 ring, which is the off rail ``B`` of both polarities. The netlist lists each dummy as a device, so
 LVS counts them.
 
+The first row of the pattern is drawn on top. In two dimensions the common centroid also
+balances the drains: ``ABBA/BAAB`` gives ``DA`` two end strips in the upper row and ``DB`` two in
+the lower one. The quad needs two fingers a letter, because with one finger a letter every change
+of device in ``ABCD`` falls on strips of both parities. ``AABBCCDD/DDCCBBAA`` puts the centroids
+of all four devices on one point.
+
 Routing
 -------
 
-``A`` gates are contacted above the row and ``B`` gates below it, one poly pad a finger, joined by
-a gate strap on met1 (ports ``GA`` and ``GB``). Each source and drain strip carries a met1 strap
+``A`` and ``C`` gates are contacted above the row and ``B`` and ``D`` gates below it, one poly
+pad a finger, each device on its own pad level, joined by a gate strap on met1 a level (ports
+``GA`` to ``GD``). Straps are as tall as a via so that a bus can land on them. Each source and drain strip carries a met1 strap
 with a via to a met2 riser. Above the row, the risers reach a source track and then a ``DA``
 track on met1; below it, the mirror image holds a source track and a ``DB`` track. Every shape
 above the row has its mirror image below, so the two drains see the same wiring. Short gates
 widen the strips, so that neighbouring gate pads keep the poly spacing.
+
+With more than one row, the tracks and straps of each net are joined by a met2 bus beside the rows:
+nets contacted above a row on the left, nets contacted below it on the right, and ``S`` on both
+sides. The buses sit over the dummy fingers and, where there are many, beyond the row ends, and
+the ring moves out to keep its clearance from the track ends. Rows are spaced so that facing
+risers of neighbouring rows keep the met2 spacing.
 
 A ring is a closed tap band with contacts on li and met1 along every side, labelled ``B``. The
 cell's abutment box lies on the ring's outer edge, and an ``ntap`` ring sits in an n-well that
@@ -100,11 +116,18 @@ ring         the fingers equal the dict's; a flood fill from outside, over the t
              diagonally, so shapes that meet at a corner do not close the ring); and each side
              beyond the channels carries a tap contact joined to the label ``B`` through tap, li
              and met1
+centroid     the fingers equal the dict's, and the area-weighted centroid of every device's
+             channel shapes, named by its gate net and summed in integer grid units, equals
+             every other device's exactly
 ============ ==================================================================================
 
-``make check-dummies`` and ``make check-ring`` run them on every catalogue cell. Each planted
-fault in ``tests/faults`` (a deleted ring segment, a missing dummy) must make one of them fail,
-which signoff's ``faults`` check confirms.
+The centroid test applies where the dict's pattern puts all devices on one centroid (``ABBA``,
+``AABBBBAA``, ``ABBA/BAAB``, the quad). For any other pattern, such as ``AB``, it prints that the
+pattern states no common centroid and judges nothing.
+
+``make check-dummies``, ``make check-ring`` and ``make check-centroid`` run them on every catalogue
+cell. Each planted fault in ``tests/faults`` (a deleted ring segment, a missing dummy, a finger
+shifted by one grid unit) must make one of them fail, which signoff's ``faults`` check confirms.
 
 Kit tables
 ----------

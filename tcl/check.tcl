@@ -1,4 +1,4 @@
-# Usage: tclsh tcl/check.tcl dummies|ring CATALOGUE_FILE LAYOUT.mag [WORK_FOLDER]
+# Usage: tclsh tcl/check.tcl dummies|ring|centroid CATALOGUE_FILE LAYOUT.mag [WORK_FOLDER]
 lappend auto_path [file dirname [file normalize [info script]]]
 package require delta
 
@@ -8,12 +8,12 @@ proc stop {kind cell message} {
 }
 
 if {[llength $argv] ni {3 4}} {
-    puts stderr "usage: tclsh tcl/check.tcl dummies|ring CATALOGUE_FILE LAYOUT.mag \[WORK_FOLDER\]"
+    puts stderr "usage: tclsh tcl/check.tcl dummies|ring|centroid CATALOGUE_FILE LAYOUT.mag \[WORK_FOLDER\]"
     exit 2
 }
 lassign $argv kind source layout work
 set cell [file rootname [file tail $layout]]
-if {$kind ni {dummies ring}} {
+if {$kind ni {dummies ring centroid}} {
     stop $kind $cell "no such test"
 }
 if {$work eq ""} {
@@ -25,6 +25,10 @@ if {[catch {::delta::spec::validate [::delta::spec::read_file $source]} spec]} {
     stop $kind $cell "$source: $spec"
 }
 set kit [dict get $spec kit]
+if {$kind eq "centroid" && ![::delta::check::common_centroid $spec]} {
+    puts "centroid test n/a $cell: pattern [dict get $spec pattern] states no common centroid"
+    exit 0
+}
 
 # FLATTEN AND EXTRACT
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -55,7 +59,7 @@ if {[catch {
         set problems [::delta::check::dummies $spec $devices]
     } else {
         set flat [::delta::check::read_mag [file join $work ${cell}_flat.mag]]
-        set problems [::delta::check::ring $spec $flat $devices]
+        set problems [::delta::check::$kind $spec $flat $devices]
     }
 } message]} {
     stop $kind $cell $message

@@ -3,9 +3,9 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set checks [file join $cases sky130A checks]
 
 # Runs the own check on a case layout; returns {exit-code output}.
-proc own_check {kind case} {
+proc own_check {kind case {dict nmos_abba}} {
     set command [list [info nameofexecutable] [file join $::root tcl check.tcl] $kind \
-        [file join $::checks nmos_abba.tcl] [file join $::checks $case.mag] [scratch check-$kind-$case]]
+        [file join $::checks $dict.tcl] [file join $::checks $case.mag] [scratch check-$kind-$case]]
     set code [catch {exec {*}$command 2>@1} output]
     return [list $code $output]
 }
@@ -38,6 +38,38 @@ dict for {case outcome} $expected {
         list $code [string match "*$ring_says*" $output]
     } -result [list $ring_code 1]
 }
+
+# CENTROID
+set expected {
+    nmos_cc      nmos_cc   {0 {centroid test pass}}
+    cc_shift_a   nmos_cc   {1 {centroid of GB at (503.000, 481.000) differs from GA at (503.250, 481.000)}}
+    cc_shift_b   nmos_cc   {1 {centroid of GB at (503.250, 481.000) differs from GA at (503.000, 481.000)}}
+    pmos_quad    pmos_quad {0 {centroid test pass}}
+    quad_shift_c pmos_quad {1 {centroid of GC at (819.250, 861.000) differs from GA}}
+    ring_only    nmos_cc   {1 {fingers by gate net are {}}}
+    empty        nmos_cc   {1 {_flat.ext: missing}}
+    garbled      nmos_cc   {1 {FAIL garbled}}
+    does_not_exist nmos_cc {1 {is missing}}
+    nmos_abba    nmos_cc   {1 {fingers by gate net are}}
+}
+foreach {case dict outcome} $expected {
+    lassign $outcome want says
+    test check-centroid-$case "centroid test on $case against $dict" -body {
+        lassign [own_check centroid $case $dict] code output
+        list $code [string match "*$says*" $output]
+    } -result [list $want 1]
+}
+
+test check-centroid-not-cc "a pattern with no common centroid is reported as such" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $root catalogue sky130A nmos_ab_min.tcl]]]
+    ::delta::check::common_centroid $spec
+} -result 0
+
+test check-centroid-patterns "common centroid read from the dict's pattern" -body {
+    lmap pattern {ABBA AABBBBAA ABBA/BAAB AABB/AABB AABBCCDD/DDCCBBAA AABBCCDD/AABBCCDD} {
+        ::delta::check::common_centroid [dict create rows [lmap row [split $pattern /] {split $row ""}]]
+    }
+} -result {1 1 1 0 1 0}
 
 # READERS
 proc write_scratch {name text} {

@@ -28,24 +28,25 @@ foreach path [lsort [glob [file join $root catalogue sky130A *.tcl]]] {
     set text [::delta::emit::spice $cell $spec $path]
     lassign [read_subckt $text] ports gates
 
+    set quad [string match *C* [dict get $spec pattern]]
     test emit-ports-$cell "$cell ports in the plan's order" -body {
         set ports
-    } -result {DA DB GA GB S B}
+    } -result [expr {$quad ? {DA DB DC DD GA GB GC GD S B} : {DA DB GA GB S B}}]
 
     test emit-width-$cell "$cell device widths add up to W" -body {
         set W [dict get $spec W]
-        list [expr {abs([dict get $gates GA width] - $W) < 1e-9}] \
-            [expr {abs([dict get $gates GB width] - $W) < 1e-9}]
-    } -result {1 1}
+        lmap gate [expr {$quad ? {GA GB GC GD} : {GA GB}}] {
+            expr {abs([dict get $gates $gate width] - $W) < 1e-9}
+        }
+    } -result [expr {$quad ? {1 1 1 1} : {1 1}}]
 
     test emit-length-$cell "$cell every finger has length L" -body {
-        lsort -unique [concat [dict get $gates GA lengths] [dict get $gates GB lengths] \
-            [dict get $gates B lengths]]
+        lsort -unique [concat {*}[lmap gate [dict keys $gates] {dict get $gates $gate lengths}]]
     } -result [list [::delta::grid::show [dict get $spec L]]]
 
-    test emit-dummies-$cell "$cell one dummy instance a dummy finger" -body {
+    test emit-dummies-$cell "$cell one dummy instance a dummy finger, at both ends of every row" -body {
         dict get $gates B count
-    } -result [expr {2 * [dict get $spec dummies]}]
+    } -result [expr {2 * [dict get $spec dummies] * [llength [split [dict get $spec pattern] /]]}]
 
     test emit-no-m-$cell "$cell no m= on any instance" -body {
         regexp -nocase {\sm=} $text
@@ -62,7 +63,7 @@ test emit-width-catches "summed width catches a finger of the wrong width" -body
 } -result 3
 
 test emit-symbol-pins "symbol pins follow the port order" -body {
-    set text [::delta::emit::symbol cell $::delta::pair::ports]
+    set text [::delta::emit::symbol cell [::delta::pair::ports {A B}]]
     regexp -all -inline {name=(\S+) dir=inout} $text
 } -result {{name=DA dir=inout} DA {name=DB dir=inout} DB {name=GA dir=inout} GA {name=GB dir=inout} GB {name=S dir=inout} S {name=B dir=inout} B}
 

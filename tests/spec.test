@@ -23,6 +23,10 @@ set bad {
     device_not_in_kit   {key device: value 'nfet_g5v0d10v5': not a device of kit sky130A}
     nokit               {key kit: value 'nokit': not a kit of this library}
     pattern_parity      {key pattern: value 'ABAB': sources and drains cannot alternate}
+    parity_second_row   {key pattern: value 'ABBA/ABAB': sources and drains cannot alternate in row ABAB}
+    rows_differ         {key pattern: value 'ABBA/BA': rows differ in length}
+    three_devices       {key pattern: value 'ABC': devices must be A and B, or A, B, C and D}
+    unequal_counts      {key pattern: value 'ABB': devices have unequal finger counts}
     no_dummies          {key dummies: value '0': must be a whole number of 1 or more}
     wrong_ring          {key ring: value 'ntap': nfet_01v8 sits in a body tapped by ptap}
     given_twice         {key W: value '8': given twice}

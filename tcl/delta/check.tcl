@@ -119,10 +119,10 @@ proc ::delta::check::read_mag {path} {
 
 # The inventory that a dict states: fingers by gate net, dummies at each row end, rows.
 proc ::delta::check::inventory {spec} {
-    set rows [llength [split [dict get $spec pattern] /]]
+    set rows [llength [dict get $spec rows]]
     set dummies [dict get $spec dummies]
     set gates [dict create B [expr {2 * $dummies * $rows}]]
-    foreach letter [lsort -unique [dict get $spec sequence]] {
+    foreach letter [dict get $spec letters] {
         dict set gates G$letter [dict get $spec fingers]
     }
     return [dict create rows $rows dummies $dummies gates $gates]
@@ -375,6 +375,102 @@ proc ::delta::check::ring {spec layout devices} {
         }
         if {$joined == 0} {
             lappend problems "the $side side carries no $contact joined to B"
+        }
+    }
+    return $problems
+}
+
+# True when the dict's pattern puts every device's finger centroid on one point.
+proc ::delta::check::common_centroid {spec} {
+    set sx [dict create]
+    set sy [dict create]
+    set row 0
+    foreach sequence [dict get $spec rows] {
+        set index 0
+        foreach letter $sequence {
+            dict incr sx $letter $index
+            dict incr sy $letter $row
+            incr index
+        }
+        incr row
+    }
+    return [expr {[llength [lsort -unique [dict values $sx]]] == 1 && \
+        [llength [lsort -unique [dict values $sy]]] == 1}]
+}
+
+# Area-weighted centroid of each device's channels, as exact sums {area sum_2x sum_2y} in grid
+# units; the channel of a device is the channel shape under its extraction point and all
+# channel shapes of its type that touch it.
+proc ::delta::check::centroids {layout devices types} {
+    set rects [dict get $layout rects]
+    set sums [dict create]
+    foreach device $devices {
+        lassign $device model x y sub gate
+        if {$gate eq "B"} continue
+        set found 0
+        foreach type $types {
+            if {![dict exists $rects $type]} continue
+            set pool [dict get $rects $type]
+            foreach rect $pool {
+                lassign $rect x0 y0 x1 y1
+                if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} continue
+            set channel [list $rect]
+            set grown 1
+            while {$grown} {
+                set grown 0
+                foreach other $pool {
+                    if {$other in $channel} continue
+                    foreach member $channel {
+                        if {[touch $member $other]} {
+                            lappend channel $other
+                            set grown 1
+                            break
+                        }
+                    }
+                }
+            }
+            break
+        }
+        if {!$found} {
+            error "no channel shape under the device of $gate at ($x, $y)"
+        }
+        lassign [expr {[dict exists $sums $gate] ? [dict get $sums $gate] : {0 0 0}}] area sx sy
+        foreach rect $channel {
+            lassign $rect x0 y0 x1 y1
+            set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+            incr area $a
+            set sx [expr {$sx + $a * ($x0 + $x1)}]
+            set sy [expr {$sy + $a * ($y0 + $y1)}]
+        }
+        dict set sums $gate [list $area $sx $sy]
+    }
+    return $sums
+}
+
+# Every device's centroid coincides exactly with every other's. Returns problems.
+proc ::delta::check::centroid {spec layout devices} {
+    set saved [dict get [::delta::kit::get [dict get $spec kit]] saved]
+    set problems {}
+    set stated [dict get [inventory $spec] gates]
+    set found [count_gates $devices]
+    if {![same_counts $found $stated]} {
+        return [list "fingers by gate net are {$found}, the dict states {$stated}"]
+    }
+    set sums [centroids $layout $devices [dict get $saved channel]]
+    set nets [lsort [dict keys $sums]]
+    set reference [lindex $nets 0]
+    lassign [dict get $sums $reference] area sx sy
+    foreach net [lrange $nets 1 end] {
+        lassign [dict get $sums $net] other ox oy
+        if {$sx * $other != $ox * $area || $sy * $other != $oy * $area} {
+            lappend problems [format "centroid of %s at (%.3f, %.3f) differs from %s at (%.3f, %.3f) grid units" \
+                $net [expr {$ox / 2.0 / $other}] [expr {$oy / 2.0 / $other}] \
+                $reference [expr {$sx / 2.0 / $area}] [expr {$sy / 2.0 / $area}]]
         }
     }
     return $problems

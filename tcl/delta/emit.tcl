@@ -15,40 +15,48 @@ proc ::delta::emit::spice {cell spec source} {
     set kit [dict get $spec kit]
     set device [::delta::kit::device $kit [dict get $spec device]]
     set model [dict get $device model]
-    set row [::delta::row::nets [dict get $spec sequence] [dict get $spec dummies]]
-    set strips [dict get $row strips]
     set size "w=[::delta::grid::show [dict get $spec finger_W]] l=[::delta::grid::show [dict get $spec L]]"
 
     set lines [list "* $cell: [dict get $spec primitive] on $kit, written by delta from $source" \
-        ".subckt $cell $::delta::pair::ports"]
-    set k 0
+        ".subckt $cell [::delta::pair::ports [dict get $spec letters]]"]
     set serial [dict create]
-    foreach finger [dict get $row fingers] {
-        lassign $finger kind letter gate
-        set left [lindex $strips $k]
-        set right [lindex $strips $k+1]
-        foreach rail {B S} {
-            if {$left eq $rail && $right ne $rail} {
-                lassign [list $right $left] left right
-                break
+    foreach sequence [dict get $spec rows] {
+        set row [::delta::row::nets $sequence [dict get $spec dummies]]
+        set strips [dict get $row strips]
+        set k 0
+        foreach finger [dict get $row fingers] {
+            lassign $finger kind letter gate
+            set left [lindex $strips $k]
+            set right [lindex $strips $k+1]
+            foreach rail {B S} {
+                if {$left eq $rail && $right ne $rail} {
+                    lassign [list $right $left] left right
+                    break
+                }
+                if {$right eq $rail} break
             }
-            if {$right eq $rail} break
+            set name [expr {$kind eq "dummy" ? "DUM" : $letter}]
+            dict incr serial $name
+            lappend lines "X$name[dict get $serial $name] $left $gate $right B $model $size"
+            incr k
         }
-        set name [expr {$kind eq "dummy" ? "DUM" : $letter}]
-        dict incr serial $name
-        set index [dict get $serial $name]
-        lappend lines "X$name$index $left $gate $right B $model $size"
-        incr k
     }
     lappend lines ".ends $cell"
     return [join $lines \n]\n
 }
 
-# xschem symbol with the pins in port order: gates left, drains right, source top, body bottom.
+# xschem symbol with the pins in port order: gates left, drains right, S on top, B at the bottom.
 proc ::delta::emit::symbol {cell ports} {
-    set places {
-        DA {60 -20 l} DB {60 20 l} GA {-60 -20 r} GB {-60 20 r}
-        S {0 -60 t} B {0 60 b}
+    set gates [lsearch -all -inline $ports G*]
+    set drains [lsearch -all -inline $ports D*]
+    set step [expr {80 / (2 * [llength $gates])}]
+    set places [dict create S {0 -60 t} B {0 60 b}]
+    set index 0
+    foreach gate $gates drain $drains {
+        set y [expr {-40 + $step * (2 * $index + 1)}]
+        dict set places $gate [list -60 $y r]
+        dict set places $drain [list 60 $y l]
+        incr index
     }
     set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" \
         "K {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \

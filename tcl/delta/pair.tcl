@@ -1,9 +1,110 @@
-namespace eval ::delta::pair {
-    variable ports {DA DB GA GB S B}
+namespace eval ::delta::pair {}
+
+proc ::delta::pair::ports {letters} {
+    return [concat [lmap letter $letters {string cat D $letter}] \
+        [lmap letter $letters {string cat G $letter}] S B]
 }
 
-# Layout of a one-row pair: A gates are contacted above the row and B gates below, and every
-# track above has its mirror image below, so DA and DB see the same wiring.
+# A and C gates are contacted above their row, B and D below it, each device on its own pad
+# level. Every track above has its mirror image below, so the drains see the same wiring.
+proc ::delta::pair::sides {letters} {
+    set top {}
+    set bottom {}
+    foreach {even odd} $letters {
+        lappend top $even
+        lappend bottom $odd
+    }
+    return [list $top $bottom]
+}
+
+# One row at y = 0 .. W with its pads, straps, risers and track rows. Returns the shapes and
+# the m1 lines as {net side y0 y1}, whose x span is set by the caller.
+proc ::delta::pair::unit {rules polarity sequence dummies W L letters} {
+    lassign [sides $letters] top bottom
+    set row [::delta::row::nets $sequence $dummies]
+    set strips [dict get $row strips]
+    set shapes [::delta::row::draw $rules $polarity $row $W $L]
+    set above {}
+    set below {}
+    set lines {}
+
+    # GATES
+    set k 0
+    foreach finger [dict get $row fingers] {
+        lassign $finger kind letter net
+        if {$kind eq "dummy"} {
+            lappend above {*}[::delta::route::pad $rules $W $L $k 0 0]
+        } elseif {$letter in $top} {
+            lappend above {*}[::delta::route::pad $rules $W $L $k [lsearch $top $letter] 1]
+        } else {
+            lappend below {*}[::delta::route::pad $rules $W $L $k [lsearch $bottom $letter] 1]
+        }
+        incr k
+    }
+    foreach side {top bottom} {
+        set level 0
+        foreach letter [set $side] {
+            lassign [::delta::route::strap $rules $W $level 0 0] - - y0 - y1
+            lappend lines [list G$letter $side $y0 $y1]
+            incr level
+        }
+    }
+
+    # SOURCE AND DRAIN TRACKS
+    set rows_top [::delta::route::track_rows $rules $W [llength $top] [expr {1 + [llength $top]}]]
+    set rows_bottom [::delta::route::track_rows $rules $W [llength $bottom] [expr {1 + [llength $bottom]}]]
+    lappend lines [list S top {*}[lindex $rows_top 0]] [list S bottom {*}[lindex $rows_bottom 0]]
+    foreach letter $top {
+        lappend lines [list D$letter top {*}[lindex $rows_top [expr {1 + [lsearch $top $letter]}]]]
+    }
+    foreach letter $bottom {
+        lappend lines [list D$letter bottom {*}[lindex $rows_bottom [expr {1 + [lsearch $bottom $letter]}]]]
+    }
+    set k 0
+    foreach net $strips {
+        if {$net ne "B"} {
+            lappend shapes {*}[::delta::route::strip_via $rules $W $L $k]
+            set letter [string range $net 1 end]
+            if {$net eq "S"} {
+                lappend above {*}[::delta::route::riser $rules $W $L $k [lindex $rows_top 0]]
+                lappend below {*}[::delta::route::riser $rules $W $L $k [lindex $rows_bottom 0]]
+            } elseif {$letter in $top} {
+                lappend above {*}[::delta::route::riser $rules $W $L $k \
+                    [lindex $rows_top [expr {1 + [lsearch $top $letter]}]]]
+            } else {
+                lappend below {*}[::delta::route::riser $rules $W $L $k \
+                    [lindex $rows_bottom [expr {1 + [lsearch $bottom $letter]}]]]
+            }
+        }
+        incr k
+    }
+    lappend shapes {*}$above {*}[::delta::route::mirror $below $W]
+
+    # Bottom lines are mirrored about the row's axis.
+    set placed {}
+    foreach line $lines {
+        lassign $line net side y0 y1
+        if {$side eq "bottom"} {
+            lassign [list [expr {$W - $y1}] [expr {$W - $y0}]] y0 y1
+        }
+        lappend placed [list $net $side $y0 $y1]
+    }
+    set y_top [tcl::mathfunc::max {*}[lmap line $placed {lindex $line 3}]]
+    set y_bottom [tcl::mathfunc::min {*}[lmap line $placed {lindex $line 2}]]
+    return [dict create shapes $shapes lines $placed strips [llength $strips] \
+        extent [list $y_bottom $y_top] diff_x1 [lindex $shapes 0 3]]
+}
+
+proc ::delta::pair::shift {shapes dy} {
+    return [lmap shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        list $layer $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]
+    }]
+}
+
+# Layout of a pair or quad in one or more rows, the first row of the pattern on top. Rows are
+# joined by m2 buses beside them: nets contacted above a row on the left, below it on the right,
+# and S on both sides.
 proc ::delta::pair::layout {spec} {
     set kit [dict get $spec kit]
     set rules [::delta::kit::rules $kit]
@@ -12,83 +113,118 @@ proc ::delta::pair::layout {spec} {
     set W [::delta::grid::units [dict get $spec finger_W] W]
     set L [::delta::grid::units [dict get $spec L] L]
     set dummies [dict get $spec dummies]
-    set row [::delta::row::nets [dict get $spec sequence] $dummies]
-    set fingers [dict get $row fingers]
-    set strips [dict get $row strips]
-    set count [llength $fingers]
-    set first $dummies
-    set last [expr {[llength $strips] - 1 - $dummies}]
+    set letters [dict get $spec letters]
+    set rows [dict get $spec rows]
     dict with rules {}
 
-    set shapes [::delta::row::draw $rules $polarity $row $W $L]
+    # ROWS
+    set units {}
+    foreach sequence $rows {
+        lappend units [unit $rules $polarity $sequence $dummies $W $L $letters]
+    }
+    lassign [dict get [lindex $units 0] extent] y_bottom y_top
+    # Risers overhang their track's via, so rows keep the m2 spacing between facing risers.
+    set overhang [expr {$m2_via_enc_long - $via1_border}]
+    set pitch_y [expr {$y_top - $y_bottom + max($m1_space, $m2_space + 2 * $overhang)}]
+    set count [llength $rows]
+    set first $dummies
+    set last [expr {[dict get [lindex $units 0] strips] - 1 - $dummies}]
+    set shapes {}
+    set lines {}
+    set offsets {}
+    set index 0
+    foreach unit $units {
+        set dy [expr {($count - 1 - $index) * $pitch_y}]
+        lappend offsets $dy
+        lappend shapes {*}[shift [dict get $unit shapes] $dy]
+        foreach line [dict get $unit lines] {
+            lassign $line net side y0 y1
+            lappend lines [list $net $side [expr {$y0 + $dy}] [expr {$y1 + $dy}] $index]
+        }
+        incr index
+    }
+
+    # LINES AND BUSES
+    lassign [::delta::route::span $rules $L $first $last] span_x0 span_x1
+    lassign [sides $letters] top bottom
+    set left [concat S [lmap l $top {string cat D $l}] [lmap l $top {string cat G $l}]]
+    set right [concat S [lmap l $bottom {string cat D $l}] [lmap l $bottom {string cat G $l}]]
+    set bus_pitch [expr {$via1 + 2 * $via1_border + $m2_space}]
+    set reach [expr {$via1 / 2 + $m1_via_enc_long}]
+    set centre_first [::delta::row::strip_centre $rules $L $first]
+    set centre_last [::delta::row::strip_centre $rules $L $last]
+    set rects [dict create]
+    set placed {}
+    foreach line $lines {
+        lassign $line net side y0 y1 row
+        set x0 $span_x0
+        set x1 $span_x1
+        if {$count > 1} {
+            if {$net in $left && ($net eq "S" || $side eq "top")} {
+                set x0 [expr {$centre_first - (1 + [lsearch $left $net]) * $bus_pitch - $reach}]
+            }
+            if {$net in $right && ($net eq "S" || $side eq "bottom")} {
+                set x1 [expr {$centre_last + (1 + [lsearch $right $net]) * $bus_pitch + $reach}]
+            }
+        }
+        set rect [list m1 $x0 $y0 $x1 $y1]
+        lappend shapes $rect
+        dict lappend rects $net $rect
+        lappend placed [list $net $side $row $rect]
+    }
+    if {$count > 1} {
+        foreach {side nets sign centre} [list left $left -1 $centre_first right $right 1 $centre_last] {
+            set index 1
+            foreach net $nets {
+                set crossing [dict get $rects $net]
+                set y0 [tcl::mathfunc::min {*}[lmap r $crossing {lindex $r 2}]]
+                set y1 [tcl::mathfunc::max {*}[lmap r $crossing {lindex $r 4}]]
+                set x [expr {$centre + $sign * $index * $bus_pitch}]
+                set landed [lmap r $crossing {
+                    expr {[lindex $r 1] <= $x - $reach && [lindex $r 3] >= $x + $reach ? $r : [continue]}
+                }]
+                lappend shapes {*}[::delta::route::bus $rules $x [expr {$y0 - $overhang}] \
+                    [expr {$y1 + $overhang}] $landed]
+                incr index
+            }
+        }
+    }
+
+    # LABELS ON THE TOP ROW
     set labels {}
-
-    # GATES
-    set above {}
-    set below {}
-    set k 0
-    foreach finger $fingers {
-        lassign $finger kind letter net
-        switch -- $net {
-            GA { lappend above {*}[::delta::route::pad $rules $W $L $k 1] }
-            GB { lappend below {*}[::delta::route::pad $rules $W $L $k 1] }
-            default { lappend above {*}[::delta::route::pad $rules $W $L $k 0] }
-        }
-        incr k
-    }
-    set strap_a [::delta::route::strap $rules $W $L $first $last]
-    set strap_b [lindex [::delta::route::mirror [list $strap_a] $W] 0]
-    lappend above $strap_a
-    lappend shapes {*}$above {*}[::delta::route::mirror $below $W] $strap_b
-    lappend labels [list GA {*}$strap_a] [list GB {*}$strap_b]
-
-    # SOURCE AND DRAIN TRACKS
-    set rows [::delta::route::track_rows $rules $W 2]
-    set k 0
-    foreach net $strips {
-        switch -- $net {
-            S {
-                lappend shapes {*}[::delta::route::strip_via $rules $W $L $k]
-                set riser [::delta::route::riser $rules $W $L $k [lindex $rows 0]]
-                lappend shapes {*}$riser {*}[::delta::route::mirror $riser $W]
-            }
-            DA {
-                lappend shapes {*}[::delta::route::strip_via $rules $W $L $k]
-                lappend shapes {*}[::delta::route::riser $rules $W $L $k [lindex $rows 1]]
-            }
-            DB {
-                lappend shapes {*}[::delta::route::strip_via $rules $W $L $k]
-                lappend shapes {*}[::delta::route::mirror \
-                    [::delta::route::riser $rules $W $L $k [lindex $rows 1]] $W]
+    foreach net [lrange [ports $letters] 0 end-1] {
+        foreach line $placed {
+            lassign $line name side row rect
+            if {$name eq $net && $row == 0 && ($net ne "S" || $side eq "top")} {
+                lappend labels [list $net {*}$rect]
+                break
             }
         }
-        incr k
     }
-    set source [::delta::route::track $rules $L [lindex $rows 0] $first $last]
-    set drain [::delta::route::track $rules $L [lindex $rows 1] $first $last]
-    lappend shapes $source $drain {*}[::delta::route::mirror [list $source $drain] $W]
-    lappend labels [list S {*}$source] [list DA {*}$drain] \
-        [list DB {*}[lindex [::delta::route::mirror [list $drain] $W] 0]]
 
-    # DUMMIES TO THE RING
-    set diff_x1 [lindex [lindex $shapes 0] 3]
-    set inner_x0 [expr {-$diff_tap}]
-    set inner_x1 [expr {$diff_x1 + $diff_tap}]
+    # RING, AND DUMMIES TO IT
+    set all_x [concat [lmap s $shapes {lindex $s 1}] [lmap s $shapes {lindex $s 3}]]
+    set diff_x1 [dict get [lindex $units 0] diff_x1]
+    set inner_x0 [expr {min(-$diff_tap, [tcl::mathfunc::min {*}$all_x] - $ring_clearance)}]
+    set inner_x1 [expr {max($diff_x1 + $diff_tap, [tcl::mathfunc::max {*}$all_x] + $ring_clearance)}]
     set li_low [expr {$diff_cont_enc - $li_cont_enc_long}]
     set pad_y0 [expr {[::delta::route::pad_base $rules $W] - $li_cont_enc_long}]
     set pad_y1 [expr {$pad_y0 + $cont + 2 * $li_cont_enc_long}]
     set reach_left [expr {[::delta::row::strip_centre $rules $L [expr {$first - 1}]] + $cont / 2}]
     set reach_right [expr {[::delta::row::strip_centre $rules $L [expr {$last + 1}]] - $cont / 2}]
-    lappend shapes [list li $inner_x0 $li_low $reach_left [expr {$W - $li_low}]]
-    lappend shapes [list li $reach_right $li_low $inner_x1 [expr {$W - $li_low}]]
+    set fingers [expr {[dict get [lindex $units 0] strips] - 1}]
     lassign [::delta::row::gate_span $rules $L [expr {$first - 1}]] gx0 gx1
-    lappend shapes [list li $inner_x0 $pad_y0 [expr {$gx0 + $L / 2 - $cont / 2 + $cont}] $pad_y1]
-    lassign [::delta::row::gate_span $rules $L [expr {$count - $dummies}]] gx0 gx1
-    lappend shapes [list li [expr {$gx0 + $L / 2 - $cont / 2}] $pad_y0 $inner_x1 $pad_y1]
-
-    # RING
-    set inner_y1 [expr {[lindex $rows 1 1] + $ring_clearance}]
-    set box [list $inner_x0 [expr {$W - $inner_y1}] $inner_x1 $inner_y1]
+    set pad_left [expr {$gx0 + $L / 2 - $cont / 2 + $cont}]
+    lassign [::delta::row::gate_span $rules $L [expr {$fingers - $dummies}]] gx0 gx1
+    set pad_right [expr {$gx0 + $L / 2 - $cont / 2}]
+    foreach dy $offsets {
+        lappend shapes [list li $inner_x0 [expr {$li_low + $dy}] $reach_left [expr {$W - $li_low + $dy}]]
+        lappend shapes [list li $reach_right [expr {$li_low + $dy}] $inner_x1 [expr {$W - $li_low + $dy}]]
+        lappend shapes [list li $inner_x0 [expr {$pad_y0 + $dy}] $pad_left [expr {$pad_y1 + $dy}]]
+        lappend shapes [list li $pad_right [expr {$pad_y0 + $dy}] $inner_x1 [expr {$pad_y1 + $dy}]]
+    }
+    set box [list $inner_x0 [expr {$y_bottom - $ring_clearance}] $inner_x1 \
+        [expr {[lindex $offsets 0] + $y_top + $ring_clearance}]]
     set ring [dict get $spec ring]
     if {$ring eq "none"} {
         set outer $box
@@ -98,6 +234,5 @@ proc ::delta::pair::layout {spec} {
         lappend labels [list B {*}[dict get $drawn label]]
         set outer [dict get $drawn outer]
     }
-
-    return [dict create shapes $shapes labels $labels box $outer ports [set [namespace current]::ports]]
+    return [dict create shapes $shapes labels $labels box $outer ports [ports $letters]]
 }

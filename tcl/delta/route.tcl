@@ -1,20 +1,27 @@
 namespace eval ::delta::route {}
 
-# Height of the top contact of a gate pad above the diffusion edge at y = W.
-proc ::delta::route::pad_base {rules W} {
+# Height of the gate contacts of pad level 0 above the diffusion edge at y = W.
+proc ::delta::route::pad_base {rules W {level 0}} {
     dict with rules {}
     set li_top [expr {$W - ($diff_cont_enc - $li_cont_enc_long)}]
-    return [expr {max($W + $polycont_diff, $li_top + $li_space + $li_cont_enc_long)}]
+    set base [expr {max($W + $polycont_diff, $li_top + $li_space + $li_cont_enc_long)}]
+    return [expr {$base + $level * [level_pitch $rules]}]
+}
+
+# Gate pads of different devices sit at different levels, one strap a level.
+proc ::delta::route::level_pitch {rules} {
+    dict with rules {}
+    return [expr {max($cont + 2 * $li_cont_enc_long + $li_space, $cont + 2 * [strap_margin $rules] + $m1_space)}]
 }
 
 # Poly pad, contact and li on the top end of gate k. A device pad also gets an mcon.
-proc ::delta::route::pad {rules W L k with_mcon} {
+proc ::delta::route::pad {rules W L k level with_mcon} {
     dict with rules {}
     lassign [::delta::row::gate_span $rules $L $k] gx0 gx1
     set centre [expr {$gx0 + $L / 2}]
     set px0 [expr {$centre - $cont / 2}]
     set px1 [expr {$px0 + $cont}]
-    set py0 [pad_base $rules $W]
+    set py0 [pad_base $rules $W $level]
     set py1 [expr {$py0 + $cont}]
     set shapes {}
     lappend shapes [::delta::row::rect poly [expr {min($gx0, $px0 - $poly_cont_enc)}] \
@@ -30,12 +37,18 @@ proc ::delta::route::pad {rules W L k with_mcon} {
     return $shapes
 }
 
-# Gate strap on m1 over the pads, as long as the tracks from strip k0 to strip k1.
-proc ::delta::route::strap {rules W L k0 k1} {
+# Gate strap on m1 over the pads of one level, from x0 to x1. It is as tall as a via, so that
+# a bus can land on it.
+proc ::delta::route::strap {rules W level x0 x1} {
     dict with rules {}
-    set py0 [pad_base $rules $W]
-    lassign [track $rules $L {0 0} $k0 $k1] layer x0 - x1
-    return [::delta::row::rect m1 $x0 [expr {$py0 - $m1_mcon_enc}] $x1 [expr {$py0 + $cont + $m1_mcon_enc}]]
+    set margin [strap_margin $rules]
+    set py0 [pad_base $rules $W $level]
+    return [::delta::row::rect m1 $x0 [expr {$py0 - $margin}] $x1 [expr {$py0 + $cont + $margin}]]
+}
+
+proc ::delta::route::strap_margin {rules} {
+    dict with rules {}
+    return [expr {max($m1_mcon_enc, ($via1 + 2 * $via1_border - $cont + 1) / 2)}]
 }
 
 # m1 and via1 on strip k, within the diffusion's height.
@@ -56,10 +69,10 @@ proc ::delta::route::strip_via {rules W L k} {
     return $shapes
 }
 
-# Track rows above the strap, lowest first: a list of {y0 y1}.
-proc ::delta::route::track_rows {rules W count} {
+# Track rows above the straps of the given number of pad levels, lowest first: {y0 y1} each.
+proc ::delta::route::track_rows {rules W levels count} {
     dict with rules {}
-    set y [expr {[pad_base $rules $W] + $cont + $m1_mcon_enc + $m1_space}]
+    set y [expr {[pad_base $rules $W [expr {$levels - 1}]] + $cont + [strap_margin $rules] + $m1_space}]
     set height [expr {$via1 + 2 * $via1_border}]
     set rows {}
     for {set i 0} {$i < $count} {incr i} {
@@ -83,14 +96,32 @@ proc ::delta::route::riser {rules W L k row} {
         [::delta::row::rect via1 [expr {$centre - $half}] $y0 [expr {$centre + $half}] $y1]]
 }
 
-proc ::delta::route::track {rules L row k0 k1} {
+# x span of a track whose vias sit at strips k0 to k1.
+proc ::delta::route::span {rules L k0 k1} {
     dict with rules {}
+    set reach [expr {$via1 / 2 + $m1_via_enc_long}]
+    return [list [expr {[::delta::row::strip_centre $rules $L $k0] - $reach}] \
+        [expr {[::delta::row::strip_centre $rules $L $k1] + $reach}]]
+}
+
+# m1 track on row {y0 y1} from x0 to x1.
+proc ::delta::route::track {row x0 x1} {
     lassign $row y0 y1
-    set half [expr {$via1 / 2 + $via1_border}]
-    set reach [expr {$half - $via1_border + $m1_via_enc_long}]
-    set x0 [expr {[::delta::row::strip_centre $rules $L $k0] - $reach}]
-    set x1 [expr {[::delta::row::strip_centre $rules $L $k1] + $reach}]
     return [::delta::row::rect m1 $x0 $y0 $x1 $y1]
+}
+
+# m2 bus centred on x from y0 to y1, with a via onto each m1 rectangle in crossings.
+proc ::delta::route::bus {rules x y0 y1 crossings} {
+    dict with rules {}
+    set half [expr {$via1 / 2 + $via1_border}]
+    set shapes [list [::delta::row::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]]
+    foreach rect $crossings {
+        lassign $rect layer - ry0 - ry1
+        set middle [expr {($ry0 + $ry1) / 2}]
+        lappend shapes [::delta::row::rect via1 [expr {$x - $half}] [expr {$middle - $half}] \
+            [expr {$x + $half}] [expr {$middle - $half + 2 * $half}]]
+    }
+    return $shapes
 }
 
 # Mirror shapes about the row's axis y = W / 2.

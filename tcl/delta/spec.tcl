@@ -43,7 +43,7 @@ proc ::delta::spec::positive_integer {key value} {
     }
 }
 
-# Checks one dict and returns it with derived keys added (finger_W, sequence).
+# Checks one dict and returns it with derived keys added (finger_W, letters, rows).
 proc ::delta::spec::validate {spec} {
     variable keys
     variable rings
@@ -118,53 +118,59 @@ proc ::delta::spec::validate_pair {spec info} {
         fail ring $ring "$device sits in a body tapped by [dict get $info body]"
     }
 
+    lassign [pattern_rows $pattern $fingers] letters rows
     dict set spec finger_W [format %.3f $finger_W]
-    dict set spec sequence [pattern_sequence $pattern {A B} $fingers]
+    dict set spec letters $letters
+    dict set spec rows $rows
     return $spec
 }
 
-# Repeats a one-row pattern until every device has its fingers, and checks that sources and
-# drains can alternate along it.
-proc ::delta::spec::pattern_sequence {pattern letters fingers} {
-    if {[string first / $pattern] >= 0} {
-        fail pattern $pattern "the pair draws one row; common-centroid rows are not built yet"
-    }
-    if {![regexp {^[A-Z]+$} $pattern]} {
-        fail pattern $pattern "must be capital letters, one a finger"
+# Splits the pattern into rows and repeats every row until each device has its fingers. Devices
+# are A and B (a pair) or A to D (a quad), every row must hold the same number of fingers, and
+# along each row sources and drains must be able to alternate.
+proc ::delta::spec::pattern_rows {pattern fingers} {
+    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
+        fail pattern $pattern "must be rows of capital letters, one a finger, separated by /"
     }
     set counts [dict create]
-    foreach letter [split $pattern ""] {
-        if {$letter ni $letters} {
-            fail pattern $pattern "letter $letter is not a device (devices: [join $letters {, }])"
-        }
+    foreach letter [split [string map {/ ""} $pattern] ""] {
         dict incr counts $letter
     }
-    foreach letter $letters {
-        if {![dict exists $counts $letter]} {
-            fail pattern $pattern "device $letter has no finger"
-        }
+    set letters [lsort [dict keys $counts]]
+    if {$letters ni {{A B} {A B C D}}} {
+        fail pattern $pattern "devices must be A and B, or A, B, C and D (found [join $letters {, }])"
     }
-    set per [dict get $counts [lindex $letters 0]]
+    set per [dict get $counts A]
     foreach letter $letters {
         if {[dict get $counts $letter] != $per} {
             fail pattern $pattern "devices have unequal finger counts"
         }
     }
+    set texts [split $pattern /]
+    foreach text $texts {
+        if {[string length $text] != [string length [lindex $texts 0]]} {
+            fail pattern $pattern "rows differ in length"
+        }
+    }
     if {$fingers % $per != 0} {
         fail fingers $fingers "pattern $pattern holds $per fingers a device per repeat, and $fingers is no multiple of $per"
     }
-    set sequence [split [string repeat $pattern [expr {$fingers / $per}]] ""]
 
-    # Every change of device must fall on a source strip, so all changes need one parity.
-    set parity ""
-    for {set strip 1} {$strip < [llength $sequence]} {incr strip} {
-        if {[lindex $sequence $strip-1] ne [lindex $sequence $strip]} {
-            if {$parity eq ""} {
-                set parity [expr {$strip % 2}]
-            } elseif {$parity != $strip % 2} {
-                fail pattern $pattern "sources and drains cannot alternate: device changes fall on strips of both parities"
+    set rows {}
+    foreach text $texts {
+        set sequence [split [string repeat $text [expr {$fingers / $per}]] ""]
+        # Every change of device must fall on a source strip, so all changes need one parity.
+        set parity ""
+        for {set strip 1} {$strip < [llength $sequence]} {incr strip} {
+            if {[lindex $sequence $strip-1] ne [lindex $sequence $strip]} {
+                if {$parity eq ""} {
+                    set parity [expr {$strip % 2}]
+                } elseif {$parity != $strip % 2} {
+                    fail pattern $pattern "sources and drains cannot alternate in row $text: device changes fall on strips of both parities"
+                }
             }
         }
+        lappend rows $sequence
     }
-    return $sequence
+    return [list $letters $rows]
 }

@@ -1,9 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798172755
+timestamp 1798173333
 << checkpaint >>
-rect -1386 -1630 2392 2030
+rect -1386 -1633 2392 2033
 << nmos >>
 rect 58 0 158 400
 rect 216 0 316 400
@@ -49,30 +49,30 @@ rect 644 8 678 392
 rect 802 8 836 392
 rect 960 8 994 392
 << psubdiff >>
-rect -126 751 500 770
-rect 501 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 500 717
-rect 501 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 -264 -54 664
-rect 1060 664 1132 698
-rect -126 -298 -54 -264
-rect 1060 -264 1079 664
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect -126 754 500 773
+rect 501 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 500 720
+rect 501 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 -267 -54 667
+rect 1060 667 1132 701
+rect -126 -301 -54 -267
+rect 1060 -267 1079 667
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << psubdiffcont >>
-rect -20 717 500 751
-rect 501 717 1026 751
-rect -107 -264 -73 664
-rect 1079 -264 1113 664
-rect -20 -351 1026 -317
+rect -20 720 500 754
+rect 501 720 1026 754
+rect -107 -267 -73 667
+rect 1079 -267 1113 667
+rect -20 -354 1026 -320
 << poly >>
 rect 58 492 158 508
 rect 58 458 91 492
@@ -112,15 +112,15 @@ rect 881 458 915 492
 rect 407 -92 441 -58
 rect 565 -92 599 -58
 << locali >>
-rect -126 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 508 -54 664
-rect 1060 664 1132 698
-rect 1060 508 1079 664
+rect -126 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 508 -54 667
+rect 1060 667 1132 701
+rect 1060 508 1079 667
 rect -73 492 125 508
 rect -73 458 91 492
 rect -73 442 125 458
@@ -149,22 +149,22 @@ rect 802 -8 836 -2
 rect 960 392 1079 408
 rect 994 8 1079 392
 rect 960 -8 1079 8
-rect -73 -264 -54 -8
+rect -73 -267 -54 -8
 rect 407 -58 441 -42
 rect 407 -108 441 -92
 rect 565 -58 599 -42
 rect 565 -108 599 -92
-rect -126 -298 -54 -264
-rect 1060 -264 1079 -8
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect -126 -301 -54 -267
+rect 1060 -267 1079 -8
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << viali >>
-rect -20 717 1026 751
-rect -107 -264 -73 664
+rect -20 720 1026 754
+rect -107 -267 -73 667
 rect 249 458 283 492
 rect 723 458 757 492
 rect 170 392 204 402
@@ -184,28 +184,28 @@ rect 802 8 836 392
 rect 802 -2 836 8
 rect 407 -92 441 -58
 rect 565 -92 599 -58
-rect 1079 -264 1113 664
-rect -20 -351 1026 -317
+rect 1079 -267 1113 667
+rect -20 -354 1026 -320
 << metal1 >>
-rect -126 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 -264 -54 664
-rect 1060 664 1132 698
-rect 155 606 161 658
-rect 213 606 793 658
-rect 845 606 851 658
-rect 155 526 319 578
-rect 371 526 635 578
-rect 687 526 851 578
-rect 155 492 851 498
+rect -126 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 -267 -54 667
+rect 1060 667 1132 701
+rect 155 609 161 661
+rect 213 609 793 661
+rect 845 609 851 661
+rect 155 529 319 581
+rect 371 529 635 581
+rect 687 529 851 581
+rect 155 492 851 501
 rect 155 458 249 492
 rect 283 458 723 492
 rect 757 458 851 492
-rect 155 452 851 458
+rect 155 449 851 458
 rect 158 402 216 408
 rect 158 -2 161 402
 rect 213 -2 216 402
@@ -226,29 +226,29 @@ rect 790 402 848 408
 rect 790 -2 793 402
 rect 845 -2 848 402
 rect 790 -8 848 -2
-rect 155 -58 851 -52
+rect 155 -58 851 -49
 rect 155 -92 407 -58
 rect 441 -92 565 -58
 rect 599 -92 851 -58
-rect 155 -98 851 -92
-rect 155 -178 319 -126
-rect 371 -178 635 -126
-rect 687 -178 851 -126
-rect 155 -258 477 -206
-rect 529 -258 851 -206
-rect -126 -298 -54 -264
-rect 1060 -264 1079 664
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect 155 -101 851 -92
+rect 155 -181 319 -129
+rect 371 -181 635 -129
+rect 687 -181 851 -129
+rect 155 -261 477 -209
+rect 529 -261 851 -209
+rect -126 -301 -54 -267
+rect 1060 -267 1079 667
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << via1 >>
-rect 161 606 213 658
-rect 793 606 845 658
-rect 319 526 371 578
-rect 635 526 687 578
+rect 161 609 213 661
+rect 793 609 845 661
+rect 319 529 371 581
+rect 635 529 687 581
 rect 161 -2 170 402
 rect 170 -2 204 402
 rect 204 -2 213 402
@@ -264,41 +264,41 @@ rect 678 -2 687 402
 rect 793 -2 802 402
 rect 802 -2 836 402
 rect 836 -2 845 402
-rect 319 -178 371 -126
-rect 635 -178 687 -126
-rect 477 -258 529 -206
+rect 319 -181 371 -129
+rect 635 -181 687 -129
+rect 477 -261 529 -209
 << metal2 >>
-rect 161 658 213 664
-rect 161 402 213 606
-rect 793 658 845 664
+rect 161 661 213 667
+rect 161 402 213 609
+rect 793 661 845 667
 rect 161 -8 213 -2
-rect 319 578 371 584
-rect 319 402 371 526
-rect 635 578 687 584
-rect 319 -126 371 -2
-rect 319 -184 371 -178
+rect 319 581 371 587
+rect 319 402 371 529
+rect 635 581 687 587
+rect 319 -129 371 -2
+rect 319 -187 371 -181
 rect 477 402 529 408
-rect 477 -206 529 -2
-rect 635 402 687 526
-rect 635 -126 687 -2
-rect 793 402 845 606
+rect 477 -209 529 -2
+rect 635 402 687 529
+rect 635 -129 687 -2
+rect 793 402 845 609
 rect 793 -8 845 -2
-rect 635 -184 687 -178
-rect 477 -264 529 -258
+rect 635 -187 687 -181
+rect 477 -267 529 -261
 << labels >>
-rlabel metal1 155 606 851 658 0 DA
+rlabel metal1 155 609 851 661 0 DA
 port 1 nsew
-rlabel metal1 155 -258 851 -206 0 DB
+rlabel metal1 155 -261 851 -209 0 DB
 port 2 nsew
-rlabel metal1 155 452 851 498 0 GA
+rlabel metal1 155 449 851 501 0 GA
 port 3 nsew
-rlabel metal1 155 -98 851 -52 0 GB
+rlabel metal1 155 -101 851 -49 0 GB
 port 4 nsew
-rlabel metal1 155 526 851 578 0 S
+rlabel metal1 155 529 851 581 0 S
 port 5 nsew
-rlabel metal1 -126 -370 1132 -298 0 B
+rlabel metal1 -126 -373 1132 -301 0 B
 port 6 nsew
 << properties >>
-string FIXED_BBOX -126 -370 1132 770
+string FIXED_BBOX -126 -373 1132 773
 string generated_by tests/cases/sky130A/checks/make_cases.tcl
 << end >>

@@ -1,8 +1,9 @@
-# Writes the own checks' test layouts from a clean build of nmos_abba:
-#   tclsh tests/cases/sky130A/checks/make_cases.tcl build/sky130A/nmos_abba.mag
-# Each case changes the clean layout in one place; the coordinates are those of that build.
+# Writes the own checks' test layouts from a clean build of nmos_abba, nmos_cc and pmos_quad:
+#   tclsh tests/cases/sky130A/checks/make_cases.tcl build/sky130A
+# Each case changes a clean layout in one place. The coordinates are those of the build the
+# cases were written from; an edit that no longer finds its shape stops the script.
 set here [file dirname [file normalize [info script]]]
-lassign $argv clean
+lassign $argv build
 
 proc load_mag {path} {
     set channel [open $path]
@@ -28,8 +29,8 @@ proc subtract {a box} {
     return $out
 }
 
-# Applies edits {cut TYPES BOX} {delete TYPE RECT} {retype TYPE RECT NEWTYPE} {keep TYPES}
-# to the lines.
+# Applies edits {cut TYPES BOX} {add TYPE RECT} {delete TYPE RECT} {retype TYPE RECT NEWTYPE}
+# {keep TYPES} to the lines.
 proc edit {lines edits} {
     set sections [dict create]
     set order {}
@@ -58,13 +59,23 @@ proc edit {lines edits} {
         switch -- [lindex $change 0] {
             cut {
                 lassign $change - types box
+                set touched 0
                 foreach type $types {
                     set kept {}
                     foreach rect [dict get $sections $type] {
-                        lappend kept {*}[subtract $rect $box]
+                        set pieces [subtract $rect $box]
+                        if {$pieces ne [list $rect]} {
+                            set touched 1
+                        }
+                        lappend kept {*}$pieces
                     }
                     dict set sections $type $kept
                 }
+                if {!$touched} { error "cut $box finds no $types" }
+            }
+            add {
+                lassign $change - type rect
+                dict lappend sections $type $rect
             }
             delete {
                 lassign $change - type rect
@@ -109,16 +120,35 @@ proc write {name text} {
     close $channel
 }
 
-set lines [load_mag $clean]
+# Moves one channel one grid unit to the right, and the diffusion beside it with it.
+proc shift {channel diffusion rect} {
+    lassign $rect x0 y0 x1 y1
+    set left [list $x0 $y0 [expr {$x0 + 1}] $y1]
+    set right [list $x1 $y0 [expr {$x1 + 1}] $y1]
+    return [list [list cut $channel $left] [list add $diffusion $left] \
+        [list cut $diffusion $right] [list add $channel $right]]
+}
+
+# DUMMIES AND RING, FROM NMOS_ABBA
+set lines [load_mag [file join $build nmos_abba.mag]]
 set taps {psubdiff psubdiffcont}
 write nmos_abba [edit $lines {}]
 write no_left_dummy [edit $lines {{delete nmos {58 0 158 400}}}]
 write no_right_dummy [edit $lines {{delete nmos {848 0 948 400}}}]
 write dummy_gate_floating [edit $lines {{cut locali {-54 442 0 508}}}]
 write gap_left [edit $lines [list [list cut $taps {-126 200 -54 201}]]]
-write gap_top [edit $lines [list [list cut $taps {500 698 501 770}]]]
-write no_contacts_left [edit $lines {{retype psubdiffcont {-107 -264 -73 664} psubdiff}}]
-write no_contacts_right [edit $lines {{retype psubdiffcont {1079 -264 1113 664} psubdiff}}]
+write gap_top [edit $lines [list [list cut $taps {500 701 501 773}]]]
+write no_contacts_left [edit $lines {{retype psubdiffcont {-107 -267 -73 667} psubdiff}}]
+write no_contacts_right [edit $lines {{retype psubdiffcont {1079 -267 1113 667} psubdiff}}]
 write no_ring_label [edit [lsearch -all -inline -not -regexp $lines { B$}] {}]
 write ring_only [edit [lsearch -all -inline -not -regexp $lines {^rlabel .* [DGS][AB]?$}] \
     [list [list keep [concat $taps locali viali metal1]]]]
+
+# CENTROID, FROM NMOS_CC AND PMOS_QUAD
+set lines [load_mag [file join $build nmos_cc.mag]]
+write nmos_cc [edit $lines {}]
+write cc_shift_a [edit $lines [shift nmos ndiff {216 762 316 962}]]
+write cc_shift_b [edit $lines [shift nmos ndiff {216 0 316 200}]]
+set lines [load_mag [file join $build pmos_quad.mag]]
+write pmos_quad [edit $lines {}]
+write quad_shift_c [edit $lines [shift pmos pdiff {690 0 790 400}]]

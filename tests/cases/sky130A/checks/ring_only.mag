@@ -1,39 +1,39 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798172755
+timestamp 1798173333
 << psubdiff >>
-rect -126 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 -264 -54 664
-rect 1060 664 1132 698
-rect -126 -298 -54 -264
-rect 1060 -264 1079 664
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect -126 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 -267 -54 667
+rect 1060 667 1132 701
+rect -126 -301 -54 -267
+rect 1060 -267 1079 667
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << psubdiffcont >>
-rect -20 717 1026 751
-rect -107 -264 -73 664
-rect 1079 -264 1113 664
-rect -20 -351 1026 -317
+rect -20 720 1026 754
+rect -107 -267 -73 667
+rect 1079 -267 1113 667
+rect -20 -354 1026 -320
 << locali >>
-rect -126 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 508 -54 664
-rect 1060 664 1132 698
-rect 1060 508 1079 664
+rect -126 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 508 -54 667
+rect 1060 667 1132 701
+rect 1060 508 1079 667
 rect -73 492 125 508
 rect -73 458 91 492
 rect -73 442 125 458
@@ -62,22 +62,22 @@ rect 802 -8 836 -2
 rect 960 392 1079 408
 rect 994 8 1079 392
 rect 960 -8 1079 8
-rect -73 -264 -54 -8
+rect -73 -267 -54 -8
 rect 407 -58 441 -42
 rect 407 -108 441 -92
 rect 565 -58 599 -42
 rect 565 -108 599 -92
-rect -126 -298 -54 -264
-rect 1060 -264 1079 -8
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect -126 -301 -54 -267
+rect 1060 -267 1079 -8
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << viali >>
-rect -20 717 1026 751
-rect -107 -264 -73 664
+rect -20 720 1026 754
+rect -107 -267 -73 667
 rect 249 458 283 492
 rect 723 458 757 492
 rect 170 392 204 402
@@ -97,28 +97,28 @@ rect 802 8 836 392
 rect 802 -2 836 8
 rect 407 -92 441 -58
 rect 565 -92 599 -58
-rect 1079 -264 1113 664
-rect -20 -351 1026 -317
+rect 1079 -267 1113 667
+rect -20 -354 1026 -320
 << metal1 >>
-rect -126 751 1132 770
-rect -126 717 -20 751
-rect 1026 717 1132 751
-rect -126 698 1132 717
-rect -126 664 -54 698
-rect -126 -264 -107 664
-rect -73 -264 -54 664
-rect 1060 664 1132 698
-rect 155 606 161 658
-rect 213 606 793 658
-rect 845 606 851 658
-rect 155 526 319 578
-rect 371 526 635 578
-rect 687 526 851 578
-rect 155 492 851 498
+rect -126 754 1132 773
+rect -126 720 -20 754
+rect 1026 720 1132 754
+rect -126 701 1132 720
+rect -126 667 -54 701
+rect -126 -267 -107 667
+rect -73 -267 -54 667
+rect 1060 667 1132 701
+rect 155 609 161 661
+rect 213 609 793 661
+rect 845 609 851 661
+rect 155 529 319 581
+rect 371 529 635 581
+rect 687 529 851 581
+rect 155 492 851 501
 rect 155 458 249 492
 rect 283 458 723 492
 rect 757 458 851 492
-rect 155 452 851 458
+rect 155 449 851 458
 rect 158 402 216 408
 rect 158 -2 161 402
 rect 213 -2 216 402
@@ -139,33 +139,33 @@ rect 790 402 848 408
 rect 790 -2 793 402
 rect 845 -2 848 402
 rect 790 -8 848 -2
-rect 155 -58 851 -52
+rect 155 -58 851 -49
 rect 155 -92 407 -58
 rect 441 -92 565 -58
 rect 599 -92 851 -58
-rect 155 -98 851 -92
-rect 155 -178 319 -126
-rect 371 -178 635 -126
-rect 687 -178 851 -126
-rect 155 -258 477 -206
-rect 529 -258 851 -206
-rect -126 -298 -54 -264
-rect 1060 -264 1079 664
-rect 1113 -264 1132 664
-rect 1060 -298 1132 -264
-rect -126 -317 1132 -298
-rect -126 -351 -20 -317
-rect 1026 -351 1132 -317
-rect -126 -370 1132 -351
+rect 155 -101 851 -92
+rect 155 -181 319 -129
+rect 371 -181 635 -129
+rect 687 -181 851 -129
+rect 155 -261 477 -209
+rect 529 -261 851 -209
+rect -126 -301 -54 -267
+rect 1060 -267 1079 667
+rect 1113 -267 1132 667
+rect 1060 -301 1132 -267
+rect -126 -320 1132 -301
+rect -126 -354 -20 -320
+rect 1026 -354 1132 -320
+rect -126 -373 1132 -354
 << labels >>
 port 1 nsew
 port 2 nsew
 port 3 nsew
 port 4 nsew
 port 5 nsew
-rlabel metal1 -126 -370 1132 -298 0 B
+rlabel metal1 -126 -373 1132 -301 0 B
 port 6 nsew
 << properties >>
-string FIXED_BBOX -126 -370 1132 770
+string FIXED_BBOX -126 -373 1132 773
 string generated_by tests/cases/sky130A/checks/make_cases.tcl
 << end >>

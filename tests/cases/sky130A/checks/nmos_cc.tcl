@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_01v8
+W 4
+L 0.5
+fingers 4
+pattern ABBA/BAAB
+dummies 1
+ring ptap

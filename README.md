@@ -8,7 +8,8 @@ from the dict, apart from the drawing, so LVS compares two independent descripti
 
 The library's first user will be a fully differential recycling folded-cascode OTA with a 4-bit
 bias trim on SKY130 1.8 V devices. Today the library holds the drawing core on sky130A, the
-one-row differential pair (ABBA form), its abutted arrays and the own dummies and ring tests.
+differential pair in ABBA and common-centroid forms, the common-centroid quad, their abutted
+arrays, and the own dummies, ring and centroid tests.
 Everything else of the plan is listed, with its reason, in `signoff/pending`.
 
 ## Commands
@@ -49,16 +50,21 @@ in `tclsh` with tcltest, and `tests/all.tcl` ends on the line `N passed, N faile
 | `nmos_abba` | nfet_01v8 | 4 | 0.5 | 2 | ABBA | ptap |
 | `pmos_abba` | pfet_01v8 | 8 | 1 | 4 | AABBBBAA | ntap |
 | `nmos_ab_min` | nfet_01v8 | 0.42 | 0.15 | 1 | AB | ptap |
+| `nmos_cc` | nfet_01v8 | 4 | 0.5 | 4 | ABBA/BAAB | ptap |
+| `pmos_quad` | pfet_01v8 | 8 | 0.5 | 4 | AABBCCDD/DDCCBBAA | ntap |
 
-Each has one dummy finger at both row ends, and each has its 2 x 2 abutted array `CELL_abut`. The
-figures below come from `signoff run signoff/prims_sky130.toml` on 2026-12-25, in which drc, lvs
-and pex passed for all six cells and both planted faults were caught.
+W is the total width of one device and L its length. Each cell has one dummy finger at both ends
+of every row, and each has its 2 x 2 abutted array `CELL_abut`. The figures below come from
+`signoff run signoff/prims_sky130.toml` on 2026-12-25, in which drc, lvs and pex passed for all ten
+cells and the three planted faults were caught.
 
 | cell | area (um2) | wiring capacitance (fF) | `_abut` area (um2) | `_abut` wiring (fF) |
 |---|---|---|---|---|
-| `nmos_abba` | 38.91 | 7.67 | 149.47 | 30.46 |
-| `pmos_abba` | 89.75 | 31.24 | 344.10 | 116.91 |
-| `nmos_ab_min` | 16.43 | 2.89 | 61.72 | 11.39 |
+| `nmos_abba` | 39.11 | 7.71 | 150.24 | 30.65 |
+| `pmos_abba` | 90.19 | 31.39 | 345.85 | 117.49 |
+| `nmos_ab_min` | 16.54 | 2.92 | 62.16 | 11.51 |
+| `nmos_cc` | 63.73 | 17.63 | 246.95 | 70.21 |
+| `pmos_quad` | 175.74 | 72.73 | 683.92 | 280.32 |
 
 The dict, the drawing rules and the primitives are described in `doc/library.rst`, and the
 findings of the plan's design reviews with the tests that cover them in `doc/design_review.rst`.
