@@ -11,6 +11,8 @@ CELLS := $(patsubst catalogue/%.tcl,build/%.mag,$(CATALOGUE))
 
 all: signoff
 
+include benches/benches.mk
+
 cells: $(CELLS)
 
 # One run writes the cell's .mag, .gds, .spice and .sym together.

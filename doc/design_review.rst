@@ -55,8 +55,10 @@ First review
        cannot read.
      - Each bench is an xschem testbench netlisted to a plain deck with ``{vdd}``; a committed
        script derives the CACE templates.
-     - signoff ``spec`` on the plain decks and a template regeneration test. Not built yet
-       (pending ``delta:cace``).
+     - The pair bench is built this way: ``make benches`` netlists ``pair_tb.sch`` into the plain
+       deck that signoff ``spec`` runs, and test ``pair-deck-regenerated`` holds the committed
+       deck to a fresh netlist. The OTA benches and the CACE templates are not built yet
+       (pending ``delta:benches``, ``delta:cace``).
    * - R6
      - high
      - Recycling mirrors drawn as cascode mirrors add four devices that the schematic lacks, and W

@@ -41,8 +41,8 @@ proc extract_cell {cell folder} {
     return [file join $folder extracted $cell.spice]
 }
 
-# The files of one section of the combined model library, as .lib would read them. Through .lib,
-# ngspice parses the whole library and takes about 5 s a run; the section's own files take 0.3 s.
+# One section of the combined model library, written out as .lib would read it. ngspice takes
+# about 5 s a run to read the library through .lib and 0.3 s to read the section's own files.
 proc model_lines {section} {
     set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set text [read_text [file join $folder sky130.lib.spice]]
@@ -71,8 +71,8 @@ proc ngspice_run {name text} {
     return [list $code $output]
 }
 
-# The "name = number" lines of a run as a dict. A non-zero exit, an error or a failed measure
-# is an error here.
+# The "name = number" lines of a run as a dict. A non-zero exit, an ngspice error or a failed
+# measure raises an error.
 proc figures {name text} {
     lassign [ngspice_run $name $text] code output
     if {$code} {

@@ -66,5 +66,22 @@ cells and the three planted faults were caught.
 | `nmos_cc` | 63.73 | 17.63 | 246.95 | 70.21 |
 | `pmos_quad` | 175.74 | 72.73 | 683.92 | 280.32 |
 
+## Pair bench
+
+`benches/pair/pair_tb.sch` is an xschem testbench that `make benches` netlists into the plain
+ngspice deck `benches/pair/pair_tb.spice`, which signoff runs as the bench `pair` on the extracted
+`nmos_cc`. The drains are held at 1.2 V, the gates at VDD / 2 and the tail carries 20 uA. A DC
+sweep of the differential gate voltage finds the offset, and two AC runs at 1 MHz at that balance
+point give the drain capacitances.
+
+| figure | row | limit | result | run |
+|---|---|---|---|---|
+| `cd_mismatch_pct` | `pair_drain_balance` | at most 2 % | 0.076 % worst (ff_m40) | `signoff run signoff/prims_sky130.toml`, 2026-12-25 |
+| `vos_mv`, sigma of 30 samples at tt | `pair_offset_sigma` (stretch) | at most 2 mV | 4.97 mV, not met | the same run |
+
+The ABBA form of one finger a letter gives `nmos_abba` a 60 % drain mismatch in the same bench,
+because `DA` holds both end strips of the row. Its tests compare the AC capacitance with the
+charge of a 50 mV step (within 10 %) and read a planted 2 mV offset on either gate.
+
 The dict, the drawing rules and the primitives are described in `doc/library.rst`, and the
 findings of the plan's design reviews with the tests that cover them in `doc/design_review.rst`.
