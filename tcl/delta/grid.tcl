@@ -17,6 +17,12 @@ proc ::delta::grid::units {um {what length}} {
     return $whole
 }
 
+# An area in um2 to square internal units, rounded up.
+proc ::delta::grid::area_units {um2} {
+    variable step_um
+    return [expr {int(ceil($um2 / ($step_um * $step_um) - 1e-6))}]
+}
+
 proc ::delta::grid::on_grid {um} {
     variable step_um
     set steps [expr {$um / $step_um}]

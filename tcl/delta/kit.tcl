@@ -33,11 +33,15 @@ proc ::delta::kit::device {kit name} {
     return [dict get $devices $name]
 }
 
-# Rule values of a kit in internal units.
+# Rule values of a kit in internal units; areas (rules named *_area, in um2) in square units.
 proc ::delta::kit::rules {kit} {
     set out [dict create]
-    dict for {rule um} [dict get [get $kit] rules] {
-        dict set out $rule [::delta::grid::units $um "rule $rule"]
+    dict for {rule value} [dict get [get $kit] rules] {
+        if {[string match *_area $rule]} {
+            dict set out $rule [::delta::grid::area_units $value]
+        } else {
+            dict set out $rule [::delta::grid::units $value "rule $rule"]
+        }
     }
     return $out
 }

@@ -123,9 +123,9 @@ proc ::delta::pair::layout {spec} {
         lappend units [unit $rules $polarity $sequence $dummies $W $L $letters]
     }
     lassign [dict get [lindex $units 0] extent] y_bottom y_top
-    # Risers overhang their track's via, so rows keep the m2 spacing between facing risers.
-    set overhang [expr {$m2_via_enc_long - $via1_border}]
-    set pitch_y [expr {$y_top - $y_bottom + max($m1_space, $m2_space + 2 * $overhang)}]
+    # Risers overhang their track's via, so rows keep the high spacing between facing risers.
+    set overhang [expr {$high_via_enc_long - $via_border}]
+    set pitch_y [expr {$y_top - $y_bottom + max($low_space, $high_space + 2 * $overhang)}]
     set count [llength $rows]
     set first $dummies
     set last [expr {[dict get [lindex $units 0] strips] - 1 - $dummies}]
@@ -149,8 +149,8 @@ proc ::delta::pair::layout {spec} {
     lassign [sides $letters] top bottom
     set left [concat S [lmap l $top {string cat D $l}] [lmap l $top {string cat G $l}]]
     set right [concat S [lmap l $bottom {string cat D $l}] [lmap l $bottom {string cat G $l}]]
-    set bus_pitch [expr {$via1 + 2 * $via1_border + $m2_space}]
-    set reach [expr {$via1 / 2 + $m1_via_enc_long}]
+    set bus_pitch [expr {$via + 2 * $via_border + $high_space}]
+    set reach [expr {$via / 2 + $low_via_enc_long}]
     set centre_first [::delta::row::strip_centre $rules $L $first]
     set centre_last [::delta::row::strip_centre $rules $L $last]
     set rects [dict create]
@@ -167,7 +167,7 @@ proc ::delta::pair::layout {spec} {
                 set x1 [expr {$centre_last + (1 + [lsearch $right $net]) * $bus_pitch + $reach}]
             }
         }
-        set rect [list m1 $x0 $y0 $x1 $y1]
+        set rect [list low $x0 $y0 $x1 $y1]
         lappend shapes $rect
         dict lappend rects $net $rect
         lappend placed [list $net $side $row $rect]
@@ -207,21 +207,23 @@ proc ::delta::pair::layout {spec} {
     set diff_x1 [dict get [lindex $units 0] diff_x1]
     set inner_x0 [expr {min(-$diff_tap, [tcl::mathfunc::min {*}$all_x] - $ring_clearance)}]
     set inner_x1 [expr {max($diff_x1 + $diff_tap, [tcl::mathfunc::max {*}$all_x] + $ring_clearance)}]
-    set li_low [expr {$diff_cont_enc - $li_cont_enc_long}]
-    set pad_y0 [expr {[::delta::route::pad_base $rules $W] - $li_cont_enc_long}]
-    set pad_y1 [expr {$pad_y0 + $cont + 2 * $li_cont_enc_long}]
-    set reach_left [expr {[::delta::row::strip_centre $rules $L [expr {$first - 1}]] + $cont / 2}]
-    set reach_right [expr {[::delta::row::strip_centre $rules $L [expr {$last + 1}]] - $cont / 2}]
+    set sizes [::delta::row::sizes $rules]
+    set local_low [dict get $sizes local_low]
+    set column [dict get $sizes local_column]
+    set pad_width [dict get $sizes pad_local_w]
+    lassign [::delta::route::pad_local_span $rules $W] pad_y0 pad_y1
+    set reach_left [expr {[::delta::row::strip_centre $rules $L [expr {$first - 1}]] - $column / 2 + $column}]
+    set reach_right [expr {[::delta::row::strip_centre $rules $L [expr {$last + 1}]] - $column / 2}]
     set fingers [expr {[dict get [lindex $units 0] strips] - 1}]
     lassign [::delta::row::gate_span $rules $L [expr {$first - 1}]] gx0 gx1
-    set pad_left [expr {$gx0 + $L / 2 - $cont / 2 + $cont}]
+    set pad_left [expr {$gx0 + $L / 2 - $pad_width / 2 + $pad_width}]
     lassign [::delta::row::gate_span $rules $L [expr {$fingers - $dummies}]] gx0 gx1
-    set pad_right [expr {$gx0 + $L / 2 - $cont / 2}]
+    set pad_right [expr {$gx0 + $L / 2 - $pad_width / 2}]
     foreach dy $offsets {
-        lappend shapes [list li $inner_x0 [expr {$li_low + $dy}] $reach_left [expr {$W - $li_low + $dy}]]
-        lappend shapes [list li $reach_right [expr {$li_low + $dy}] $inner_x1 [expr {$W - $li_low + $dy}]]
-        lappend shapes [list li $inner_x0 [expr {$pad_y0 + $dy}] $pad_left [expr {$pad_y1 + $dy}]]
-        lappend shapes [list li $pad_right [expr {$pad_y0 + $dy}] $inner_x1 [expr {$pad_y1 + $dy}]]
+        lappend shapes [list local $inner_x0 [expr {$local_low + $dy}] $reach_left [expr {$W - $local_low + $dy}]]
+        lappend shapes [list local $reach_right [expr {$local_low + $dy}] $inner_x1 [expr {$W - $local_low + $dy}]]
+        lappend shapes [list local $inner_x0 [expr {$pad_y0 + $dy}] $pad_left [expr {$pad_y1 + $dy}]]
+        lappend shapes [list local $pad_right [expr {$pad_y0 + $dy}] $inner_x1 [expr {$pad_y1 + $dy}]]
     }
     set box [list $inner_x0 [expr {$y_bottom - $ring_clearance}] $inner_x1 \
         [expr {[lindex $offsets 0] + $y_top + $ring_clearance}]]

@@ -35,12 +35,38 @@ proc ::delta::row::nets {sequence dummies} {
     return [dict create fingers $fingers strips $strips]
 }
 
-# Strip width: a contact column between gates, widened where neighbouring gate pads would
-# otherwise come closer than the poly spacing.
-proc ::delta::row::geometry {rules L} {
+# Sizes that follow from the kit's rules, in internal units. The routing stack is local (the
+# layer contacts land on), cut, low, via and high; a cut or via is drawn as its cut grown by
+# its border, as Magic draws it.
+proc ::delta::row::sizes {rules} {
     dict with rules {}
+    set cut_area [expr {$cut + 2 * $cut_border}]
+    set via_area [expr {$via + 2 * $via_border}]
+    set local_column [expr {max($cont, $cut_area + 2 * max(0, $local_cut_enc_long - $cut_border))}]
+    set low_column [expr {max($cut_area + 2 * max(0, $low_cut_enc_long - $cut_border), \
+        $via_area + 2 * max(0, $low_via_enc - $via_border))}]
+    set pad_local_w [expr {max($cont, $cut_area + 2 * max(0, $local_cut_enc - $cut_border))}]
+    set pad_local_h [expr {max($cont + 2 * $local_cont_enc_long, \
+        $cut_area + 2 * max(0, $local_cut_enc_long - $cut_border), \
+        ($local_area + $pad_local_w - 1) / $pad_local_w)}]
+    set pad_local_h [expr {$pad_local_h + ($pad_local_h - $cont) % 2}]
+    set strap_h [expr {max($cut_area + 2 * max(0, $low_cut_enc - $cut_border), $via_area, $low_width)}]
+    set strap_h [expr {$strap_h + ($strap_h - $cont) % 2}]
+    return [dict create cut_area $cut_area via_area $via_area local_column $local_column \
+        low_column $low_column pad_local_w $pad_local_w pad_local_h $pad_local_h strap_h $strap_h \
+        local_low [expr {$diff_cont_enc - $local_cont_enc_long}]]
+}
+
+# Strip width: a contact column between gates, widened where neighbouring gate pads or the
+# metal over neighbouring strips would come closer than their spacing.
+proc ::delta::row::geometry {rules L} {
+    set sizes [sizes $rules]
+    dict with rules {}
+    dict with sizes {}
     set pad_w [expr {max($L, $cont + 2 * $poly_cont_enc)}]
-    set strip [expr {max($cont + 2 * max($cont_gate, $diff_cont_enc_long), $pad_w + $poly_space - $L)}]
+    set strip [expr {max($cont + 2 * max($cont_gate, $diff_cont_enc_long), $pad_w + $poly_space - $L, \
+        $local_column + $local_space - $L, $pad_local_w + $local_space - $L, \
+        $low_column + $low_space - $L, $via_area + $high_space - $L)}]
     return [dict create strip $strip pitch [expr {$strip + $L}] pad_w $pad_w]
 }
 
@@ -49,22 +75,28 @@ proc ::delta::row::rect {layer x0 y0 x1 y1} {
         [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
+# A rectangle of the given width centred on x.
+proc ::delta::row::centred {layer x width y0 y1} {
+    set x0 [expr {$x - $width / 2}]
+    return [rect $layer $x0 $y0 [expr {$x0 + $width}] $y1]
+}
+
 # Diffusion, gates and contact columns of one row; the row's diffusion spans y = 0 .. W.
 proc ::delta::row::draw {rules polarity row W L} {
+    set sizes [sizes $rules]
     dict with rules {}
     set geometry [geometry $rules $L]
     dict with geometry {}
     set count [llength [dict get $row fingers]]
+    set local_low [dict get $sizes local_low]
     set shapes {}
 
     lappend shapes [rect ${polarity}diff 0 0 [expr {$count * $pitch + $strip}] $W]
-    set li_low [expr {$diff_cont_enc - $li_cont_enc_long}]
     set index 0
     foreach net [dict get $row strips] {
-        set x0 [expr {$index * $pitch + ($strip - $cont) / 2}]
-        set x1 [expr {$x0 + $cont}]
-        lappend shapes [rect ${polarity}dcont $x0 $diff_cont_enc $x1 [expr {$W - $diff_cont_enc}]]
-        lappend shapes [rect li $x0 $li_low $x1 [expr {$W - $li_low}]]
+        set centre [strip_centre $rules $L $index]
+        lappend shapes [centred ${polarity}dcont $centre $cont $diff_cont_enc [expr {$W - $diff_cont_enc}]]
+        lappend shapes [centred local $centre [dict get $sizes local_column] $local_low [expr {$W - $local_low}]]
         incr index
     }
     set index 0

@@ -15,6 +15,8 @@ dict set table devices cap_mim_m3_1 {
 }
 
 # MAGIC LAYERS
+# The routing stack: contacts land on li (local), mcon (cut) joins it to met1 (low), and via1
+# joins met1 to met2 (high).
 dict set table layers {
     ndiff ndiff  nfet nfet  ndcont ndc
     pdiff pdiff  pfet pfet  pdcont pdc
@@ -22,12 +24,12 @@ dict set table layers {
     ntap nsd  ntapcont nsc
     well nwell
     poly poly  polycont pc
-    li locali  mcon mcon
-    m1 metal1  via1 via1  m2 metal2
+    local locali  cut mcon  low metal1  via via1  high metal2
 }
 
 # RULES
 dict set table rules cont 0.17                  ;# licon.1
+dict set table rules cont_space 0.17            ;# licon.2
 dict set table rules cont_gate 0.055            ;# licon.11
 dict set table rules diff_cont_enc 0.04         ;# licon.5a
 dict set table rules diff_cont_enc_long 0.06    ;# licon.5c
@@ -38,31 +40,35 @@ dict set table rules polycont_diff 0.19         ;# licon.14
 dict set table rules poly_space 0.21            ;# poly.2
 dict set table rules poly_diff 0.075            ;# poly.4
 dict set table rules poly_endcap 0.13           ;# poly.8
-dict set table rules li_width 0.17              ;# li.1
-dict set table rules li_space 0.17              ;# li.3
-dict set table rules li_cont_enc_long 0.08      ;# li.5
-dict set table rules mcon 0.17                  ;# ct.1
-dict set table rules mcon_space 0.19            ;# ct.2
-dict set table rules cont_space 0.17            ;# licon.2
-dict set table rules m1_mcon_enc 0.03           ;# m1.4
-dict set table rules m1_mcon_enc_long 0.06      ;# m1.5
-dict set table rules m1_width 0.14              ;# m1.1
-dict set table rules m1_space 0.14              ;# m1.2
-dict set table rules via1 0.15                  ;# via.1a
-dict set table rules m1_via_enc 0.055           ;# via.4a
-dict set table rules m1_via_enc_long 0.085      ;# via.5a
-dict set table rules m2_via_enc 0.055           ;# m2.4
-dict set table rules m2_via_enc_long 0.085      ;# m2.5
-dict set table rules m2_space 0.14              ;# m2.2
 dict set table rules diff_tap 0.27              ;# difftap.3
 dict set table rules well_enc 0.18              ;# difftap.8, difftap.10
+dict set table rules local_width 0.17           ;# li.1
+dict set table rules local_space 0.17           ;# li.3
+dict set table rules local_cont_enc_long 0.08   ;# li.5
+dict set table rules local_area 0.0561          ;# li.6, in um2
+dict set table rules cut 0.17                   ;# ct.1
+dict set table rules cut_space 0.19             ;# ct.2
+dict set table rules local_cut_enc 0            ;# ct.4
+dict set table rules local_cut_enc_long 0       ;# ct.4
+dict set table rules low_cut_enc 0.03           ;# m1.4
+dict set table rules low_cut_enc_long 0.06      ;# m1.5
+dict set table rules low_width 0.14             ;# m1.1
+dict set table rules low_space 0.14             ;# m1.2
+dict set table rules via 0.15                   ;# via.1a
+dict set table rules low_via_enc 0.055          ;# via.4a
+dict set table rules low_via_enc_long 0.085     ;# via.5a
+dict set table rules high_via_enc 0.055         ;# m2.4
+dict set table rules high_via_enc_long 0.085    ;# m2.5
+dict set table rules high_space 0.14            ;# m2.2
+
+# Magic draws mcon as its cut and via1 as its cut grown by 0.055 um on every side
+# (squares-grid 0 170 190 and 55 150 170 in the tech file).
+dict set table rules cut_border 0
+dict set table rules via_border 0.055
 
 # Own choice, not a rule: the clearance between a ring and the tracks inside it, so that a
 # wider metal spacing rule never applies.
 dict set table rules ring_clearance 0.2
-
-# Magic draws via1 as the cut grown by this border on every side (squares-grid 55 150 170).
-dict set table rules via1_border 0.055
 
 # TYPES AS MAGIC SAVES THEM
 # The own checks read a flattened .mag; these are its type names and the planes they join.
