@@ -1,8 +1,8 @@
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-KITS := sky130A
-CONFIGS := prims_sky130
+KITS := sky130A ihp-sg13g2
+CONFIGS := prims_sky130 prims_sg13g2
 LIBRARY := $(wildcard tcl/delta/*.tcl tcl/delta/kits/*.tcl) tcl/build.tcl tcl/magic/draw.tcl
 CATALOGUE := $(foreach kit,$(KITS),$(wildcard catalogue/$(kit)/*.tcl))
 CELLS := $(patsubst catalogue/%.tcl,build/%.mag,$(CATALOGUE))

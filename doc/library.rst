@@ -14,10 +14,11 @@ Dict
 ============ ==================================================================================
 key          meaning
 ============ ==================================================================================
-primitive    ``pair`` today (a pair or a quad); the mirror, the array and the MiM array will
-             add their own names
-kit          ``sky130A``; ``ihp-sg13g2`` follows with its kit table
-device       ``nfet_01v8`` or ``pfet_01v8`` for a pair (``cap_mim_m3_1`` is the kit's third device)
+primitive    ``pair`` (a pair or a quad) or ``ring``; the mirror, the array and the MiM array
+             will add their own names
+kit          ``sky130A`` or ``ihp-sg13g2``
+device       ``nfet_01v8`` or ``pfet_01v8`` on sky130A, ``sg13_lv_nmos`` or ``sg13_lv_pmos`` on
+             ihp-sg13g2 (``cap_mim_m3_1`` and ``cap_cmim`` are the kits' third devices)
 W            total width of one device in um, as in the kit's schematic symbols
 L            channel length in um
 fingers      fingers of one device; the finger width W / fingers must lie on the 5 nm grid
@@ -31,9 +32,13 @@ Every row of the pattern is repeated until each device has its fingers, so ``ABB
 fingers a device draws ``ABBAABBA``. All rows must have the same length, and every device must have
 the same number of fingers in the pattern. A finger count that is no multiple of the letter's count in the pattern is an
 error. Validation also rejects an unknown or missing key, a key given twice, a length off the grid,
-a finger width or length below the device's minimum (0.42 um and 0.15 um for both sky130A 1.8 V
-devices), a device the kit does not accept, a kit the library does not know and a ring that does
-not tap the device's body. Each error names the key, the value and the rule, and the build exits 1.
+a finger width or length below the device's minimum (0.42 um and 0.15 um for the sky130A 1.8 V
+devices, 0.15 um and 0.13 um for the SG13G2 low-voltage devices), a device the kit does not
+accept, a kit the library does not know and a ring that does not tap the device's body.
+
+A standalone guard ring takes the keys ``primitive ring kit ring width height``: a ``ptap`` or
+``ntap`` band around an empty box of the given inner size, at least three contacts long on
+each side. Its only port is ``B``. Each error names the key, the value and the rule, and the build exits 1.
 
 Rows
 ----
@@ -121,6 +126,10 @@ centroid     the fingers equal the dict's, and the area-weighted centroid of eve
              every other device's exactly
 ============ ==================================================================================
 
+The dummies and centroid tests judge rows of fingers, so on a standalone ring they print that
+the primitive has none. The ring test judges a standalone ring by the hole that its taps enclose,
+which must be at least the stated inner size, and by the contacts on each side of that hole.
+
 The centroid test applies where the dict's pattern puts all devices on one centroid (``ABBA``,
 ``AABBBBAA``, ``ABBA/BAAB``, the quad). For any other pattern, such as ``AB``, it prints that the
 pattern states no common centroid and judges nothing.
@@ -133,7 +142,25 @@ Kit tables
 ----------
 
 ``tcl/delta/kits/KIT.tcl`` holds every layer name and rule value of a kit, each rule with its
-name in the kit's rule deck. No other file holds a kit number. Lengths are converted to Magic's
+name in the kit's rule deck. No other file holds a kit number, and no primitive tests a kit's
+name. The routing is written for a stack of five roles, which each kit maps to its own layers:
+
+======== =============== ================
+role     sky130A         ihp-sg13g2
+======== =============== ================
+local    li              Metal1
+cut      mcon            Via1
+low      met1            Metal2
+via      via1            Via2
+high     met2            Metal3
+======== =============== ================
+
+Contacts land on the local layer, which also ties the dummies to the ring. Gate straps and tracks
+run on the low layer, risers and buses on the high layer. The kit table also gives the border
+that Magic adds around a cut or via type, the suffix of sizes in netlists (none on sky130A, whose
+models take um, and ``u`` on ihp-sg13g2, whose models take metres) and the type names that Magic
+saves, which the own checks read. Where a kit has a wide-metal spacing rule on its local layer
+(SG13G2 M1.e), the gate pads keep that spacing from the contact columns. Lengths are converted to Magic's
 internal units (5 nm, from ``magscale 1 2``) in ``grid.tcl`` only, and a length off the grid is
 refused, never rounded.
 
@@ -145,4 +172,4 @@ Primitives still to come
   The OTA's trim switches each bit's gate between the bias and the off rail, which one common gate
   cannot do, and a switch in series with a drain would take the tail's headroom. Its bench selects
   bits by their gates.
-* The MiM capacitor array and the standalone guard ring.
+* The MiM capacitor array.

@@ -43,9 +43,9 @@ set outputs [list $cell.spice $cell.sym $cell.mag $cell.gds ${cell}_abut.spice $
     ${cell}_abut.gds]
 set failed [catch {
     ::delta::emit::write_file [file join $scratch $cell.spice] [::delta::emit::spice $cell $spec $source]
-    ::delta::emit::write_file [file join $scratch $cell.sym] [::delta::emit::symbol $cell [::delta::pair::ports [dict get $spec letters]]]
+    ::delta::emit::write_file [file join $scratch $cell.sym] [::delta::emit::symbol $cell [::delta::emit::ports $spec]]
     ::delta::emit::write_file [file join $scratch ${cell}_abut.spice] \
-        [::delta::emit::abut_spice $cell [::delta::pair::ports [dict get $spec letters]] $source]
+        [::delta::emit::abut_spice $cell [::delta::emit::ports $spec] $source]
     set env(DELTA_SPEC) [file normalize $source]
     set env(DELTA_TCL) [file dirname [file normalize [info script]]]
     set env(DELTA_CELL) $cell

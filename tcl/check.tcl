@@ -16,15 +16,19 @@ set cell [file rootname [file tail $layout]]
 if {$kind ni {dummies ring centroid}} {
     stop $kind $cell "no such test"
 }
-if {$work eq ""} {
-    set work [file join build check $kind $cell]
-}
 
 # INVENTORY
 if {[catch {::delta::spec::validate [::delta::spec::read_file $source]} spec]} {
     stop $kind $cell "$source: $spec"
 }
 set kit [dict get $spec kit]
+if {$work eq ""} {
+    set work [file join build check $kit $kind $cell]
+}
+if {$kind ne "ring" && [dict get $spec primitive] ne "pair"} {
+    puts "$kind test n/a $cell: primitive [dict get $spec primitive] has no rows of fingers"
+    exit 0
+}
 if {$kind eq "centroid" && ![::delta::check::common_centroid $spec]} {
     puts "centroid test n/a $cell: pattern [dict get $spec pattern] states no common centroid"
     exit 0
@@ -70,5 +74,9 @@ if {[llength $problems]} {
     }
     exit 1
 }
-puts "$kind test pass $cell: [llength $devices] fingers match the dict"
+if {[dict get $spec primitive] eq "ring"} {
+    puts "$kind test pass $cell: closed around its hole and contacted on every side"
+} else {
+    puts "$kind test pass $cell: [llength $devices] fingers match the dict"
+}
 exit 0

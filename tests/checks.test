@@ -2,10 +2,11 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set checks [file join $cases sky130A checks]
 
-# Runs the own check on a case layout; returns {exit-code output}.
-proc own_check {kind case {dict nmos_abba}} {
+# Runs the own check on a case layout of a kit; returns {exit-code output}.
+proc own_check {kind case {dict nmos_abba} {kit sky130A}} {
+    set folder [file join $::cases $kit checks]
     set command [list [info nameofexecutable] [file join $::root tcl check.tcl] $kind \
-        [file join $::checks $dict.tcl] [file join $::checks $case.mag] [scratch check-$kind-$case]]
+        [file join $folder $dict.tcl] [file join $folder $case.mag] [scratch check-$kit-$kind-$case]]
     set code [catch {exec {*}$command 2>@1} output]
     return [list $code $output]
 }
@@ -70,6 +71,35 @@ test check-centroid-patterns "common centroid read from the dict's pattern" -bod
         ::delta::check::common_centroid [dict create rows [lmap row [split $pattern /] {split $row ""}]]
     }
 } -result {1 1 1 0 1 0}
+
+# STANDALONE RINGS AND THE SECOND KIT
+set expected {
+    sky130A    ring_ptap                 ring_ptap ring     0 {closed around its hole}
+    sky130A    ring_ptap_gap             ring_ptap ring     1 {encloses no hole}
+    sky130A    ring_ptap_no_contacts_top ring_ptap ring     1 {the top side carries no psubdiffcont joined to B}
+    sky130A    ring_ptap                 ring_ptap dummies  0 {n/a}
+    sky130A    nmos_abba                 ring_ptap ring     1 {fingers by gate net are}
+    ihp-sg13g2 ring_ptap                 ring_ptap ring     0 {closed around its hole}
+    ihp-sg13g2 ring_ptap_gap             ring_ptap ring     1 {encloses no hole}
+    ihp-sg13g2 ring_ptap_no_contacts_top ring_ptap ring     1 {the top side carries no psubdiffcont joined to B}
+    ihp-sg13g2 nmos_abba                 nmos_abba dummies  0 {dummies test pass}
+    ihp-sg13g2 nmos_abba                 nmos_abba ring     0 {ring test pass}
+    ihp-sg13g2 nmos_abba                 nmos_abba centroid 0 {centroid test pass}
+    ihp-sg13g2 no_left_dummy             nmos_abba dummies  1 {the left end has 0 dummy fingers}
+    ihp-sg13g2 no_right_dummy            nmos_abba dummies  1 {the right end has 0 dummy fingers}
+    ihp-sg13g2 dummy_gate_floating       nmos_abba dummies  1 {the left end has 0 dummy fingers}
+    ihp-sg13g2 gap_left                  nmos_abba ring     1 {ring does not separate the channels}
+    ihp-sg13g2 no_contacts_left          nmos_abba ring     1 {the left side carries no psubdiffcont joined to B}
+    ihp-sg13g2 no_contacts_right         nmos_abba ring     1 {the right side carries no psubdiffcont joined to B}
+    ihp-sg13g2 nmos_cc                   nmos_cc   centroid 0 {centroid test pass}
+    ihp-sg13g2 cc_shift_a                nmos_cc   centroid 1 {differs from GA}
+}
+foreach {kit case dict kind want says} $expected {
+    test check-$kit-$kind-$case-$dict "$kind test on $kit $case against $dict" -body {
+        lassign [own_check $kind $case $dict $kit] code output
+        list $code [string match "*$says*" $output]
+    } -result [list $want 1]
+}
 
 # READERS
 proc write_scratch {name text} {

@@ -1,7 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Reads a subcircuit with its own parser: ports, then per gate net the summed width, the
-# lengths seen and the instance count.
+# lengths seen and the instance count, in um. A size may carry the suffix u (the unit of
+# ihp-sg13g2's models is the metre) or none (sky130A's models take um).
 proc read_subckt {text} {
     set ports {}
     set gates [dict create]
@@ -10,6 +11,12 @@ proc read_subckt {text} {
             set ports $names
         } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} \
                 $line -> drain gate source body model w l]} {
+            foreach name {w l} {
+                if {![regexp {^([0-9.]+)u?$} [set $name] -> number]} {
+                    error "unparsed size $name=[set $name] in: $line"
+                }
+                set $name $number
+            }
             dict update gates $gate entry {
                 dict incr entry count
                 dict set entry width [expr {([dict exists $entry width] ? [dict get $entry width] : 0) + $w}]
@@ -22,11 +29,18 @@ proc read_subckt {text} {
     return [list $ports $gates]
 }
 
-foreach path [lsort [glob [file join $root catalogue sky130A *.tcl]]] {
-    set cell [file rootname [file tail $path]]
+foreach path [lsort [glob [file join $root catalogue * *.tcl]]] {
+    set cell [file tail [file dirname $path]]/[file rootname [file tail $path]]
     set spec [::delta::spec::validate [::delta::spec::read_file $path]]
-    set text [::delta::emit::spice $cell $spec $path]
+    set text [::delta::emit::spice [file rootname [file tail $path]] $spec $path]
     lassign [read_subckt $text] ports gates
+
+    if {[dict get $spec primitive] eq "ring"} {
+        test emit-ring-$cell "$cell has the port B and no device" -body {
+            list $ports [dict size $gates]
+        } -result {B 0}
+        continue
+    }
 
     set quad [string match *C* [dict get $spec pattern]]
     test emit-ports-$cell "$cell ports in the plan's order" -body {
@@ -56,6 +70,10 @@ foreach path [lsort [glob [file join $root catalogue sky130A *.tcl]]] {
 test emit-parser-rejects "the test's parser fails on an instance it cannot read" -body {
     read_subckt ".subckt x DA DB GA GB S B\nXA1 DA GA S B model w=2\n.ends"
 } -returnCodes error -match glob -result {unparsed instance line*}
+
+test emit-size-garbled "the test's parser fails on a size it cannot read" -body {
+    read_subckt ".subckt x DA DB GA GB S B\nXA1 DA GA S B model w=2n l=0.5\n.ends"
+} -returnCodes error -match glob -result {unparsed size w=2n*}
 
 test emit-width-catches "summed width catches a finger of the wrong width" -body {
     lassign [read_subckt ".subckt x DA DB GA GB S B\nXA1 DA GA S B m w=2 l=0.5\nXA2 DA GA S B m w=1 l=0.5\n.ends"] ports gates

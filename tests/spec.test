@@ -44,4 +44,29 @@ dict for {case message} $bad {
     } -result {1 1 1 {}}
 }
 
+# THE SECOND KIT AND THE RING PRIMITIVE
+foreach case {good_min ring_good_min} {
+    test spec-pass-ihp-$case "ihp-sg13g2 $case validates" -body {
+        dict get [::delta::spec::validate [::delta::spec::read_file [file join $cases ihp-sg13g2 $case.tcl]]] kit
+    } -result ihp-sg13g2
+}
+
+set bad {
+    ihp-sg13g2 narrow_finger       {key W: value '0.29': finger width W / fingers = 0.145 um is below the minimum 0.15 um}
+    ihp-sg13g2 short_L             {key L: value '0.125': below the minimum 0.13 um}
+    ihp-sg13g2 device_of_other_kit {key device: value 'nfet_01v8': not a device of kit ihp-sg13g2}
+    ihp-sg13g2 nokit               {key kit: value 'nokit': not a kit of this library}
+    ihp-sg13g2 ring_narrow         {key width: value '0.475': below 0.48 um, three contacts}
+    sky130A    ring_none           {key ring: value 'none': must be ptap or ntap}
+    sky130A    ring_with_device    {key device: value 'nfet_01v8': not a key of primitive ring}
+}
+foreach {kit case message} $bad {
+    test spec-fail-$kit-$case "$kit $case stops the build with one error and leaves nothing" -body {
+        set out [scratch spec-$kit-$case]
+        lassign [build_case [file join $cases $kit $case.tcl] $out] code output left
+        list $code [string match "*$message*" $output] \
+            [llength [regexp -all -inline -line {^delta: } $output]] $left
+    } -result {1 1 1 {}}
+}
+
 cleanupTests

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set cells {nmos_abba pmos_abba nmos_ab_min nmos_cc pmos_quad}
+set cells {nmos_abba pmos_abba nmos_ab_min nmos_cc pmos_quad ring_ptap ring_ntap}
 
 # Emits the symbols into a scratch library and netlists tests/cases/sky130A/symbols.sch with
 # xschem; returns the netlist's instance lines by cell.
@@ -58,7 +58,7 @@ set emitted [dict create]
 set subckts [dict create]
 foreach cell $cells {
     set spec [::delta::spec::validate [::delta::spec::read_file [file join $root catalogue sky130A $cell.tcl]]]
-    dict set emitted $cell [::delta::emit::symbol $cell [::delta::pair::ports [dict get $spec letters]]]
+    dict set emitted $cell [::delta::emit::symbol $cell [::delta::emit::ports $spec]]
     dict set subckts $cell [subckt_ports [::delta::emit::spice $cell $spec x]]
 }
 set calls [netlist_symbols symbols $emitted]

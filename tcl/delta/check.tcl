@@ -251,13 +251,13 @@ proc ::delta::check::net_of {layout planes label_planes name} {
     return $net
 }
 
-# Flood fill from outside on the grid compressed to the edges of taps and channels. True
-# when some channel cell is reached. The fill also steps diagonally, so two tap shapes that
-# meet only at a corner do not close a ring.
-proc ::delta::check::leaks {taps channels} {
+# Flood fill from outside on the grid compressed to the edges of the taps and of the other
+# shapes given. The fill also steps diagonally, so two tap shapes that meet only at a corner do
+# not close a ring. Returns the grid lines and the cells reached and blocked.
+proc ::delta::check::fill {taps others} {
     set xs {}
     set ys {}
-    foreach rect [concat $taps $channels] {
+    foreach rect [concat $taps $others] {
         lassign $rect x0 y0 x1 y1
         lappend xs $x0 $x1
         lappend ys $y0 $y1
@@ -273,16 +273,17 @@ proc ::delta::check::leaks {taps channels} {
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
 
+    set blocked [dict create]
     foreach rect $taps {
         lassign $rect x0 y0 x1 y1
         for {set i $xi($x0)} {$i < $xi($x1)} {incr i} {
             for {set j $yi($y0)} {$j < $yi($y1)} {incr j} {
-                set blocked($i,$j) 1
+                dict set blocked $i,$j 1
             }
         }
     }
     set queue [list {0 0}]
-    set seen(0,0) 1
+    set seen [dict create 0,0 1]
     while {[llength $queue]} {
         set next {}
         foreach cell $queue {
@@ -291,18 +292,26 @@ proc ::delta::check::leaks {taps channels} {
                 set a [expr {$i + $di}]
                 set b [expr {$j + $dj}]
                 if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
-                if {[info exists seen($a,$b)] || [info exists blocked($a,$b)]} continue
-                set seen($a,$b) 1
+                if {[dict exists $seen $a,$b] || [dict exists $blocked $a,$b]} continue
+                dict set seen $a,$b 1
                 lappend next [list $a $b]
             }
         }
         set queue $next
     }
+    return [dict create xs $xs ys $ys seen $seen blocked $blocked]
+}
+
+# True when the fill from outside reaches some cell of the channels.
+proc ::delta::check::leaks {taps channels} {
+    set grid [fill $taps $channels]
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
     foreach rect $channels {
         lassign $rect x0 y0 x1 y1
-        for {set i $xi($x0)} {$i < $xi($x1)} {incr i} {
-            for {set j $yi($y0)} {$j < $yi($y1)} {incr j} {
-                if {[info exists seen($i,$j)]} {
+        for {set i [lsearch -exact -integer $xs $x0]} {$i < [lsearch -exact -integer $xs $x1]} {incr i} {
+            for {set j [lsearch -exact -integer $ys $y0]} {$j < [lsearch -exact -integer $ys $y1]} {incr j} {
+                if {[dict exists [dict get $grid seen] $i,$j]} {
                     return 1
                 }
             }
@@ -311,7 +320,32 @@ proc ::delta::check::leaks {taps channels} {
     return 0
 }
 
-# The ring encloses every channel and carries contacts to B on each of its four sides.
+# Bounding box of the cells that the fill from outside does not reach and no tap covers, or
+# an empty list when the taps enclose nothing.
+proc ::delta::check::hole {taps} {
+    set grid [fill $taps {}]
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set box {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            if {[dict exists [dict get $grid seen] $i,$j] || [dict exists [dict get $grid blocked] $i,$j]} continue
+            set cell [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
+            if {$box eq ""} {
+                set box $cell
+            } else {
+                set box [list [expr {min([lindex $box 0], [lindex $cell 0])}] \
+                    [expr {min([lindex $box 1], [lindex $cell 1])}] \
+                    [expr {max([lindex $box 2], [lindex $cell 2])}] \
+                    [expr {max([lindex $box 3], [lindex $cell 3])}]]
+            }
+        }
+    }
+    return $box
+}
+
+# The ring encloses every channel, or for a standalone ring a hole of the stated size, and
+# carries contacts to B on each of its four sides.
 proc ::delta::check::ring {spec layout devices} {
     set kind [dict get $spec ring]
     if {$kind eq "none"} {
@@ -321,7 +355,8 @@ proc ::delta::check::ring {spec layout devices} {
     set rects [dict get $layout rects]
     set problems {}
 
-    set stated [dict get [inventory $spec] gates]
+    set standalone [expr {[dict get $spec primitive] eq "ring"}]
+    set stated [expr {$standalone ? {} : [dict get [inventory $spec] gates]}]
     set found [count_gates $devices]
     if {![same_counts $found $stated]} {
         lappend problems "fingers by gate net are {$found}, the dict states {$stated}"
@@ -338,21 +373,34 @@ proc ::delta::check::ring {spec layout devices} {
             lappend taps {*}[dict get $rects $type]
         }
     }
-    if {[llength $channels] == 0} {
-        return [lappend problems "no channel found"]
-    }
     if {[llength $taps] == 0} {
         return [lappend problems "no $kind shape found"]
     }
-    if {[leaks $taps $channels]} {
-        lappend problems "the $kind ring does not separate the channels from the outside"
+    if {$standalone} {
+        set box [hole $taps]
+        if {$box eq ""} {
+            return [lappend problems "the $kind ring encloses no hole"]
+        }
+        lassign $box cx0 cy0 cx1 cy1
+        set width [::delta::grid::units [dict get $spec width] width]
+        set height [::delta::grid::units [dict get $spec height] height]
+        if {$cx1 - $cx0 < $width || $cy1 - $cy0 < $height} {
+            lappend problems "the hole is [expr {$cx1 - $cx0}] by [expr {$cy1 - $cy0}] grid units, the dict states $width by $height"
+        }
+    } else {
+        if {[llength $channels] == 0} {
+            return [lappend problems "no channel found"]
+        }
+        if {[leaks $taps $channels]} {
+            lappend problems "the $kind ring does not separate the channels from the outside"
+        }
+        set cx0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 0}]]
+        set cy0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 1}]]
+        set cx1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 2}]]
+        set cy1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 3}]]
     }
 
     # CONTACTS ON EVERY SIDE
-    set cx0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 0}]]
-    set cy0 [tcl::mathfunc::min {*}[lmap r $channels {lindex $r 1}]]
-    set cx1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 2}]]
-    set cy1 [tcl::mathfunc::max {*}[lmap r $channels {lindex $r 3}]]
     set contact [dict get $saved ${kind}cont]
     set net [net_of $layout [dict get $saved planes] [dict get $saved label_planes] B]
     foreach side {left right bottom top} {

@@ -11,14 +11,25 @@ proc ::delta::emit::write_file {path text} {
 
 # One instance a finger, dummies included, each with the finger's width. Terminals are
 # drain, gate, source and body; the source is the strip on B where there is one, else on S.
+proc ::delta::emit::ports {spec} {
+    if {[dict get $spec primitive] eq "pair"} {
+        return [::delta::pair::ports [dict get $spec letters]]
+    }
+    return [::delta::[dict get $spec primitive]::ports $spec]
+}
+
 proc ::delta::emit::spice {cell spec source} {
     set kit [dict get $spec kit]
+    set head "* $cell: [dict get $spec primitive] on $kit, written by delta from $source"
+    if {[dict get $spec primitive] eq "ring"} {
+        return [join [list $head ".subckt $cell B" ".ends $cell"] \n]\n
+    }
     set device [::delta::kit::device $kit [dict get $spec device]]
     set model [dict get $device model]
-    set size "w=[::delta::grid::show [dict get $spec finger_W]] l=[::delta::grid::show [dict get $spec L]]"
+    set suffix [dict get [::delta::kit::get $kit] size_suffix]
+    set size "w=[::delta::grid::show [dict get $spec finger_W]]$suffix l=[::delta::grid::show [dict get $spec L]]$suffix"
 
-    set lines [list "* $cell: [dict get $spec primitive] on $kit, written by delta from $source" \
-        ".subckt $cell [::delta::pair::ports [dict get $spec letters]]"]
+    set lines [list $head ".subckt $cell [ports $spec]"]
     set serial [dict create]
     foreach sequence [dict get $spec rows] {
         set row [::delta::row::nets $sequence [dict get $spec dummies]]
@@ -49,7 +60,7 @@ proc ::delta::emit::spice {cell spec source} {
 proc ::delta::emit::symbol {cell ports} {
     set gates [lsearch -all -inline $ports G*]
     set drains [lsearch -all -inline $ports D*]
-    set step [expr {80 / (2 * [llength $gates])}]
+    set step [expr {80 / (2 * max(1, [llength $gates]))}]
     set places [dict create S {0 -60 t} B {0 60 b}]
     set index 0
     foreach gate $gates drain $drains {

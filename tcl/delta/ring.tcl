@@ -37,3 +37,17 @@ proc ::delta::ring::draw {rules kind box} {
     return [dict create shapes $shapes outer [list $X0 $Y0 $X1 $Y1] \
         label [list low $X0 $Y0 $X1 $y0]]
 }
+
+proc ::delta::ring::ports {spec} {
+    return B
+}
+
+# Layout of a standalone guard ring around an empty box of the dict's width and height.
+proc ::delta::ring::layout {spec} {
+    set rules [::delta::kit::rules [dict get $spec kit]]
+    set width [::delta::grid::units [dict get $spec width] width]
+    set height [::delta::grid::units [dict get $spec height] height]
+    set drawn [draw $rules [dict get $spec ring] [list 0 0 $width $height]]
+    return [dict create shapes [dict get $drawn shapes] labels [list [list B {*}[dict get $drawn label]]] \
+        box [dict get $drawn outer] ports B]
+}

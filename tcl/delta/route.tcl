@@ -6,7 +6,7 @@ proc ::delta::route::pad_base {rules W {level 0}} {
     dict with rules {}
     set local_top [expr {$W - [dict get $sizes local_low]}]
     set below [expr {([dict get $sizes pad_local_h] - $cont) / 2}]
-    set base [expr {max($W + $polycont_diff, $local_top + $local_space + $below)}]
+    set base [expr {max($W + $polycont_diff, $local_top + $local_space_wide + $below)}]
     return [expr {$base + $level * [level_pitch $rules]}]
 }
 

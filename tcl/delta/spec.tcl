@@ -1,6 +1,7 @@
 namespace eval ::delta::spec {
     variable keys {
         pair {primitive kit device W L fingers pattern dummies ring}
+        ring {primitive kit ring width height}
     }
     variable rings {ptap ntap none}
 }
@@ -67,27 +68,46 @@ proc ::delta::spec::validate {spec} {
         }
     }
 
-    set kit [dict get $spec kit]
-    ::delta::kit::get $kit
-    set device [::delta::kit::device $kit [dict get $spec device]]
-    if {[dict get $device class] ne "mos"} {
-        fail device [dict get $spec device] "primitive $primitive needs a MOS device"
-    }
-    return [validate_$primitive $spec $device]
+    ::delta::kit::get [dict get $spec kit]
+    return [validate_$primitive $spec]
 }
 
-proc ::delta::spec::validate_pair {spec info} {
+proc ::delta::spec::length {key value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail $key $value "must be a length in um above 0"
+    }
+    if {![::delta::grid::on_grid $value]} {
+        fail $key $value "off the 5 nm grid"
+    }
+}
+
+# A standalone guard ring around an empty inner box of width by height.
+proc ::delta::spec::validate_ring {spec} {
+    set ring [dict get $spec ring]
+    if {$ring ni {ptap ntap}} {
+        fail ring $ring "must be ptap or ntap"
+    }
+    set cont [dict get [::delta::kit::get [dict get $spec kit]] rules cont]
+    foreach key {width height} {
+        set value [dict get $spec $key]
+        length $key $value
+        if {$value < 3 * $cont - 1e-9} {
+            fail $key $value "below [format %.3g [expr {3 * $cont}]] um, three contacts, which the ring's sides need"
+        }
+    }
+    return $spec
+}
+
+proc ::delta::spec::validate_pair {spec} {
     variable rings
+    set info [::delta::kit::device [dict get $spec kit] [dict get $spec device]]
+    if {[dict get $info class] ne "mos"} {
+        fail device [dict get $spec device] "primitive pair needs a MOS device"
+    }
     dict with spec {}
 
     foreach key {W L} {
-        set value [dict get $spec $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            fail $key $value "must be a length in um above 0"
-        }
-        if {![::delta::grid::on_grid $value]} {
-            fail $key $value "off the 5 nm grid"
-        }
+        length $key [dict get $spec $key]
     }
     positive_integer fingers $fingers
     if {![string is integer -strict $dummies] || $dummies < 1} {

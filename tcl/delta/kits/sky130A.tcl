@@ -4,6 +4,8 @@ dict set table magicrc libs.tech/magic/sky130A.magicrc
 dict set table spice_lib libs.tech/combined/sky130.lib.spice
 
 # DEVICES
+# The kit's models take lengths in um, so netlists write sizes without a suffix.
+dict set table size_suffix {}
 dict set table devices nfet_01v8 {
     class mos polarity n model sky130_fd_pr__nfet_01v8 Wmin 0.42 Lmin 0.15 Lmax 100 body ptap
 }
@@ -44,6 +46,7 @@ dict set table rules diff_tap 0.27              ;# difftap.3
 dict set table rules well_enc 0.18              ;# difftap.8, difftap.10
 dict set table rules local_width 0.17           ;# li.1
 dict set table rules local_space 0.17           ;# li.3
+dict set table rules local_space_wide 0.17      ;# li.3, li has no wide-metal rule
 dict set table rules local_cont_enc_long 0.08   ;# li.5
 dict set table rules local_area 0.0561          ;# li.6, in um2
 dict set table rules cut 0.17                   ;# ct.1

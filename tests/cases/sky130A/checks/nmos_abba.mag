@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798173333
+timestamp 1798174002
 << checkpaint >>
 rect -1386 -1633 2392 2033
 << nmos >>
@@ -297,5 +297,5 @@ rlabel metal1 -126 -373 1132 -301 0 B
 port 6 nsew
 << properties >>
 string FIXED_BBOX -126 -373 1132 773
-string generated_by tests/cases/sky130A/checks/make_cases.tcl
+string generated_by tests/cases/make_check_cases.tcl
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798173333
+timestamp 1798174002
 << checkpaint >>
 rect -1457 -1633 2463 2595
 << nmos >>
@@ -561,5 +561,5 @@ rlabel metal1 -197 -373 1203 -301 0 B
 port 6 nsew
 << properties >>
 string FIXED_BBOX -197 -373 1203 1335
-string generated_by tests/cases/sky130A/checks/make_cases.tcl
+string generated_by tests/cases/make_check_cases.tcl
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798173335
+timestamp 1798174003
 << checkpaint >>
 rect -1653 -1849 3291 3571
 << nwell >>
@@ -899,5 +899,5 @@ rlabel metal1 -357 -553 1995 -481 0 B
 port 10 nsew
 << properties >>
 string FIXED_BBOX -357 -553 1995 2275
-string generated_by tests/cases/sky130A/checks/make_cases.tcl
+string generated_by tests/cases/make_check_cases.tcl
 << end >>

@@ -1,5 +1,5 @@
-# Writes the own checks' test layouts from a clean build of nmos_abba, nmos_cc and pmos_quad:
-#   tclsh tests/cases/sky130A/checks/make_cases.tcl build/sky130A
+# Writes the own checks' test layouts of both kits from a clean build of the catalogue:
+#   tclsh tests/cases/make_check_cases.tcl build
 # Each case changes a clean layout in one place. The coordinates are those of the build the
 # cases were written from; an edit that no longer finds its shape stops the script.
 set here [file dirname [file normalize [info script]]]
@@ -107,7 +107,7 @@ proc edit {lines edits} {
     }
     set out [concat $out $tail]
     set end [lsearch -exact $out "<< end >>"]
-    set out [linsert $out $end "string generated_by tests/cases/sky130A/checks/make_cases.tcl"]
+    set out [linsert $out $end "string generated_by tests/cases/make_check_cases.tcl"]
     if {[lsearch -exact $out "<< properties >>"] < 0} {
         set out [linsert $out $end "<< properties >>"]
     }
@@ -115,7 +115,7 @@ proc edit {lines edits} {
 }
 
 proc write {name text} {
-    set channel [open [file join $::here $name.mag] w]
+    set channel [open [file join $::here $::kit checks $name.mag] w]
     puts -nonewline $channel $text
     close $channel
 }
@@ -129,8 +129,9 @@ proc shift {channel diffusion rect} {
         [list cut $diffusion $right] [list add $channel $right]]
 }
 
-# DUMMIES AND RING, FROM NMOS_ABBA
-set lines [load_mag [file join $build nmos_abba.mag]]
+# SKY130A: DUMMIES AND RING, FROM NMOS_ABBA
+set kit sky130A
+set lines [load_mag [file join $build $kit nmos_abba.mag]]
 set taps {psubdiff psubdiffcont}
 write nmos_abba [edit $lines {}]
 write no_left_dummy [edit $lines {{delete nmos {58 0 158 400}}}]
@@ -144,11 +145,39 @@ write no_ring_label [edit [lsearch -all -inline -not -regexp $lines { B$}] {}]
 write ring_only [edit [lsearch -all -inline -not -regexp $lines {^rlabel .* [DGS][AB]?$}] \
     [list [list keep [concat $taps locali viali metal1]]]]
 
-# CENTROID, FROM NMOS_CC AND PMOS_QUAD
-set lines [load_mag [file join $build nmos_cc.mag]]
+# SKY130A: CENTROID, FROM NMOS_CC AND PMOS_QUAD
+set lines [load_mag [file join $build $kit nmos_cc.mag]]
 write nmos_cc [edit $lines {}]
 write cc_shift_a [edit $lines [shift nmos ndiff {216 762 316 962}]]
 write cc_shift_b [edit $lines [shift nmos ndiff {216 0 316 200}]]
-set lines [load_mag [file join $build pmos_quad.mag]]
+set lines [load_mag [file join $build $kit pmos_quad.mag]]
 write pmos_quad [edit $lines {}]
 write quad_shift_c [edit $lines [shift pmos pdiff {690 0 790 400}]]
+
+# SKY130A: STANDALONE RING
+set lines [load_mag [file join $build $kit ring_ptap.mag]]
+write ring_ptap [edit $lines {}]
+write ring_ptap_gap [edit $lines [list [list cut $taps {-72 500 0 501}]]]
+write ring_ptap_no_contacts_top [edit $lines {{retype psubdiffcont {34 1019 966 1053} psubdiff}}]
+
+# IHP-SG13G2: DUMMIES AND RING, FROM NMOS_ABBA
+set kit ihp-sg13g2
+set lines [load_mag [file join $build $kit nmos_abba.mag]]
+write nmos_abba [edit $lines {}]
+write no_left_dummy [edit $lines {{delete nmos {76 0 176 400}}}]
+write no_right_dummy [edit $lines {{delete nmos {956 0 1056 400}}}]
+write dummy_gate_floating [edit $lines {{cut metal1 {-50 440 0 526}}}]
+write gap_left [edit $lines [list [list cut $taps {-132 200 -50 201}]]]
+write no_contacts_left [edit $lines {{retype psubdiffcont {-107 -285 -75 685} psubdiff}}]
+write no_contacts_right [edit $lines {{retype psubdiffcont {1207 -285 1239 685} psubdiff}}]
+
+# IHP-SG13G2: CENTROID, FROM NMOS_CC
+set lines [load_mag [file join $build $kit nmos_cc.mag]]
+write nmos_cc [edit $lines {}]
+write cc_shift_a [edit $lines [shift nmos ndiff {252 794 352 994}]]
+
+# IHP-SG13G2: STANDALONE RING
+set lines [load_mag [file join $build $kit ring_ptap.mag]]
+write ring_ptap [edit $lines {}]
+write ring_ptap_gap [edit $lines [list [list cut $taps {-82 500 0 501}]]]
+write ring_ptap_no_contacts_top [edit $lines {{retype psubdiffcont {32 1025 968 1057} psubdiff}}]

@@ -1,0 +1,5 @@
+primitive ring
+kit ihp-sg13g2
+ring ptap
+width 5
+height 5

@@ -1,0 +1,88 @@
+# Lengths in um, from the SG13G2 design rules as the kit's Magic deck states them; the rule is
+# named after each value.
+set table [dict create name ihp-sg13g2 tech ihp-sg13g2]
+dict set table magicrc libs.tech/magic/ihp-sg13g2.magicrc
+dict set table spice_lib libs.tech/ngspice/models/cornerMOSlv.lib
+
+# DEVICES
+# The kit's models take lengths in metres, so netlists write sizes with the suffix u.
+dict set table size_suffix u
+dict set table devices sg13_lv_nmos {
+    class mos polarity n model sg13_lv_nmos Wmin 0.15 Lmin 0.13 Lmax 10 body ptap
+}
+dict set table devices sg13_lv_pmos {
+    class mos polarity p model sg13_lv_pmos Wmin 0.15 Lmin 0.13 Lmax 10 body ntap
+}
+dict set table devices cap_cmim {
+    class mim model cap_cmim
+}
+
+# MAGIC LAYERS
+# The routing stack: contacts land on Metal1 (local), Via1 (cut) joins it to Metal2 (low), and
+# Via2 joins Metal2 to Metal3 (high).
+dict set table layers {
+    ndiff ndiff  nfet nfet  ndcont ndc
+    pdiff pdiff  pfet pfet  pdcont pdc
+    ptap psd  ptapcont psc
+    ntap nsd  ntapcont nsc
+    well nwell
+    poly poly  polycont pc
+    local metal1  cut via1  low metal2  via via2  high metal3
+}
+
+# RULES
+dict set table rules cont 0.16                  ;# Cnt.a
+dict set table rules cont_space 0.18            ;# Cnt.b
+dict set table rules cont_gate 0.11             ;# Cnt.f
+dict set table rules diff_cont_enc 0.07         ;# Cnt.c
+dict set table rules diff_cont_enc_long 0.07    ;# Cnt.c
+dict set table rules tap_cont_enc_long 0.07     ;# Cnt.c
+dict set table rules poly_cont_enc 0.07         ;# Cnt.d
+dict set table rules poly_cont_enc_long 0.07    ;# Cnt.d
+dict set table rules polycont_diff 0.14         ;# Cnt.e
+dict set table rules poly_space 0.18            ;# Gat.b
+dict set table rules poly_diff 0.07             ;# Gat.d
+dict set table rules poly_endcap 0.18           ;# Gat.c
+dict set table rules diff_tap 0.21              ;# Act.b
+dict set table rules well_enc 0.24              ;# NW.e
+dict set table rules local_width 0.16           ;# M1.a
+dict set table rules local_space 0.18           ;# M1.b
+dict set table rules local_space_wide 0.22      ;# M1.e, beside Metal1 over 0.3 um wide
+dict set table rules local_cont_enc_long 0.05   ;# M1.c1
+dict set table rules local_area 0.09            ;# M1.d, in um2
+dict set table rules cut 0.19                   ;# V1.a
+dict set table rules cut_space 0.22             ;# V1.b
+dict set table rules local_cut_enc 0.01         ;# V1.c
+dict set table rules local_cut_enc_long 0.05    ;# V1.c1
+dict set table rules low_cut_enc 0.005          ;# M2.c
+dict set table rules low_cut_enc_long 0.05      ;# M2.c1
+dict set table rules low_width 0.2              ;# M2.a
+dict set table rules low_space 0.21             ;# M2.b
+dict set table rules via 0.19                   ;# V2.a
+dict set table rules low_via_enc 0.005          ;# M2.c
+dict set table rules low_via_enc_long 0.05      ;# M2.c1
+dict set table rules high_via_enc 0.005         ;# M3.c
+dict set table rules high_via_enc_long 0.05     ;# M3.c1
+dict set table rules high_space 0.21            ;# M3.b
+
+# Magic draws Via1 and Via2 as their cut grown by 0.005 um on every side (squares-grid 5 190
+# 220 in the tech file).
+dict set table rules cut_border 0.005
+dict set table rules via_border 0.005
+
+# Own choice, not a rule: the clearance between a ring and the tracks inside it, so that a
+# wider metal spacing rule never applies.
+dict set table rules ring_clearance 0.25
+
+# TYPES AS MAGIC SAVES THEM
+dict set table saved channel {nmos pmos}
+dict set table saved ptap {psubdiff psubdiffcont}
+dict set table saved ntap {nsubdiff nsubdiffcont}
+dict set table saved ptapcont psubdiffcont
+dict set table saved ntapcont nsubdiffcont
+dict set table saved planes {
+    active {psubdiff psubdiffcont nsubdiff nsubdiffcont}
+    m1 {metal1 psubdiffcont nsubdiffcont via1 ndiffc pdiffc polycont}
+    m2 {metal2 via1 via2}
+}
+dict set table saved label_planes {metal1 m1 metal2 m2}

@@ -1,0 +1,6 @@
+primitive ring
+kit sky130A
+ring ptap
+width 5
+height 5
+device nfet_01v8

@@ -1,15 +1,15 @@
 # delta-recycle
 
-delta-recycle is a Magic Tcl library of analog layout primitives for SKY130 (sky130A) and, later,
-SG13G2 (ihp-sg13g2). A primitive is one Tcl dict in `catalogue/KIT/CELL.tcl`. The build validates
+delta-recycle is a Magic Tcl library of analog layout primitives for SKY130 (sky130A) and SG13G2
+(ihp-sg13g2). A primitive is one Tcl dict in `catalogue/KIT/CELL.tcl`. The build validates
 the dict, draws the cell in Magic and writes four views: `CELL.mag`, `CELL.gds` written from it,
 `CELL.spice` with one `.subckt`, and an xschem `CELL.sym`. The netlist and the symbol are written
 from the dict, apart from the drawing, so LVS compares two independent descriptions.
 
 The library's first user will be a fully differential recycling folded-cascode OTA with a 4-bit
-bias trim on SKY130 1.8 V devices. Today the library holds the drawing core on sky130A, the
-differential pair in ABBA and common-centroid forms, the common-centroid quad, their abutted
-arrays, and the own dummies, ring and centroid tests.
+bias trim on SKY130 1.8 V devices. Today the library holds the drawing core with kit tables for
+both kits, the differential pair in ABBA and common-centroid forms, the common-centroid quad, the
+standalone guard ring, their abutted arrays, and the own dummies, ring and centroid tests.
 Everything else of the plan is listed, with its reason, in `signoff/pending`.
 
 ## Commands
@@ -33,6 +33,7 @@ The project needs the `signoff` command of the machine. Only a run whose last li
 | configuration | holds |
 |---|---|
 | `signoff/prims_sky130.toml` | every sky130A catalogue cell and its `_abut`, the planted faults; includes the locked `prims_sky130.limits.toml` |
+| `signoff/prims_sg13g2.toml` | every ihp-sg13g2 catalogue cell and its `_abut`; includes the locked `prims_sg13g2.limits.toml` |
 
 The locked specifications in `signoff/*.limits.toml` were copied once by hand from the project's
 shared lock and are compared with it by `signoff lock`.
@@ -40,31 +41,38 @@ shared lock and are compared with it by `signoff lock`.
 ## Tools
 
 Magic 8.3, netgen, KLayout, ngspice 45 and xschem come with the machine, as does `$PDK_ROOT`
-with sky130A. Magic runs as `magic -dnull -noconsole -rcfile KIT.magicrc SCRIPT`. The tests run
+with sky130A and ihp-sg13g2. Magic's SG13G2 tech file is present there, so the Magic back end
+draws both kits. Magic runs as `magic -dnull -noconsole -rcfile KIT.magicrc SCRIPT`. The tests run
 in `tclsh` with tcltest, and `tests/all.tcl` ends on the line `N passed, N failed`.
 
-## Catalogue on sky130A
+## Catalogue
 
-| cell | device | W (um) | L (um) | fingers | pattern | ring |
-|---|---|---|---|---|---|---|
-| `nmos_abba` | nfet_01v8 | 4 | 0.5 | 2 | ABBA | ptap |
-| `pmos_abba` | pfet_01v8 | 8 | 1 | 4 | AABBBBAA | ntap |
-| `nmos_ab_min` | nfet_01v8 | 0.42 | 0.15 | 1 | AB | ptap |
-| `nmos_cc` | nfet_01v8 | 4 | 0.5 | 4 | ABBA/BAAB | ptap |
-| `pmos_quad` | pfet_01v8 | 8 | 0.5 | 4 | AABBCCDD/DDCCBBAA | ntap |
+| cell | sky130A device | ihp-sg13g2 device | W (um) | L (um) | fingers | pattern | ring |
+|---|---|---|---|---|---|---|---|
+| `nmos_abba` | nfet_01v8 | sg13_lv_nmos | 4 | 0.5 | 2 | ABBA | ptap |
+| `pmos_abba` | pfet_01v8 | sg13_lv_pmos | 8 | 1 | 4 | AABBBBAA | ntap |
+| `nmos_ab_min` | nfet_01v8 | | 0.42 | 0.15 | 1 | AB | ptap |
+| `nmos_cc` | nfet_01v8 | sg13_lv_nmos | 4 | 0.5 | 4 | ABBA/BAAB | ptap |
+| `pmos_quad` | pfet_01v8 | sg13_lv_pmos | 8 | 0.5 | 4 | AABBCCDD/DDCCBBAA | ntap |
+| `ring_ptap` | | | | | | | ptap, 5 um x 5 um inside |
+| `ring_ntap` | | | | | | | ntap, 5 um x 5 um inside |
 
-W is the total width of one device and L its length. Each cell has one dummy finger at both ends
-of every row, and each has its 2 x 2 abutted array `CELL_abut`. The figures below come from
-`signoff run signoff/prims_sky130.toml` on 2026-12-25, in which drc, lvs and pex passed for all ten
-cells and the three planted faults were caught.
+W is the total width of one device and L its length. Each pair and quad has one dummy finger at
+both ends of every row, and every cell has its 2 x 2 abutted array `CELL_abut`. The figures below
+come from `signoff run` of both configurations on 2026-12-25, in which drc and pex passed for every
+cell, lvs passed for every cell with devices, and the three planted faults were caught. signoff's
+lvs refuses a schematic with no device, so the rings stand in `signoff/pending` with a `tool:`
+reason and the own ring test in its place.
 
-| cell | area (um2) | wiring capacitance (fF) | `_abut` area (um2) | `_abut` wiring (fF) |
+| cell | sky130A area (um2) | sky130A wiring (fF) | ihp-sg13g2 area (um2) | ihp-sg13g2 wiring (fF) |
 |---|---|---|---|---|
-| `nmos_abba` | 39.11 | 7.71 | 150.24 | 30.65 |
-| `pmos_abba` | 90.19 | 31.39 | 345.85 | 117.49 |
-| `nmos_ab_min` | 16.54 | 2.92 | 62.16 | 11.51 |
-| `nmos_cc` | 63.73 | 17.63 | 246.95 | 70.21 |
-| `pmos_quad` | 175.74 | 72.73 | 683.92 | 280.32 |
+| `nmos_abba` | 39.11 | 7.71 | 42.59 | 10.31 |
+| `pmos_abba` | 90.19 | 31.39 | 103.39 | 27.52 |
+| `nmos_ab_min` | 16.54 | 2.92 | | |
+| `nmos_cc` | 63.73 | 17.63 | 69.00 | 24.26 |
+| `pmos_quad` | 175.74 | 72.73 | 205.33 | 69.78 |
+| `ring_ptap` | 35.64 | 0 | 34.57 | 0 |
+| `ring_ntap` | 36.97 | 6.16 | 39.69 | 1.59 |
 
 ## Pair bench
 
@@ -74,12 +82,16 @@ ngspice deck `benches/pair/pair_tb.spice`, which signoff runs as the bench `pair
 sweep of the differential gate voltage finds the offset, and two AC runs at 1 MHz at that balance
 point give the drain capacitances.
 
-| figure | row | limit | result | run |
+| figure | row | limit | sky130A at 1.8 V | ihp-sg13g2 at 1.2 V |
 |---|---|---|---|---|
-| `cd_mismatch_pct` | `pair_drain_balance` | at most 2 % | 0.076 % worst (ff_m40) | `signoff run signoff/prims_sky130.toml`, 2026-12-25 |
-| `vos_mv`, sigma of 30 samples at tt | `pair_offset_sigma` (stretch) | at most 2 mV | 4.97 mV, not met | the same run |
+| `cd_mismatch_pct` | `pair_drain_balance` | at most 2 % | 0.076 % worst (ff_m40) | 0.036 % worst (ff_m40) |
+| `vos_mv`, sigma of 30 samples at tt | `pair_offset_sigma` (stretch) | at most 2 mV | 4.97 mV, not met | 3.81 mV, not met |
 
-The ABBA form of one finger a letter gives `nmos_abba` a 60 % drain mismatch in the same bench,
+Both columns come from the `signoff run` of the configuration named above on 2026-12-25. The
+deck takes its levels from `{vdd}`, so the same deck serves both kits.
+
+The ABBA form of one finger a letter gives `nmos_abba` a 60 % drain mismatch in the same bench
+(`signoff sim` of the deck with `nmos_abba` in place of `nmos_cc`, sky130A at tt, 2026-12-25),
 because `DA` holds both end strips of the row. Its tests compare the AC capacitance with the
 charge of a 50 mV step (within 10 %) and read a planted 2 mV offset on either gate.
 
