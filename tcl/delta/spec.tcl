@@ -47,7 +47,6 @@ proc ::delta::spec::positive_integer {key value} {
 # Checks one dict and returns it with derived keys added (finger_W, letters, rows).
 proc ::delta::spec::validate {spec} {
     variable keys
-    variable rings
 
     if {![dict exists $spec primitive]} {
         fail primitive "" "missing (one of: [join [dict keys $keys] {, }])"

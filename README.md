@@ -19,6 +19,7 @@ make          # builds every layout and netlist from source, then runs signoff o
 make test     # the Tcl tests, the build, the own layout checks and signoff; prints
               # signoff/pending and its wall time
 make views    # copies the built .spice and .sym into views/, where they are committed
+make benches  # netlists the xschem testbenches into the committed ngspice decks
 ```
 
 `make test` fails when a test fails or when signoff ends in FAIL or ERROR. `.ci/run` installs what
