@@ -79,7 +79,7 @@ reason and the own ring test in its place.
 
 `benches/pair/pair_tb.sch` is an xschem testbench that `make benches` netlists into the plain
 ngspice deck `benches/pair/pair_tb.spice`, which signoff runs as the bench `pair` on the extracted
-`nmos_cc`. The drains are held at 1.2 V, the gates at VDD / 2 and the tail carries 20 uA. A DC
+`nmos_cc`. The drains are held at VDD - 0.6 V, the gates at VDD / 2 and the tail carries 20 uA. A DC
 sweep of the differential gate voltage finds the offset, and two AC runs at 1 MHz at that balance
 point give the drain capacitances.
 
@@ -88,8 +88,9 @@ point give the drain capacitances.
 | `cd_mismatch_pct` | `pair_drain_balance` | at most 2 % | 0.076 % worst (ff_m40) | 0.036 % worst (ff_m40) |
 | `vos_mv`, sigma of 30 samples at tt | `pair_offset_sigma` (stretch) | at most 2 mV | 4.97 mV, not met | 3.81 mV, not met |
 
-Both columns come from the `signoff run` of the configuration named above on 2026-12-25. The
-deck takes its levels from `{vdd}`, so the same deck serves both kits.
+The columns come from `signoff run signoff/prims_sky130.toml` and `signoff run
+signoff/prims_sg13g2.toml` on 2026-12-25. The deck takes its levels from `{vdd}`, so the same
+deck serves both kits.
 
 The ABBA form of one finger a letter gives `nmos_abba` a 60 % drain mismatch in the same bench
 (`signoff sim` of the deck with `nmos_abba` in place of `nmos_cc`, sky130A at tt, 2026-12-25),
