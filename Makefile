@@ -15,7 +15,7 @@ include benches/benches.mk
 
 cells: $(CELLS)
 
-# One run writes the cell's .mag, .gds, .spice and .sym together.
+# One run writes the cell's .mag, .gds, .spice and .sym, and its _abut array, together.
 build/%.mag: catalogue/%.tcl $(LIBRARY)
 	tclsh tcl/build.tcl $< $(@D)
 

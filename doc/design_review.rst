@@ -24,7 +24,7 @@ First review
      - The locked ``rfca_ota.limits.toml`` holds all six binding rows and the four stretch rows
        at every corner.
      - signoff ``spec`` rows ``slew_slower_edge``, ``supply_mid_code`` and ``gbw_spread``. Not
-       built yet: the OTA configuration does not exist (pending ``rfca_ota:*``).
+       built yet: the OTA configuration does not exist (pending ``rfca_ota:spec:*`` rows).
    * - R2
      - high
      - Calibration that picks the least code for GBW alone lets the tail fall near 60 uA at

@@ -105,9 +105,7 @@ foreach {kit case dict kind want says} $expected {
 proc write_scratch {name text} {
     set path [file join [scratch $name] $name]
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $path $text
     return $path
 }
 

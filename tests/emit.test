@@ -81,7 +81,7 @@ test emit-width-catches "summed width catches a finger of the wrong width" -body
 } -result 3
 
 test emit-symbol-pins "symbol pins follow the port order" -body {
-    set text [::delta::emit::symbol cell [::delta::pair::ports {A B}]]
+    set text [::delta::emit::symbol cell {DA DB GA GB S B}]
     regexp -all -inline {name=(\S+) dir=inout} $text
 } -result {{name=DA dir=inout} DA {name=DB dir=inout} DB {name=GA dir=inout} GA {name=GB dir=inout} GB {name=S dir=inout} S {name=B dir=inout} B}
 

@@ -34,6 +34,25 @@ proc left_in {folder} {
     return [lsort $names]
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Netlists a schematic with xschem and the kit's xschemrc, with the symbols of the folder
+# library added, into folder/NAME.spice; returns the netlist. xschem needs HOME/.xschem, so a
+# scratch HOME is made inside the folder.
+proc xschem_netlist {folder library schematic name} {
+    file mkdir [file join $folder home .xschem]
+    set rc [file join $folder xschemrc]
+    write_text $rc [join [list "source \$env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc" \
+        "append XSCHEM_LIBRARY_PATH :$library" ""] \n]
+    exec env HOME=[file join $folder home] xschem --rcfile $rc -n -s -q -x -o $folder \
+        -N $name.spice $schematic < /dev/null
+    return [read_text [file join $folder $name.spice]]
+}
+
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]

@@ -9,21 +9,8 @@ if {![regexp -line {^xdut DA DB GA GB S B (\S+)$} $deck -> cell]} {
 set work [scratch pair-bench]
 file mkdir $work
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Netlists the bench schematic with xschem into a folder; returns the netlist.
 proc netlist_bench {folder} {
-    file mkdir [file join $folder home .xschem]
-    set rc [file join $folder xschemrc]
-    write_text $rc [join [list "source \$env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc" \
-        "append XSCHEM_LIBRARY_PATH :[file join $::root views sky130A]" ""] \n]
-    exec env HOME=[file join $folder home] xschem --rcfile $rc -n -s -q -x -o $folder \
-        -N pair_tb.spice [file join $::bench pair_tb.sch] < /dev/null
-    return [read_text [file join $folder pair_tb.spice]]
+    return [xschem_netlist $folder [file join $::root views sky130A] [file join $::bench pair_tb.sch] pair_tb]
 }
 
 # Builds the cell from its catalogue entry and extracts it with signoff, both under the test's

@@ -6,21 +6,14 @@ set cells {nmos_abba pmos_abba nmos_ab_min nmos_cc pmos_quad ring_ptap ring_ntap
 # xschem; returns the netlist's instance lines by cell.
 proc netlist_symbols {name symbols} {
     set folder [scratch $name]
-    file mkdir [file join $folder sym] [file join $folder home .xschem]
+    file mkdir [file join $folder sym]
     dict for {cell text} $symbols {
-        set channel [open [file join $folder sym $cell.sym] w]
-        puts -nonewline $channel $text
-        close $channel
+        write_text [file join $folder sym $cell.sym] $text
     }
-    set rc [file join $folder xschemrc]
-    set channel [open $rc w]
-    puts $channel "source \$env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc"
-    puts $channel "append XSCHEM_LIBRARY_PATH :[file join $folder sym]"
-    close $channel
-    exec env HOME=[file join $folder home] xschem --rcfile $rc -n -s -q -x -o $folder \
-        -N symbols.spice [file join $::cases sky130A symbols.sch] < /dev/null
+    set netlist [xschem_netlist $folder [file join $folder sym] \
+        [file join $::cases sky130A symbols.sch] symbols]
     set calls [dict create]
-    foreach line [split [read_text [file join $folder symbols.spice]] \n] {
+    foreach line [split $netlist \n] {
         if {[regexp {^x\d+\s} $line]} {
             dict set calls [lindex $line end] [lrange $line 1 end-1]
         }

@@ -9,50 +9,15 @@ proc ::delta::emit::write_file {path text} {
     file rename -force $temporary $path
 }
 
-# One instance a finger, dummies included, each with the finger's width. Terminals are
-# drain, gate, source and body; the source is the strip on B where there is one, else on S.
 proc ::delta::emit::ports {spec} {
-    if {[dict get $spec primitive] eq "pair"} {
-        return [::delta::pair::ports [dict get $spec letters]]
-    }
     return [::delta::[dict get $spec primitive]::ports $spec]
 }
 
+# The cell's subcircuit, with the instances its primitive lists.
 proc ::delta::emit::spice {cell spec source} {
-    set kit [dict get $spec kit]
-    set head "* $cell: [dict get $spec primitive] on $kit, written by delta from $source"
-    if {[dict get $spec primitive] eq "ring"} {
-        return [join [list $head ".subckt $cell B" ".ends $cell"] \n]\n
-    }
-    set device [::delta::kit::device $kit [dict get $spec device]]
-    set model [dict get $device model]
-    set suffix [dict get [::delta::kit::get $kit] size_suffix]
-    set size "w=[::delta::grid::show [dict get $spec finger_W]]$suffix l=[::delta::grid::show [dict get $spec L]]$suffix"
-
-    set lines [list $head ".subckt $cell [ports $spec]"]
-    set serial [dict create]
-    foreach sequence [dict get $spec rows] {
-        set row [::delta::row::nets $sequence [dict get $spec dummies]]
-        set strips [dict get $row strips]
-        set k 0
-        foreach finger [dict get $row fingers] {
-            lassign $finger kind letter gate
-            set left [lindex $strips $k]
-            set right [lindex $strips $k+1]
-            foreach rail {B S} {
-                if {$left eq $rail && $right ne $rail} {
-                    lassign [list $right $left] left right
-                    break
-                }
-                if {$right eq $rail} break
-            }
-            set name [expr {$kind eq "dummy" ? "DUM" : $letter}]
-            dict incr serial $name
-            lappend lines "X$name[dict get $serial $name] $left $gate $right B $model $size"
-            incr k
-        }
-    }
-    lappend lines ".ends $cell"
+    set primitive [dict get $spec primitive]
+    set lines [list "* $cell: $primitive on [dict get $spec kit], written by delta from $source" \
+        ".subckt $cell [ports $spec]" {*}[::delta::${primitive}::instances $spec] ".ends $cell"]
     return [join $lines \n]\n
 }
 
@@ -91,6 +56,15 @@ proc ::delta::emit::symbol {cell ports} {
     return [join $lines \n]\n
 }
 
+# Port name to its label rectangle {role x0 y0 x1 y1}.
+proc ::delta::emit::label_rects {layout} {
+    set labels [dict create]
+    foreach label [dict get $layout labels] {
+        dict set labels [lindex $label 0] [lrange $label 1 end]
+    }
+    return $labels
+}
+
 # Paints a layout dict into the open Magic cell. Runs inside Magic only.
 proc ::delta::emit::magic_cell {kit layout} {
     set layers [dict get [::delta::kit::get $kit] layers]
@@ -101,10 +75,7 @@ proc ::delta::emit::magic_cell {kit layout} {
         ::magic::box values $x0 $y0 $x1 $y1
         ::magic::paint [dict get $layers $role]
     }
-    set labels [dict create]
-    foreach label [dict get $layout labels] {
-        dict set labels [lindex $label 0] [lrange $label 1 end]
-    }
+    set labels [label_rects $layout]
     set index 1
     foreach port [dict get $layout ports] {
         if {![dict exists $labels $port]} {
@@ -160,10 +131,7 @@ proc ::delta::emit::magic_abut {kit cell layout} {
     lassign [dict get $layout box] x0 y0 x1 y1
     set width [expr {$x1 - $x0}]
     set height [expr {$y1 - $y0}]
-    set labels [dict create]
-    foreach label [dict get $layout labels] {
-        dict set labels [lindex $label 0] [lrange $label 1 end]
-    }
+    set labels [label_rects $layout]
     ::magic::units internal
     ::magic::snap internal
     foreach {instance column row} $abut_places {

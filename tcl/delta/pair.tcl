@@ -1,8 +1,42 @@
 namespace eval ::delta::pair {}
 
-proc ::delta::pair::ports {letters} {
+proc ::delta::pair::ports {spec} {
+    set letters [dict get $spec letters]
     return [concat [lmap letter $letters {string cat D $letter}] \
         [lmap letter $letters {string cat G $letter}] S B]
+}
+
+# One instance a finger, dummies included, each with the finger's width. Terminals are
+# drain, gate, source and body; the source is the strip on B where there is one, else on S.
+proc ::delta::pair::instances {spec} {
+    set kit [dict get $spec kit]
+    set model [dict get [::delta::kit::device $kit [dict get $spec device]] model]
+    set suffix [dict get [::delta::kit::get $kit] size_suffix]
+    set size "w=[::delta::grid::show [dict get $spec finger_W]]$suffix l=[::delta::grid::show [dict get $spec L]]$suffix"
+    set lines {}
+    set serial [dict create]
+    foreach sequence [dict get $spec rows] {
+        set row [::delta::row::nets $sequence [dict get $spec dummies]]
+        set strips [dict get $row strips]
+        set k 0
+        foreach finger [dict get $row fingers] {
+            lassign $finger kind letter gate
+            set left [lindex $strips $k]
+            set right [lindex $strips $k+1]
+            foreach rail {B S} {
+                if {$left eq $rail && $right ne $rail} {
+                    lassign [list $right $left] left right
+                    break
+                }
+                if {$right eq $rail} break
+            }
+            set name [expr {$kind eq "dummy" ? "DUM" : $letter}]
+            dict incr serial $name
+            lappend lines "X$name[dict get $serial $name] $left $gate $right B $model $size"
+            incr k
+        }
+    }
+    return $lines
 }
 
 # A and C gates are contacted above their row, B and D below it, each device on its own pad
@@ -18,7 +52,7 @@ proc ::delta::pair::sides {letters} {
 }
 
 # One row at y = 0 .. W with its pads, straps, risers and track rows. Returns the shapes and
-# the m1 lines as {net side y0 y1}, whose x span is set by the caller.
+# the low-layer lines as {net side y0 y1}, whose x span is set by the caller.
 proc ::delta::pair::unit {rules polarity sequence dummies W L letters} {
     lassign [sides $letters] top bottom
     set row [::delta::row::nets $sequence $dummies]
@@ -103,8 +137,8 @@ proc ::delta::pair::shift {shapes dy} {
 }
 
 # Layout of a pair or quad in one or more rows, the first row of the pattern on top. Rows are
-# joined by m2 buses beside them: nets contacted above a row on the left, below it on the right,
-# and S on both sides.
+# joined by buses on the high layer beside them: nets contacted above a row on the left, below
+# it on the right, and S on both sides.
 proc ::delta::pair::layout {spec} {
     set kit [dict get $spec kit]
     set rules [::delta::kit::rules $kit]
@@ -192,7 +226,7 @@ proc ::delta::pair::layout {spec} {
 
     # LABELS ON THE TOP ROW
     set labels {}
-    foreach net [lrange [ports $letters] 0 end-1] {
+    foreach net [lrange [ports $spec] 0 end-1] {
         foreach line $placed {
             lassign $line name side row rect
             if {$name eq $net && $row == 0 && ($net ne "S" || $side eq "top")} {
@@ -236,5 +270,5 @@ proc ::delta::pair::layout {spec} {
         lappend labels [list B {*}[dict get $drawn label]]
         set outer [dict get $drawn outer]
     }
-    return [dict create shapes $shapes labels $labels box $outer ports [ports $letters]]
+    return [dict create shapes $shapes labels $labels box $outer ports [ports $spec]]
 }

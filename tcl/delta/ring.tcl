@@ -42,6 +42,10 @@ proc ::delta::ring::ports {spec} {
     return B
 }
 
+proc ::delta::ring::instances {spec} {
+    return {}
+}
+
 # Layout of a standalone guard ring around an empty box of the dict's width and height.
 proc ::delta::ring::layout {spec} {
     set rules [::delta::kit::rules [dict get $spec kit]]
