@@ -24,9 +24,9 @@ First review
      - The locked ``rfca_ota.limits.toml`` holds all six binding rows and the four stretch rows
        at every corner.
      - signoff ``spec`` rows ``slew_slower_edge``, ``supply_mid_code`` and ``gbw_spread`` of
-       ``signoff/rfca_ota.toml``. ``supply_mid_code`` is met on the schematic (261.8 uA at
-       ss_125); the slew bench and the calibration that ``gbw_spread`` needs are not built yet
-       (pending ``rfca_ota:spec:*`` rows).
+       ``signoff/rfca_ota.toml``. On the schematic ``supply_mid_code`` is met at 261.8 uA
+       (ss_125) and ``gbw_spread`` at 3.36 % (ff_m40); the slew bench is not built yet and the
+       figures after extraction wait for the layout (pending ``rfca_ota:spec:*`` rows).
    * - R2
      - high
      - Calibration that picks the least code for GBW alone lets the tail fall near 60 uA at
@@ -34,8 +34,10 @@ First review
      - The fixed tail part alone carries at least 80 uA plus a margin at every corner, and
        ``size.tcl`` solves fixed part, unit, target, spread and mid-code current together.
      - Replaced by T5. ``size.tcl`` picks each corner's code with the tail floor and checks it
-       (test ``size-budget-floor``); ``slew_slower_edge`` at ff_m40 waits for the slew bench
-       (pending ``rfca_ota:spec:slew_slower_edge``).
+       (test ``size-budget-floor``), and ``calibrate.tcl`` picks no code under the floor code
+       (test ``calibrate-pick-floor``); at ff_m40 it picks code 5, the floor code, with a tail of
+       87.5 uA. ``slew_slower_edge`` at ff_m40 waits for the slew bench (pending
+       ``rfca_ota:spec:slew_slower_edge``).
    * - R3
      - high
      - Equation (14) predicts SR-/SR+ = 5, but with M2 and M2a at I_D11 / 2 each the ratio is
@@ -52,10 +54,14 @@ First review
      - Only the loop bench sweeps the 16 codes, in one ngspice session; the other benches use a
        4-step successive approximation.
      - ``make test`` prints its wall time on every run, and each OTA bench prints its own
-       (``loop_wall_s``, ``cmfb_wall_s``). In signoff's run of ``rfca_ota`` on 2026-12-25 a loop
-       run took 0.9 s to 2.4 s and a CMFB run 2.0 s to 3.5 s, 40 runs in all; the README records
-       the count of runs and the time of ``make test``. The 16-code sweep and the other benches
-       are not built yet (pending ``delta:trim``, ``delta:benches``).
+       (``loop_wall_s``, ``cmfb_wall_s``). The loop bench sweeps the 16 codes at both input ends
+       in one ngspice session, and away from tt finds the typical code by a search of at most
+       4 single-code runs; the CMFB bench finds its code by the same search (tests
+       ``calibrate-search-agrees``, ``calibrate-run-typical``, ``cmfb-bench-code``). In signoff's run
+       of ``rfca_ota`` by ``make test`` on 2026-12-25 a loop run took 28.7 s to 70.5 s and a CMFB
+       run 17.4 s to 26.9 s, eight at a time, 40 runs in all; ``make test`` took 624 s.
+       The README records the count of runs and the time of ``make test``. The slew bench and
+       the others are not built yet (pending ``delta:benches``).
    * - R5
      - high
      - Benches written as CACE templates hold ``CACE{...}`` variables that signoff's ngspice runs
@@ -90,8 +96,8 @@ First review
      - ``size.tcl`` states the input common-mode range and prints Vds - Vdsat of M11, M1, M1a,
        M3, M5, M7 and M9 at every corner, at the chosen code and at code 15. The loop bench
        prints ``vds_margin_mv``, the least Vds - Vdsat of M11, a trim unit, M3, M4 and M5 to
-       M10, at both input ends: the stretch row ``headroom`` is met on the schematic at code 8,
-       80.0 mV at sf. After extraction and in the crossing study it is not measured yet (pending
+       M10, at both input ends: the stretch row ``headroom`` is met on the schematic at each
+       corner's calibrated code, 89.9 mV at sf (code 7). After extraction and in the crossing study it is not measured yet (pending
        ``delta:rfca_ota_stretch``, ``delta:crossing_study``).
    * - R8
      - high
@@ -101,10 +107,11 @@ First review
        gm*rds tables at 125 C, and checks the non-dominant poles at 3 times GBW or more.
      - ``size.tcl`` picks the lengths of M3 to M10 by the gain at ss/125 C and code 15 from the
        gm/gds tables at 125 C (check ``gain_db``, test ``size-budget-gain``). ``dc_gain`` is met
-       on the schematic at code 8, 70.03 dB at ss_125; after extraction it waits for the layout
+       on the schematic at the calibrated codes, 68.43 dB at ss_125 (code 11); after extraction
+       it waits for the layout
        (pending ``rfca_ota:spec:dc_gain``). The planted fault ``cascode_length`` (M5 to M8 at
-       0.15 um) is caught by ``dc_gain/schematic`` in signoff's ``faults`` check, at 57.69 to
-       58.20 dB over the five corners.
+       0.15 um) is caught by ``dc_gain/schematic`` in signoff's ``faults`` check, at 57.22 to
+       58.74 dB over the five corners at their calibrated codes.
    * - R9
      - high
      - The centroid, dummies and ring checks pass a cell with no devices, from a hierarchical
@@ -168,7 +175,9 @@ plan.
        ``array_n`` set every code from 0 to 15 by putting the gates of the set bits on the bias
        line and the others on the off rail, which gives the rows ``array_weights`` and
        ``array_monotonic``. The fault ``trim_swap`` (bit 0 and bit 3 exchanged) fails
-       ``array_monotonic`` in signoff's ``faults`` check.
+       ``array_monotonic`` in signoff's ``faults`` check, and in the OTA the fault
+       ``ota_trim_swap`` (the nets of G0 and G3 exchanged at the trim array) fails
+       ``gbw_monotonic``.
    * - S2
      - The stated input common-mode range of about 0.1 V to 0.4 V is never simulated at its ends.
        At 0.4 V with a high threshold the tail is left near 0.1 V, leaves saturation, and slew and
@@ -176,8 +185,10 @@ plan.
      - The loop and slew benches run at both ends of the stated range at every corner, the worst
        figure is printed, and only a range that passed is published.
      - The loop and CMFB benches run at 0 V and 0.35 V, the ends that ``size.tcl`` states, at
-       every corner and sample, and print the worse figure (tests ``loop-input-ends`` and
-       ``loop-worst-of-ends``). The slew bench is not built yet (pending ``delta:input_range``).
+       every corner and sample, and the calibration picks the code by the worse end and prints
+       the worse figure of the two (tests ``loop-input-ends``, ``calibrate-report-worse-end`` and
+       ``calibrate-worst-both-orders``). The slew bench is not built yet (pending
+       ``delta:input_range``).
    * - S3
      - A schematic study of the RFCA outside the project found that a CMFB of two plain
        differential pairs has about 0.14 V of linear range either way, so the output common mode
@@ -187,12 +198,14 @@ plan.
        its own loop bench at every corner.
      - The CMFB senses the outputs with lvt PMOS source followers and a resistive average, which
        load the outputs only with gates, and drives M9 and M10. Its bench ``cmfb`` breaks the
-       loop at the control node at every corner: ``cmfb_phase_margin`` is met on the schematic,
-       75.72 degrees at ff_m40 and at least that elsewhere. Test ``cmfb.test`` (run of
+       loop at the control node at every corner, at the calibrated code: ``cmfb_phase_margin``
+       is met on the schematic, 76.18 degrees at ff_m40 (code 5) and more elsewhere. Test
+       ``cmfb.test`` (run of
        2026-12-25) holds the sensed common mode to the outputs' within 5 mV over a swing of
-       1.6 Vpp at the five corners, finds the output common mode within 14 mV of its value at zero
-       swing, the cost in differential gain against an ideal common-mode loop at -0.30 to
-       0.95 dB (limit 1 dB), and at least 15.7 dB of common-mode loop gain at full swing. The loop
+       1.6 Vpp at the five corners at code 8, finds the output common mode within 14 mV of its
+       value at zero swing, the cost in differential gain against an ideal common-mode loop at
+       -0.30 to 0.98 dB (limit 1 dB), and at least 16.1 dB of common-mode loop gain at full
+       swing. The loop
        gain is held against ``size.tcl`` in ``loop.test``. The sag in a large step waits for the
        slew bench (pending ``delta:cmfb_step``), and the figures after extraction for the
        layout.
@@ -226,7 +239,7 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        ``bias_*_margin_mv``, test ``size-budget-bias``). Test ``size-op`` biases the sized M1, M3
        and M5 at their predicted currents, M5 at its real source voltage, and holds gm, gds and
        Vdsat of ``.op`` to the tables within 10 %. On the schematic, the stretch row ``headroom``
-       is met at 80.0 mV (sf) and ``dc_gain`` at 70.03 dB (ss_125), both at code 8; after
+       is met at 89.9 mV (sf, code 7) and ``dc_gain`` at 68.43 dB (ss_125, code 11); after
        extraction they wait for the layout (pending ``delta:rfca_ota_stretch``,
        ``rfca_ota:spec:dc_gain``).
    * - T2
@@ -241,9 +254,9 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        tt and ss/125 C in ngspice and sizes with it; test ``size-crossover`` holds the predicted
        GBW to the crossover of an AC run of the sized core at tt within 3 %, and test
        ``loop-predicted-gbw`` holds it to the loop bench at tt within 5 % (57.68 against
-       58.74 MHz). At the fixed code 8 the schematic gives 50.02 MHz at ss_125; the ``gbw`` row at
-       each corner's calibrated code waits for the calibration (pending ``rfca_ota:spec:gbw``,
-       ``delta:trim``).
+       58.74 MHz). At each corner's calibrated code the schematic meets ``gbw`` at 55.56 MHz or
+       more (ss_125, code 11, where ``size.tcl`` planned code 12); after extraction the row waits
+       for the layout (pending ``rfca_ota:spec:gbw``).
    * - T3
      - medium
      - Non-dominant poles at 3 times GBW allow 60.4 degrees, and 10 % more capacitance at nodes A
@@ -273,8 +286,10 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        and its code, picks
        every corner's code with it, and holds the code-8 current to 300 uA (checks
        ``tail_above_floor_ua`` and ``idd_mid_ua``, tests ``size-budget-floor`` and
-       ``size-budget-idd``). The rows ``slew_slower_edge`` and ``supply_mid_code`` and the
-       calibration wait for the OTA (pending ``rfca_ota:spec:*``, ``delta:trim``).
+       ``size-budget-idd``). ``calibrate.tcl`` takes the floor code from ``sizes.tcl`` and picks
+       the least code from it up whose GBW reaches 55 MHz (tests ``calibrate-pick-floor`` and
+       ``calibrate-floor``). On the schematic ``supply_mid_code`` is met at 261.8 uA (ss_125);
+       ``slew_slower_edge`` waits for the slew bench (pending ``rfca_ota:spec:*``).
 
 Review by random dicts
 ----------------------

@@ -208,53 +208,144 @@ on the schematic netlist at the five corners and, for the loop bench, over 30 mi
 tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
 difference to the inputs around their own common mode, so the input common mode is set apart from
 the outputs'. Each bench runs at both ends of the stated input range, 0 V and 0.35 V, and prints
-the worse figure of the two (finding S2). The trim code is fixed at 8 until the calibration
-exists.
+the worse figure of the two (finding S2). Both run at the trim code that the calibration picks at
+the same corner and sample.
 
 * ``loop`` breaks both feedback paths with Tian's probe, balanced: a voltage injection and a
-  current injection, from which the loop gain follows by Middlebrook's formula. It prints
-  ``dc_gain_db`` (at 10 Hz), ``gbw_mhz``, ``pm_deg``, ``idd_ua`` and ``idd_mid_ua`` (the VDD
-  current less the 10 uA reference) and ``vds_margin_mv``, the least Vds - Vdsat of M11, a trim
-  unit, M3, M4 and M5 to M10.
+  current injection, from which the loop gain follows by Middlebrook's formula. Its deck sweeps
+  the 16 codes, and ``blocks/rfca_ota/calibrate.tcl``, which signoff runs as the bench's command,
+  picks the code and prints ``trim_code``, ``gbw_monotonic``, ``gbw_spread_pct``,
+  ``dc_gain_db`` (at 10 Hz), ``gbw_mhz``, ``pm_deg``, ``idd_ua`` (the VDD current less the 10 uA
+  reference) and ``vds_margin_mv``, the least Vds - Vdsat of M11, a trim unit, M3, M4 and M5 to
+  M10, all at that code, and ``idd_mid_ua`` at code 8.
 * ``cmfb`` (``benches/cmfb/cmfb.tcl``) copies the netlist with the gates of M9 and M10 moved from
   CMC to a net of their own, CMG, and breaks the common-mode loop between CMC and CMG with Tian's
-  probe. It prints ``dc_gain_db``, ``ugf_mhz`` and ``pm_deg``.
+  probe. It prints ``trim_code``, ``dc_gain_db``, ``ugf_mhz`` and ``pm_deg``.
 
-Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``): 0.9 s to 2.4 s a loop run and 2.0 s
-to 3.5 s a CMFB run in the run below, 40 runs in all.
+Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``). In the run below, with eight runs
+at a time on this machine, a loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40
+runs in all.
+
+Calibration
+-----------
+
+The loop bench's control block sets each code by altering the sources of the trim pins, and at
+each code runs the operating point and Tian's two AC runs at both input ends, all in one ngspice
+session, so every code sees the same mismatch sample. We alter the sources rather than use
+``alterparam`` and ``reset``, because each ``reset`` reads the model library again, about 1.7 s a
+code; altered sources leave the parsed sample untouched. Operating points start with gmin
+stepping (``option noopiter``), because in the kit's hsa mode a first Newton step from the
+previous code's point overflowed the xhigh-po resistor's model in the first signoff run of the
+sweep, at ff_m40 (code 15) and in three of the 30 samples, which ngspice reports as an error.
+
+``calibrate.tcl`` reads one line for each code and input end and takes each code's GBW at the
+worse end. It picks the least code whose GBW reaches 55 MHz, the row's 50 MHz and a guard of
+10 % for extraction and for the benches that find the code again by search, and that is not
+below the floor code 5 that ``size.tcl`` states (finding T5). ``size.tcl`` sized the trim for the
+same 55 MHz. When no code reaches it, the script prints ``trim_code = -1`` and ``gbw_mhz = 0``,
+and ``gbw_spread_pct`` is left out, so that both rows fail. ``gbw_monotonic`` is 1 when GBW rises
+strictly with the code at each input end.
+
+The spread is taken against the typical corner on the same netlist. Where signoff's corner is not
+tt, the script rewrites signoff's header for tt (process, resistor and capacitor corners and
+temperature; the seed, the mismatch switch and the supply stay) and finds the typical code by
+successive approximation, a binary search from the floor code to code 15 that needs at most four
+single-code runs. The search is valid because signoff's own tt run shows the sweep monotonic on
+the same netlist. At tt and in the mismatch samples, which run at tt, the reference is the run
+itself, so the spread is 0. The CMFB bench finds its code by the same search at its own corner.
+
+In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 (by ``make test``), on the schematic:
+
+======= ==== ========= ======== ========= ========= ===========
+corner  code tail      GBW      spread    monoton.  supply at
+             (uA)      (MHz)    (%)                 code 8 (uA)
+======= ==== ========= ======== ========= ========= ===========
+tt      7    105.00    56.28    0         1         255.8
+ss_125  11   140.00    55.56    1.29      1         261.8
+ff_m40  5    87.50     58.18    3.36      1         250.1
+sf      7    105.00    56.20    0.14      1         256.2
+fs      7    105.00    56.07    0.38      1         255.0
+======= ==== ========= ======== ========= ========= ===========
+
+The tail is the plan's, 43.75 uA plus 8.75 uA a code. Over the 30 samples at tt the calibration
+picked code 7 in 29 samples and code 8 in one, and GBW rose strictly in every sample. The plan of
+``size.tcl`` predicted codes 8, 12, 5, 8 and 8; the calibration picks one code lower at tt,
+ss_125, sf and fs, where the simulated GBW at code 7 (code 11 at ss_125) already reaches
+55 MHz.
+
+GBW by code at the worse input end, from the same run:
+
+==== ======= ======= ======= ======= =======
+code tt      ss_125  ff_m40  sf      fs
+==== ======= ======= ======= ======= =======
+0    33.55   28.34   38.60   33.47   33.45
+1    37.70   31.94   43.27   37.63   37.58
+2    41.48   35.19   47.46   41.42   41.34
+3    44.89   38.16   51.34   44.84   44.72
+4    48.07   40.90   54.88   48.02   47.89
+5    51.00   43.42   58.17   50.95   50.81
+6    53.74   45.78   61.25   53.67   53.53
+7    56.28   47.96   64.12   56.20   56.07
+8    58.74   50.02   66.79   58.63   58.51
+9    61.05   51.99   69.39   60.90   60.80
+10   63.19   53.82   71.80   62.98   62.93
+11   65.31   55.56   74.09   65.03   65.03
+12   67.26   57.23   76.27   66.88   66.95
+13   69.18   58.79   78.32   68.71   68.88
+14   70.95   60.28   80.27   70.36   70.63
+15   72.75   61.72   82.14   71.96   72.40
+==== ======= ======= ======= ======= =======
+
+At ss_125 code 15 gives 12 % more than the target, so four codes of reserve remain there. With the
+nets of G0 and G3 exchanged at the trim array (the planted fault ``ota_trim_swap``), GBW jumps
+from 33.6 MHz at code 0 to 58.7 MHz at code 1 and falls back to 41.5 MHz at code 2 at tt, and
+signoff's ``faults`` check caught it in ``gbw_monotonic`` at every corner.
 
 Simulated figures
 -----------------
 
-From ``signoff run signoff/rfca_ota.toml`` on 2026-12-25, on the schematic at code 8, the worse
-of both input ends. The predicted figures above are at each corner's own code, so only the tt
-row compares directly.
+From the same run, on the schematic at each corner's calibrated code, the worse of both input
+ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at code 8 and is in
+the table of the calibration above.
 
-======= ======= ======= ====== ======= ======== ======= ======= ======
-corner  gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
-        (dB)    (MHz)   (deg)  (uA)    (mV)     gain    ugf     PM
-                                                (dB)    (MHz)   (deg)
-======= ======= ======= ====== ======= ======== ======= ======= ======
-tt      76.08   58.74   71.49  255.8   134.1    51.00   3.81    76.43
-ss_125  70.03   50.02   71.68  261.8   173.8    43.55   2.98    78.01
-ff_m40  77.75   66.79   71.15  250.1   84.0     53.32   4.56    75.72
-sf      76.20   58.63   71.57  256.2   80.0     51.43   3.90    76.29
-fs      75.65   58.51   71.39  255.0   176.6    49.31   3.32    77.95
-======= ======= ======= ====== ======= ======== ======= ======= ======
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
+             (dB)    (MHz)   (deg)  (uA)    (mV)     gain    ugf     PM
+                                                     (dB)    (MHz)   (deg)
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+tt      7    76.60   56.28   71.37  238.4   144.1    51.51   3.67    76.53
+ss_125  11   68.43   55.56   71.93  314.4   165.4    41.52   3.09    78.38
+ff_m40  5    79.31   58.18   70.62  198.8   110.9    54.72   3.95    76.18
+sf      7    76.74   56.20   71.47  238.8   89.9     51.97   3.76    76.38
+fs      7    76.18   56.07   71.28  237.7   185.1    50.01   3.26    77.81
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
 
-Over 30 mismatch samples at tt the least gain was 75.30 dB, the least GBW 57.13 MHz and the least
-phase margin 71.36 degrees. The GBW of 50.02 MHz at ss_125 is at code 8; the plan's code there is
-12. With the cascodes at the kit's least L (the planted fault ``cascode_length``), the gain fell
-to 57.69 to 58.20 dB at the five corners, and signoff's ``faults`` check caught it in the gain row.
+Over 30 mismatch samples at tt, each at its own code, the least gain was 75.82 dB, the least GBW
+55.31 MHz and the least phase margin 71.24 degrees. With the cascodes at the kit's least L (the
+planted fault ``cascode_length``), the gain fell to 57.22 to 58.74 dB at the five corners, and
+signoff's ``faults`` check caught it in the gain row.
 
 Checks of the figures
 ---------------------
 
-``tests/loop.test`` runs the loop bench at tt against an open-loop AC run whose DC point 1 GH
-inductors hold, at both input ends. Because the E sources draw no current, Tian's loop gain is
-the open-loop gain itself, and the two agreed to the printed digits (76.08 and 76.55 dB,
-58.74 and 59.03 MHz, 71.82 and 71.49 degrees at 0 V and 0.35 V, run of 2026-12-25). The test
-allows 1 dB, 5 % and 3 degrees. The open-loop deck is the bench's own, opened by the test.
+``tests/loop.test`` runs the loop bench at tt with its line of codes cut to code 8, against an
+open-loop AC run whose DC point 1 GH inductors hold, at both input ends. Because the E sources
+draw no current, Tian's loop gain is the open-loop gain itself, and the two agreed to the printed
+digits (76.08 and 76.55 dB, 58.74 and 59.03 MHz, 71.82 and 71.49 degrees at 0 V and 0.35 V, in
+the test's run by ``make test`` of 2026-12-25). The test allows 1 dB, 5 % and 3 degrees. The
+open-loop deck is the bench's own, opened by the test.
+
+``tests/calibrate.test`` holds the calibration to tables made up for each case: a GBW just under
+the target at one code, exactly at it, at no code, and over it under the floor code; a fall
+between codes 0 and 1 and between codes 14 and 15, and equal neighbours; the worse end in both
+orders; the search against the sweep's pick for a target crossed at every code; and output that
+is missing a code, an end or a figure, or holds a word where a number belongs. It rewrites
+signoff's headers of the five corners for tt and must get signoff's own tt header. It then runs
+the bench as signoff does at ff_m40 on the schematic. The chosen code 5 gave 58.17 MHz, and an
+open-loop AC run of the bench at code 5 alone gave 58.26 and 58.18 MHz at the two ends (the test
+allows 2 %). Each code step must add two trim units, 17.5 uA, to the supply current within 15 %
+at both ends, which a swapped bit would break. The search's typical code must be the least that
+reaches the target, so the test runs the code below it at tt.
 
 The same test holds ``size.tcl``'s predictions at tt to the loop bench: GBW within 5 % and gain
 within 2 dB. The bench gave 58.74 MHz and 76.08 dB against the predicted 57.68 MHz (1.8 % low) and
@@ -262,41 +353,47 @@ within 2 dB. The bench gave 58.74 MHz and 76.08 dB against the predicted 57.68 M
 cause of the gain's gap was not traced; note that the prediction is made at an input common mode
 of 0.1 V, between the bench's two ends.
 
-``tests/cmfb.test`` checks the CMFB bench at tt. A DC step of 1 mV on the probe's source gives the
+``tests/cmfb.test`` checks the CMFB bench at tt, at the code it found (7). A DC step of 1 mV on the probe's source gives the
 DC loop gain exactly, because the gates of M9 and M10 draw no current; the bench must agree within
 1 dB. By hand, the unity-gain frequency is a gm_pair (gm9 / gm_MD) / (2 pi C), with the followers'
 gain a, the error pair's gm_a gm_b / (gm_a + gm_b), and C of 2.044 pF for CL and the outputs' own
 capacitance; the second pole is gm_MD over the gates on CMC. The bench must agree within 10 % in
-frequency and 5 degrees in phase margin. In the test's run of 2026-12-25 the bench gave 51.00 dB,
-3.81 MHz and 76.43 degrees, the DC step 50.90 dB, and the hand calculation 3.96 MHz and 80.75
-degrees; the hand margin is higher because it leaves out the poles at CMS, the followers and the
+frequency and 5 degrees in phase margin. In the test's run by ``make test`` of 2026-12-25 the
+bench gave 51.51 dB, 3.670 MHz and 76.53 degrees, the DC step 51.41 dB, and the hand calculation
+3.804 MHz and 80.69 degrees; the hand margin is higher because it leaves out the poles at CMS, the followers and the
 cascode node of MD.
 
 Common-mode range and gain cost
 -------------------------------
 
 ``tests/cmfb.test`` also sweeps the output difference from 0 to 0.8 V, a swing of 1.6 Vpp, at
-the five corners by offsetting the loop bench's probe sources, and asks that the sensed common
+the five corners at code 8 by offsetting the loop bench's probe sources, and asks that the sensed common
 mode (CMS against SR) follow the outputs' within 5 mV. It compares the open-loop differential gain
 with the CMFB against the same OTA whose followers see VCM and whose M9 and M10 are held by an
 ideal common-mode loop, and allows 1 dB of cost. Last, it asks the common-mode loop to keep
-10 dB of gain with the outputs 0.8 V apart. In its run of 2026-12-25 the output common mode stayed
-within 14 mV of its value at zero swing at every corner, and the cost was -0.30 to 0.95 dB. The
-0.95 dB at ss_125 comes with the common-mode offset of -30 mV there, which moves the output stage's
-bias; the followers' gates draw no current. At full swing the common-mode loop kept 15.7 dB at
-ss_125, 24.2 dB at fs and 31.8 to 47.7 dB at the other corners.
+10 dB of gain with the outputs 0.8 V apart. In its run by ``make test`` of 2026-12-25, with
+ngspice in the kit's hsa mode as under signoff, the output common mode stayed within 14 mV of its
+value at zero swing at every corner, and the cost was -0.30 to 0.98 dB. The 0.98 dB at ss_125
+comes with the common-mode offset of -31 mV there, which moves the output stage's bias; the
+followers' gates draw no current. At full swing the common-mode loop kept 16.1 dB at ss_125,
+24.6 dB at fs and 31.7 to 48.0 dB at the other corners. Earlier runs of the tests, without the
+kit's start-up file, gave 0.95 dB at ss_125.
 
 What is left open
 -----------------
 
 * The bias diodes under 1 um of width are looked up in tables of 5 um devices, which leave out the
   narrow channel's higher threshold, so their simulated margins can only come out larger.
-* The output common mode sits 30 mV under VCM at ss_125 and 42 mV over it at ff_m40, because the
+* The output common mode sits 31 mV under VCM at ss_125 and 44 mV over it at ff_m40 (code 8), because the
   fixed sinks copy the folding mirror at another drain voltage than MD's. The error pair takes it
   up at a gain of about 40 dB.
-* The common-mode loop gain falls at full swing, to 15.7 dB at ss_125 with the outputs 0.8 V
+* The common-mode loop gain falls at full swing, to 16.1 dB at ss_125 with the outputs 0.8 V
   apart, where the output devices near their triode edge. The slew bench will show how far the
   common mode moves in a large step (pending ``delta:cmfb_step``).
-* The gain cost of 0.95 dB at ss_125 is close to the 1 dB limit.
-* The figures are the schematic's; the layout, the extraction and the calibration are not built
-  yet.
+* The gain cost of 0.98 dB at ss_125 (code 8) is close to the 1 dB limit of the test, and the
+  range, cost and full-swing checks are run at code 8 only, not at each corner's calibrated code.
+* The CMFB's stretch gain falls to 41.52 dB at ss_125 at code 11, 1.5 dB above its 40 dB row.
+* The search that the CMFB bench uses is valid only where the loop bench finds GBW monotonic at
+  the same corner and sample; the CMFB bench does not check this itself.
+* The trim switches were checked at DC only; the settling after a code change is not simulated.
+* The figures are the schematic's; the layout and the extraction are not built yet.

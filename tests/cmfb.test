@@ -52,9 +52,18 @@ set bench_code [catch {exec env SIGNOFF_HEADER=[file join $work header.spice] SI
 set bench [read_figures $bench_output]
 set split [file join $work rfca_ota_cm.spice]
 
-test cmfb-bench-runs "the bench prints its three figures and its wall time at tt" -body {
+test cmfb-bench-runs "the bench prints its three figures, its code and its wall time at tt" -body {
     list $bench_code [lsort [dict keys $bench]]
-} -result {0 {cmfb_wall_s dc_gain_db pm_deg ugf_mhz}}
+} -result {0 {cmfb_wall_s dc_gain_db pm_deg trim_code ugf_mhz}}
+
+test cmfb-bench-code "the bench ran with its trim pins at the code it printed" -body {
+    set ran [read_text [file join $work cmfb_deck.spice]]
+    set code [dict get $bench trim_code]
+    expr {$code >= [calibrate::floor_code] && [calibrate::set_code $ran $code] eq $ran}
+} -result 1
+
+# The second simulations below run at the bench's code.
+set cmfb_bench [calibrate::set_code $cmfb_bench [dict get $bench trim_code]]
 
 # At DC the gates of M9 and M10 draw no current, so a DC step on the probe's source gives the loop
 # gain exactly: T = -dV(CMC) / dV(CMG).

@@ -6,6 +6,12 @@ lappend auto_path [file join $root tcl]
 package require delta
 set cases [file join $root tests cases]
 
+# ngspice starts with the kit's own lines (hsa compatibility, no model check), as under signoff.
+set spiceinit [file join $root build test spiceinit]
+file mkdir $spiceinit
+file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $spiceinit .spiceinit]
+set env(SPICE_USERINIT_DIR) $spiceinit
+
 # A fresh output folder under build/test for one test.
 proc scratch {name} {
     set path [file join $::root build test $name]

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 source [file join $root blocks rfca_ota sizes.tcl]
+source [file join $root blocks rfca_ota calibrate.tcl]
 set env(ROOT) $root
 set work [scratch loop]
 file mkdir $work
@@ -9,13 +10,18 @@ set bench [read_text [file join $root benches loop loop_tb.spice]]
 
 # THE BENCH AS WRITTEN
 test loop-input-ends "the bench runs at both ends of the input common-mode range that size.tcl states" -body {
-    regexp -line {^foreach vicm (.*)$} $bench -> ends
+    regexp -line {^\s*foreach vicm (.*)$} $bench -> ends
     expr {[lmap end $ends {format %.2f $end}] eq [dict get $plan vcm_in]}
 } -result 1
 
-test loop-code-8 "the trim pins hold code 8: TRIM3 at VDD, the others at 0 V" -body {
+test loop-code-8 "outside the sweep the trim pins hold code 8: TRIM3 at VDD, the others at 0 V" -body {
     lmap pin {0 1 2 3} {regexp -line "^Vt$pin TRIM$pin 0 (\\S+)" $bench -> value; set value}
 } -result {0 0 0 {{vdd}}}
+
+test loop-codes "the bench sweeps the 16 codes in order" -body {
+    regexp -line {^set codes = \( (.*) \)$} $bench -> codes
+    expr {$codes eq $calibrate::codes}
+} -result 1
 
 # SECOND SIMULATION: OPEN LOOP
 # The bench itself, opened: its DC path through inductors, its inputs driven from an AC source.
@@ -37,13 +43,22 @@ foreach vicm 0 0.35
 end
 .endc}
 
+# The bench at code 8 alone, which the trim pins hold in the opened deck too.
 cd $work
-set loop_output [checked_run loop_tt [standalone $bench $netlist]]
+set loop_output [checked_run loop_tt [standalone [edit_line $bench {^set codes = .*$} "set codes = ( 8 )"] $netlist]]
+set loop_table [calibrate::parse_points $loop_output]
 set open_output [checked_run open_tt [standalone [open_loop_deck $bench $open_control] $netlist]]
+set ends [calibrate::check_table $loop_table 8]
+foreach end $ends gain [series $open_output open_gain_db] gbw [series $open_output open_gbw_mhz] \
+        pm [series $open_output open_pm_deg] {
+    set figures [dict get $loop_table 8 $end]
+    puts [format "tt, code 8, %s V: bench %.2f dB, %.2f MHz, %.2f deg; open loop %.2f dB, %.2f MHz, %.2f deg" \
+        $end [dict get $figures gain_db] [dict get $figures gbw_mhz] [dict get $figures pm_deg] $gain $gbw $pm]
+}
 
 test loop-open-gain "at tt, both input ends, the bench's DC loop gain is the open-loop gain within 1 dB" -body {
     set problems {}
-    foreach loop [series $loop_output end_gain_db] open [series $open_output open_gain_db] {
+    foreach loop [lmap end $ends {dict get $loop_table 8 $end gain_db}] open [series $open_output open_gain_db] {
         if {$loop eq "" || $open eq "" || abs($loop - $open) > 1} {
             lappend problems "$loop dB against $open dB"
         }
@@ -53,7 +68,7 @@ test loop-open-gain "at tt, both input ends, the bench's DC loop gain is the ope
 
 test loop-open-gbw "at tt, both input ends, the bench's GBW is the open-loop crossover within 5 %" -body {
     set problems {}
-    foreach loop [series $loop_output end_gbw_mhz] open [series $open_output open_gbw_mhz] {
+    foreach loop [lmap end $ends {dict get $loop_table 8 $end gbw_mhz}] open [series $open_output open_gbw_mhz] {
         if {$loop eq "" || $open eq "" || [within $loop $open 0.05] ne "1"} {
             lappend problems "$loop MHz against $open MHz"
         }
@@ -63,27 +78,10 @@ test loop-open-gbw "at tt, both input ends, the bench's GBW is the open-loop cro
 
 test loop-open-pm "at tt, both input ends, the bench's phase margin is the open-loop one within 3 degrees" -body {
     set problems {}
-    foreach loop [series $loop_output end_pm_deg] open [series $open_output open_pm_deg] {
+    foreach loop [lmap end $ends {dict get $loop_table 8 $end pm_deg}] open [series $open_output open_pm_deg] {
         if {$loop eq "" || $open eq "" || abs($loop - $open) > 3} {
             lappend problems "$loop deg against $open deg"
         }
-    }
-    set problems
-} -result {}
-
-test loop-worst-of-ends "the bench prints the lower gain, GBW and margin and the higher current of its two ends" -body {
-    set figures [read_figures $loop_output]
-    set problems {}
-    foreach {name each pick} {dc_gain_db end_gain_db min gbw_mhz end_gbw_mhz min pm_deg end_pm_deg min} {
-        set want [tcl::mathfunc::$pick {*}[series $loop_output $each]]
-        if {abs([dict get $figures $name] - $want) > 1e-3} {
-            lappend problems "$name [dict get $figures $name] against $want"
-        }
-    }
-    set supplies [regexp -all -inline -line {^supply (\S+) uA} $loop_output]
-    set highest [tcl::mathfunc::max {*}[lmap {- value} $supplies {set value}]]
-    if {abs([dict get $figures idd_ua] - $highest) > 1e-3} {
-        lappend problems "idd_ua [dict get $figures idd_ua] against $highest"
     }
     set problems
 } -result {}
@@ -92,11 +90,11 @@ test loop-worst-of-ends "the bench prints the lower gain, GBW and margin and the
 # doc/rfca_ota.rst states the tolerance: GBW within 5 % and gain within 2 dB of the bench at tt.
 # The prediction is for an input common mode of 0.1 V, the bench's for the worse end.
 test loop-predicted-gbw "size.tcl's GBW at tt is the bench's within 5 %" -body {
-    within [dict get $predicted tt gbw_mhz] [dict get [read_figures $loop_output] gbw_mhz] 0.05
+    within [dict get $predicted tt gbw_mhz] [dict get [calibrate::figures_at $loop_table 8] gbw_mhz] 0.05
 } -result 1
 
 test loop-predicted-gain "size.tcl's gain at tt is the bench's within 2 dB" -body {
-    set simulated [dict get [read_figures $loop_output] dc_gain_db]
+    set simulated [dict get [calibrate::figures_at $loop_table 8] dc_gain_db]
     set gap [expr {[dict get $predicted tt gain_db] - $simulated}]
     expr {abs($gap) <= 2 ? 1 : "[dict get $predicted tt gain_db] dB against $simulated dB"}
 } -result 1
@@ -106,7 +104,7 @@ test loop-no-netlist "the bench on a netlist without rfca_ota fails in ngspice" 
     write_text [file join $work empty.spice] "* no cell\n"
     set text [standalone $bench [file join $work empty.spice]]
     lassign [ngspice_run loop_empty $text] code output
-    expr {[regexp -nocase {error} $output] && ![regexp -line {^dc_gain_db = [0-9]} $output]}
+    expr {[regexp -nocase {error} $output] && ![regexp -line {^point } $output]}
 } -result 1
 
 cleanupTests

@@ -1,23 +1,12 @@
 # The CMFB bench. The common-mode loop closes inside the block, from the CMFB's output CMC to
 # the gates of M9 and M10, so a copy of the netlist is made in which those gates sit on a net
 # of their own, CMG, and both nets are ports (subcircuit rfca_ota_cm). benches/cmfb/cmfb_tb.spice
-# then breaks the loop between them with Tian's probe. signoff runs this once for each corner
-# and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+# then breaks the loop between them with Tian's probe, at the trim code that the calibration
+# picks at the same corner, found by search. signoff runs this once for each corner and sample,
+# with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $here .. .. blocks rfca_ota calibrate.tcl]
 
 # The block's subcircuit with the gates of M9 and M10 moved from CMC to CMG. In a netlist of
 # primitives they are the gate ports of the source pair rfca_src; in a flat extracted netlist,
@@ -88,17 +77,26 @@ proc main {} {
         }
     }
     set work $env(SIGNOFF_DIR)
-    write_text [file join $work rfca_ota_cm.spice] [split_cmc [read_text $env(SIGNOFF_NETLIST)]]
+    ::calibrate::write_text [file join $work rfca_ota_cm.spice] [split_cmc [::calibrate::read_text $env(SIGNOFF_NETLIST)]]
+
+    # The search is valid because the loop bench shows GBW monotonic at the same corner.
+    set evaluate [list ::calibrate::gbw_at $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    lassign [::calibrate::search $evaluate [::calibrate::target_mhz] [::calibrate::floor_code]] code gbw calls
+    if {$code < 0} {
+        error "no trim code reaches [::calibrate::target_mhz] MHz, so the CMFB has no code to run at"
+    }
+    puts "trim_code = $code"
+    puts "calibration: GBW $gbw MHz at code $code, found in $calls runs"
 
     # The testbench between its title line and .end, after the header and the split netlist.
-    set bench [split [string trimright [read_text [file join $here cmfb_tb.spice]]] \n]
+    set bench [split [string trimright [::calibrate::set_code [::calibrate::read_text [file join $here cmfb_tb.spice]] $code]] \n]
     if {[string tolower [lindex $bench end]] ne ".end"} {
         error "benches/cmfb/cmfb_tb.spice does not end in .end"
     }
     set deck [list [lindex $bench 0] ".include $env(SIGNOFF_HEADER)" \
         ".include [file join $work rfca_ota_cm.spice]" {*}[lrange $bench 1 end]]
     set path [file join $work cmfb_deck.spice]
-    write_text $path [join $deck \n]\n
+    ::calibrate::write_text $path [join $deck \n]\n
 
     # ngspice writes its parameter-check files into the folder it runs in.
     cd $work

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The OTA with the CMFB's output CMC split from the gates of M9 and M10 (CMG) by benches/cmfb/cmfb.tcl, in unity-gain differential feedback as in the loop bench, at code 8. Tian's probe (Vpc, Ipc) breaks the common-mode loop between CMC and CMG.} -700 -520 0 0 0.3 0.3 {}
+T {The OTA with the CMFB's output CMC split from the gates of M9 and M10 (CMG) by benches/cmfb/cmfb.tcl, in unity-gain differential feedback as in the loop bench. The trim pins hold code 8; cmfb.tcl sets them to the code that the calibration finds at the corner. Tian's probe (Vpc, Ipc) breaks the common-mode loop between CMC and CMG.} -700 -520 0 0 0.3 0.3 {}
 C {rfca_ota_cm.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 120 60 0 1 {name=p1 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 120 80 0 1 {name=p2 sig_type=std_logic lab=CMG}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The OTA in unity-gain differential feedback: E sources feed half the difference of YP and YN to the inputs around their own common mode CMI, set apart from the outputs' VCM. Tian's probe (Vpp, Vpn, Ipp, Ipn) breaks both feedback paths, balanced. The code is fixed at 8 until the trim's calibration exists; IBIAS draws the reference current of 10 uA.} -700 -520 0 0 0.3 0.3 {}
+T {The OTA in unity-gain differential feedback: E sources feed half the difference of YP and YN to the inputs around their own common mode CMI, set apart from the outputs' VCM. Tian's probe (Vpp, Vpn, Ipp, Ipn) breaks both feedback paths, balanced. The trim pins hold code 8; the control block sweeps all 16 codes by altering their sources, and blocks/rfca_ota/calibrate.tcl picks the code. IBIAS draws the reference current of 10 uA.} -700 -520 0 0 0.3 0.3 {}
 C {rfca_ota.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -120 -80 0 0 {name=p1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -120 -60 0 0 {name=p2 sig_type=std_logic lab=INN}
@@ -76,87 +76,74 @@ C {lab_pin.sym} 0 280 0 0 {name=p50 sig_type=std_logic lab=0}
 C {code_shown.sym} -700 450 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
-shell sh $ROOT/benches/wall.sh start loop
+* In the kit's hsa mode the first Newton step from the previous code's point can overflow the
+* resistor model's expression at code 15, which ngspice reports as an error. The operating point
+* therefore starts with gmin stepping, which three in four of them needed anyway.
+option noopiter
+let vtop = @vdd[dc]
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
-* WORST OF BOTH ENDS OF THE INPUT COMMON-MODE RANGE
-set dc_gain_db = 1e9
-set gbw_mhz = 1e9
-set pm_deg = 1e9
-set idd_ua = 0
-set vds_margin_mv = 1e9
-foreach vicm 0 0.35
-  alter vcmi dc = $vicm
-  alter @vpp[acmag] = 1
-  alter @vpn[acmag] = 1
-  alter @ipp[acmag] = 0
-  alter @ipn[acmag] = 0
-  op
-  let idd = -1e6*i(vdd) - 10
-  let margin = vector(10)
-  let margin[0] = abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[1] = abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[2] = @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[3] = @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[4] = @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[5] = @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin[6] = abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[7] = abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[8] = abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[9] = abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vdsat])
-  let end_margin_mv = 1000*vecmin(margin)
-  let end_vout_cm = (v(outp) + v(outn))/2
-  set end_idd = $&idd
-  set end_margin = $&end_margin_mv
-  set end_cm = $&end_vout_cm
+* EVERY CODE AT BOTH ENDS OF THE INPUT COMMON-MODE RANGE
+* The trim pins are altered in place rather than through alterparam and reset, which would
+* read the model library again for every code; the mismatch sample stays as parsed.
+foreach code $codes
+  let c = $code
+  let bit0 = vtop*(c - 2*floor(c/2))
+  let bit1 = vtop*(floor(c/2) - 2*floor(c/4))
+  let bit2 = vtop*(floor(c/4) - 2*floor(c/8))
+  let bit3 = vtop*floor(c/8)
+  alter vt0 dc = $&bit0
+  alter vt1 dc = $&bit1
+  alter vt2 dc = $&bit2
+  alter vt3 dc = $&bit3
+  foreach vicm 0 0.35
+    alter vcmi dc = $vicm
+    alter @vpp[acmag] = 1
+    alter @vpn[acmag] = 1
+    alter @ipp[acmag] = 0
+    alter @ipn[acmag] = 0
+    op
+    let idd = -1e6*i(vdd) - 10
+    let margin = vector(10)
+    let margin[0] = abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[1] = abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[2] = @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[3] = @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[4] = @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[5] = @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin[6] = abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[7] = abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[8] = abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[9] = abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let end_margin_mv = 1000*vecmin(margin)
+    let end_vout_cm = (v(outp) + v(outn))/2
+    set end_idd = $&idd
+    set end_margin = $&end_margin_mv
+    set end_cm = $&end_vout_cm
 
 * Tian's probe, balanced in both feedback paths: voltage injection, then current injection.
-  ac dec 40 1 1g
-  let tv = -(v(outp) - v(outn))/(v(yp) - v(yn))
-  set voltage_run = $curplot
-  alter @vpp[acmag] = 0
-  alter @vpn[acmag] = 0
-  alter @ipp[acmag] = 1
-  alter @ipn[acmag] = 1
-  ac dec 40 1 1g
-  let iy = -(i(vpp) - i(vpn))/2
-  let ix = 1 - iy
-  let t = (\{$voltage_run\}.tv*ix - iy)/(\{$voltage_run\}.tv*iy + ix + 2*iy)
-  let tm = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac t_dc find tm at=10
-  meas ac f_unity when tm=1 fall=1
-  meas ac ph_unity find tph when tm=1 fall=1
-  let end_gain_db = 20*log10(t_dc)
-  let end_gbw_mhz = f_unity/1e6
-  let end_pm_deg = 180 + ph_unity
-  echo input common mode $vicm V
-  print end_gain_db end_gbw_mhz end_pm_deg
-  echo supply $end_idd uA, least margin $end_margin mV, output common mode $end_cm V
-
-  if end_gain_db < $dc_gain_db
-    set dc_gain_db = $&end_gain_db
-  end
-  if end_gbw_mhz < $gbw_mhz
-    set gbw_mhz = $&end_gbw_mhz
-  end
-  if end_pm_deg < $pm_deg
-    set pm_deg = $&end_pm_deg
-  end
-  if $end_idd > $idd_ua
-    set idd_ua = $end_idd
-  end
-  if $end_margin < $vds_margin_mv
-    set vds_margin_mv = $end_margin
+    ac dec 40 1 1g
+    let tv = -(v(outp) - v(outn))/(v(yp) - v(yn))
+    set voltage_run = $curplot
+    alter @vpp[acmag] = 0
+    alter @vpn[acmag] = 0
+    alter @ipp[acmag] = 1
+    alter @ipn[acmag] = 1
+    ac dec 40 1 1g
+    let iy = -(i(vpp) - i(vpn))/2
+    let ix = 1 - iy
+    let t = (\{$voltage_run\}.tv*ix - iy)/(\{$voltage_run\}.tv*iy + ix + 2*iy)
+    let tm = mag(t)
+    let tph = 180/pi*cph(t)
+    meas ac t_dc find tm at=10
+    meas ac f_unity when tm=1 fall=1
+    meas ac ph_unity find tph when tm=1 fall=1
+    let end_gain_db = 20*log10(t_dc)
+    let end_gbw_mhz = f_unity/1e6
+    let end_pm_deg = 180 + ph_unity
+    echo point code $code vicm $vicm gain_db $&end_gain_db gbw_mhz $&end_gbw_mhz pm_deg $&end_pm_deg idd_ua $end_idd margin_mv $end_margin vout_cm_v $end_cm
+    destroy all
   end
 end
-
-* FIGURES AT THE FIXED CODE 8
-echo dc_gain_db = $dc_gain_db
-echo gbw_mhz = $gbw_mhz
-echo pm_deg = $pm_deg
-echo idd_ua = $idd_ua
-echo idd_mid_ua = $idd_ua
-echo vds_margin_mv = $vds_margin_mv
-shell sh $ROOT/benches/wall.sh stop loop
 .endc
 "}

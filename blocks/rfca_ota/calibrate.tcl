@@ -1,0 +1,384 @@
+namespace eval ::calibrate {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable bench [file join $root benches loop loop_tb.spice]
+
+    # The row gbw of the specification, and the guard that calibration keeps above it for
+    # extraction and for the benches that find the code again by search.
+    variable gbw_min_mhz 50.0
+    variable guard 0.10
+
+    # The typical corner of the specification, against which the spread is taken.
+    variable typical {name tt process tt temp 27 vdd 1.8}
+
+    variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    variable mid_code 8
+    variable names {gain_db gbw_mhz pm_deg idd_ua margin_mv vout_cm_v}
+}
+
+proc ::calibrate::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::calibrate::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::calibrate::target_mhz {} {
+    variable gbw_min_mhz
+    variable guard
+    return [expr {$gbw_min_mhz * (1 + $guard)}]
+}
+
+# The code of the tail floor that size.tcl states in sizes.tcl.
+proc ::calibrate::floor_code {} {
+    variable here
+    set child [interp create]
+    set failed [catch {$child eval [list source [file join $here sizes.tcl]]; $child eval {set plan}} plan]
+    interp delete $child
+    if {$failed} {
+        error "sizes.tcl: $plan"
+    }
+    if {![dict exists $plan floor_code]} {
+        error "sizes.tcl states no floor_code"
+    }
+    return [dict get $plan floor_code]
+}
+
+# TABLE OF POINTS
+# One "point code C vicm V name value ..." line for each code and input end, as the bench's
+# control block echoes them; a dict code -> end -> name -> value.
+proc ::calibrate::parse_points {output} {
+    variable names
+    set table [dict create]
+    foreach line [split $output \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $words] % 2} {
+            error "garbled point line: $line"
+        }
+        set values [dict create]
+        foreach {key value} $words {
+            if {![string is double -strict $value]} {
+                error "garbled point line, $key is not a number: $line"
+            }
+            dict set values $key $value
+        }
+        foreach key [list code vicm {*}$names] {
+            if {![dict exists $values $key]} {
+                error "point line without $key: $line"
+            }
+        }
+        set code [dict get $values code]
+        if {![string is integer -strict $code]} {
+            error "point line with code $code: $line"
+        }
+        set end [dict get $values vicm]
+        if {[dict exists $table $code $end]} {
+            error "two points for code $code at $end V"
+        }
+        dict set table $code $end [dict remove $values code vicm]
+    }
+    if {[dict size $table] == 0} {
+        error "the run printed no point lines"
+    }
+    return $table
+}
+
+# Every code asked for, each at the same input ends.
+proc ::calibrate::check_table {table codes} {
+    set ends ""
+    foreach code $codes {
+        if {![dict exists $table $code]} {
+            error "the run printed no point for code $code"
+        }
+        set here [lsort -real [dict keys [dict get $table $code]]]
+        if {$ends eq ""} {
+            set ends $here
+        } elseif {$here ne $ends} {
+            error "code $code was run at input ends {$here} V, code [lindex $codes 0] at {$ends} V"
+        }
+    }
+    return $ends
+}
+
+# One figure a code, the worst of the input ends by pick (min or max).
+proc ::calibrate::worst {table codes name pick} {
+    set values {}
+    foreach code $codes {
+        set each [lmap {end figures} [dict get $table $code] {dict get $figures $name}]
+        lappend values [::tcl::mathfunc::$pick {*}$each]
+    }
+    return $values
+}
+
+proc ::calibrate::rising {values} {
+    foreach before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        if {!($after > $before)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# 1 when GBW rises strictly with the code at every input end.
+proc ::calibrate::monotonic {table codes} {
+    foreach end [check_table $table $codes] {
+        set values [lmap code $codes {dict get $table $code $end gbw_mhz}]
+        if {![rising $values]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The least code from the floor code up whose GBW reaches the target, or -1. gbw holds one value
+# a code, from code 0.
+proc ::calibrate::pick {gbw target floor} {
+    for {set code $floor} {$code < [llength $gbw]} {incr code} {
+        if {[lindex $gbw $code] >= $target} {
+            return $code
+        }
+    }
+    return -1
+}
+
+# The same code by successive approximation, for benches that cannot sweep: a binary search over
+# the floor code to code 15, valid where the sweep has shown GBW monotonic at the same corner
+# and sample. evaluate is a command prefix that returns the GBW at a code; from floor code 5 it
+# is called at most 4 times. Returns {code gbw calls}, with gbw empty for -1.
+proc ::calibrate::search {evaluate target floor {top 15}} {
+    set low $floor
+    set high [expr {$top + 1}]
+    set calls 0
+    set found ""
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        set gbw [{*}$evaluate $middle]
+        incr calls
+        if {$gbw >= $target} {
+            set high $middle
+            set found $gbw
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    if {$low > $top} {
+        return [list -1 "" $calls]
+    }
+    return [list $low $found $calls]
+}
+
+# TYPICAL HEADER
+# signoff's header of a corner, rewritten for the typical corner with the same netlist, supply
+# line, seed and mismatch switch. Every line must be one that is kept or one that is rewritten.
+proc ::calibrate::typical_header {text} {
+    variable typical
+    set process [dict get $typical process]
+    set rules [list \
+        {^\* .*$} "* [dict get $typical name], typical reference" \
+        {^(\.include \S*/continuous/parameters_fet_)[a-z]+(\.spice)$} "\\1$process\\2" \
+        {^(\.include \S*/continuous/parameters_res_)[a-z]+(\.spice)$} {\1nom\2} \
+        {^(\.include \S*/continuous/parameters_cap_)[a-z]+(\.spice)$} {\1nom\2} \
+        {^(\.include \S*/corners/)[a-z]+(\.spice)$} "\\1$process\\2" \
+        {^(\.include \S*/corners/)[a-z]+(/specialized_cells\.spice)$} "\\1$process\\2" \
+        {^(\.include \S*/rescap/)res_[a-z]+__cap_[a-z]+(\.spice)$} {\1res_typical__cap_typical\2} \
+        {^(\.include \S*/rescap/)res_[a-z]+__cap_[a-z]+(__lin\.spice)$} {\1res_typical__cap_typical\2} \
+        {^\.temp \S+$} ".temp [dict get $typical temp]" \
+        {^\.param vdd=\S+$} ".param vdd=[dict get $typical vdd]"]
+    set kept {
+        {^\.param (MC_MM_SWITCH|MC_PR_SWITCH|corner_factor|process_mc_factor|mismatch_factor)=\S+$}
+        {^\.include \S*/continuous/models_[a-z]+\.spice$}
+        {^\.option seed=\d+\s*$}
+        {^$}
+    }
+    set counts [dict create]
+    set out {}
+    foreach line [split [string trimright $text \n] \n] {
+        set done 0
+        foreach {pattern replacement} $rules {
+            if {[regexp $pattern $line]} {
+                regsub $pattern $line $replacement line
+                dict incr counts $pattern
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            foreach pattern $kept {
+                if {[regexp $pattern $line]} {
+                    set done 1
+                    break
+                }
+            }
+        }
+        if {!$done} {
+            error "header line not understood: $line"
+        }
+        lappend out $line
+    }
+    foreach {pattern replacement} $rules {
+        if {![dict exists $counts $pattern] || [dict get $counts $pattern] != 1} {
+            error "the header must hold one line like $pattern"
+        }
+    }
+    return [join $out \n]\n
+}
+
+# RUNS
+# The bench's deck for the codes given, with the header and netlist included after its title.
+proc ::calibrate::deck {header netlist codes} {
+    variable bench
+    set lines [split [string trimright [read_text $bench]] \n]
+    if {[string tolower [lindex $lines end]] ne ".end"} {
+        error "$bench does not end in .end"
+    }
+    set text [join [list [lindex $lines 0] ".include [file normalize $header]" ".include [file normalize $netlist]" \
+        {*}[lrange $lines 1 end]] \n]
+    set count [regsub -all -line {^set codes = \(.*\)$} $text "set codes = ( $codes )" text]
+    if {$count != 1} {
+        error "$bench has $count lines 'set codes = ( ... )', not one"
+    }
+    return $text\n
+}
+
+# Runs a deck in the folder and returns its point table for the codes. A non-zero exit, an
+# ngspice error or a missing point fails.
+proc ::calibrate::simulate {folder name text codes} {
+    set path [file join $folder $name.spice]
+    write_text $path $text
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path 2>@1} output]
+    cd $here
+    write_text [file join $folder $name.log] $output
+    if {$failed} {
+        error "ngspice failed on $path (log in $name.log)"
+    }
+    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} $output line]} {
+        error "ngspice on $path: $line"
+    }
+    set table [parse_points $output]
+    check_table $table $codes
+    return $table
+}
+
+# The GBW at one code, worst of the input ends; the search's evaluation.
+proc ::calibrate::gbw_at {folder header netlist code} {
+    set table [simulate $folder search_code_$code [deck $header $netlist $code] $code]
+    return [lindex [worst $table $code gbw_mhz min] 0]
+}
+
+# A bench's deck with its trim pins' sources at a code.
+proc ::calibrate::set_code {text code} {
+    foreach bit {0 1 2 3} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        set count [regsub -all -line "^(Vt$bit TRIM$bit 0) \\S+\$" $text "\\1 $level" text]
+        if {$count != 1} {
+            error "the deck has $count sources 'Vt$bit TRIM$bit 0 ...', not one"
+        }
+    }
+    return $text
+}
+
+# The figures the loop bench prints at a code: the worst of both input ends.
+proc ::calibrate::figures_at {table code} {
+    return [dict create \
+        dc_gain_db [lindex [worst $table $code gain_db min] 0] \
+        gbw_mhz [lindex [worst $table $code gbw_mhz min] 0] \
+        pm_deg [lindex [worst $table $code pm_deg min] 0] \
+        idd_ua [lindex [worst $table $code idd_ua max] 0] \
+        vds_margin_mv [lindex [worst $table $code margin_mv min] 0]]
+}
+
+proc ::calibrate::print_table {table codes} {
+    set ends [check_table $table $codes]
+    puts [format "%-5s %s" code [join [lmap end $ends {format "%-18s" "GBW at $end V"}] ""]]
+    foreach code $codes {
+        puts [format "%-5s %s" $code [join [lmap end $ends {
+            format "%-18s" "[format %.2f [dict get $table $code $end gbw_mhz]] MHz"}] ""]]
+    }
+}
+
+# The figures of a sweep as "name = value" lines: the chosen code, its GBW (0 when no code
+# reaches the target, so that the row fails), the other figures at the chosen code or, with
+# none, at code 15, the current at the mid code and the monotonic flag.
+proc ::calibrate::report {table target floor} {
+    variable codes
+    variable mid_code
+    set gbw [worst $table $codes gbw_mhz min]
+    set code [pick $gbw $target $floor]
+    set lines [list "trim_code = $code" "gbw_monotonic = [monotonic $table $codes]"]
+    set figures [figures_at $table [expr {$code < 0 ? 15 : $code}]]
+    if {$code < 0} {
+        dict set figures gbw_mhz 0
+    }
+    dict for {name value} $figures {
+        lappend lines "$name = $value"
+    }
+    lappend lines "idd_mid_ua = [dict get [figures_at $table $mid_code] idd_ua]"
+    return $lines
+}
+
+# The loop bench of rfca_ota. signoff runs this once for each corner and sample, with
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+proc ::calibrate::main {} {
+    global env
+    variable codes
+    variable typical
+    set start [clock milliseconds]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set work $env(SIGNOFF_DIR)
+    set target [target_mhz]
+    set floor [floor_code]
+    puts [format "calibration target %.2f MHz (the row's %.0f MHz and a %.0f %% guard), tail floor at code %d" \
+        $target $::calibrate::gbw_min_mhz [expr {100 * $::calibrate::guard}] $floor]
+
+    set table [simulate $work loop_sweep [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $codes] $codes]
+    print_table $table $codes
+    set lines [report $table $target $floor]
+    foreach line $lines {
+        puts $line
+    }
+    set gbw_by_code [worst $table $codes gbw_mhz min]
+    set code [pick $gbw_by_code $target $floor]
+    set gbw [lindex $gbw_by_code [expr {max($code, 0)}]]
+
+    # SPREAD AGAINST THE TYPICAL CORNER
+    # Away from tt the same netlist is run with the typical header, and its code is found by
+    # search, which is valid because signoff's own tt run shows the sweep monotonic there.
+    set header [typical_header [read_text $env(SIGNOFF_HEADER)]]
+    if {[lrange [split $header \n] 1 end] eq [lrange [split [read_text $env(SIGNOFF_HEADER)] \n] 1 end]} {
+        set reference [list $code $gbw 0]
+        puts "typical reference: this run"
+    } else {
+        set path [file join $work typical_header.spice]
+        write_text $path $header
+        set reference [search [list ::calibrate::gbw_at $work $path $env(SIGNOFF_NETLIST)] $target $floor]
+        puts "typical reference: code [lindex $reference 0] at [lindex $reference 1] MHz, found in [lindex $reference 2] runs"
+    }
+    if {$code < 0 || [lindex $reference 0] < 0} {
+        puts "no gbw_spread_pct: no code reaches $target MHz here or at tt"
+    } else {
+        puts "gbw_spread_pct = [expr {100 * abs($gbw / [lindex $reference 1] - 1)}]"
+    }
+    puts [format "loop_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch ::calibrate::main message]} {
+        puts stderr "calibrate: $message"
+        exit 1
+    }
+}

@@ -36,9 +36,11 @@ it needs from Debian (tcl, tcllib, make, patch, rsync, git) and runs `make test`
 
 On 2026-12-25 `make test` ran 136 bench runs in signoff, 48 in each primitive configuration and
 40 for the OTA (35 loop runs, five corners and 30 samples, and 5 CMFB runs), besides the planted
-faults' reruns and the simulations of the Tcl tests. It took 378 s on this machine, and `.ci/run`
-on a clean clone held to two cores took 499 s in all; CI must end within 60 minutes on two cores
-(finding R4).
+faults' reruns and the simulations of the Tcl tests. Each OTA loop run sweeps the 16 trim codes
+at both input ends, and away from tt searches the typical code in up to four more runs; each
+CMFB run searches its code first. `make test` took 624 s on this machine (eight cores), and
+`.ci/run` on a clean clone held to two cores took CI_TIME s in all; CI must end within 60 minutes
+on two cores (finding R4).
 
 A build writes every view of a cell into `build/KIT/`: `CELL.mag`, `CELL.gds`, `CELL.spice`,
 `CELL.sym`, and `CELL_abut.mag`, `.gds` and `.spice` for the abutted array. Layouts stay in
@@ -248,14 +250,33 @@ predicted GBW of 56.6 to 57.7 MHz and 272.5 uA at code 8, of which the CMFB draw
 The OTA has no layout yet, so `signoff/rfca_ota.toml` holds its rows to the schematic. Its benches
 are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback) and `cmfb`
 (the common-mode loop broken at the CMFB's control node by `benches/cmfb/cmfb.tcl` on a copy of
-the netlist), both at code 8 and at both ends of the input common-mode range, 0 V and 0.35 V. In
-`signoff run signoff/rfca_ota.toml` on 2026-12-25 the schematic met every row that these benches
-judge: gain 70.03 dB, GBW 50.02 MHz (code 8), phase margin 71.15 degrees, 261.8 uA and a CMFB
-phase margin of 75.72 degrees at their worst corners, and over 30 mismatch samples at tt at
-least 75.30 dB, 57.13 MHz and 71.36 degrees. The rows after extraction, the slew and the
-calibration's rows stand in `signoff/pending`. `doc/rfca_ota.rst` describes the design, the
-method and the figures; `tests/size.test`, `tests/loop.test` and `tests/cmfb.test` hold the
-predictions and the benches to second simulations and hand calculations.
+the netlist), both at both ends of the input common-mode range, 0 V and 0.35 V. The loop bench's
+deck sweeps the 16 trim codes in one ngspice session, and `blocks/rfca_ota/calibrate.tcl`, which
+signoff runs as the bench, picks the least code from the floor code 5 up whose GBW reaches
+55 MHz (the row's 50 MHz and a 10 % guard), checks that GBW rises strictly with the code, and
+prints the loop's figures at that code, the current at code 8 and the spread against tt. The
+CMFB bench finds the same code by a binary search.
+
+In `signoff run signoff/rfca_ota.toml` by `make test` on 2026-12-25 the calibration picked:
+
+| corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
+|---|---|---|---|---|---|---|
+| tt | 7 | 56.28 MHz | 0 % | 76.60 dB | 71.37 deg | 255.8 uA |
+| ss_125 | 11 | 55.56 MHz | 1.29 % | 68.43 dB | 71.93 deg | 261.8 uA |
+| ff_m40 | 5 | 58.18 MHz | 3.36 % | 79.31 dB | 70.62 deg | 250.1 uA |
+| sf | 7 | 56.20 MHz | 0.14 % | 76.74 dB | 71.47 deg | 256.2 uA |
+| fs | 7 | 56.07 MHz | 0.38 % | 76.18 dB | 71.28 deg | 255.0 uA |
+
+GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
+at both input ends; GBW by code at each corner is in `doc/rfca_ota.rst`. Over the samples, each
+at its own code (7 in 29 samples, 8 in one), the least gain was 75.82 dB, the least GBW
+55.31 MHz and the least phase margin 71.24 degrees; the CMFB's least phase margin was
+76.18 degrees (ff_m40). The schematic meets every row that these benches judge. The planted
+fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic) fails
+`gbw_monotonic` at every corner. The rows after extraction and the slew row stand in
+`signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
+`tests/size.test`, `tests/loop.test`, `tests/calibrate.test` and `tests/cmfb.test` hold the
+predictions, the calibration and the benches to second simulations and hand calculations.
 
 The dict, the drawing rules and the primitives are described in `doc/library.rst`, and the
 findings of the plan's design reviews with the tests that cover them in `doc/design_review.rst`.
