@@ -283,7 +283,7 @@ code tt      ss_125  ff_m40  sf      fs
 2    41.48   35.19   47.46   41.42   41.34
 3    44.89   38.16   51.34   44.84   44.72
 4    48.07   40.90   54.88   48.02   47.89
-5    51.00   43.42   58.17   50.95   50.81
+5    51.00   43.42   58.18   50.95   50.81
 6    53.74   45.78   61.25   53.67   53.53
 7    56.28   47.96   64.12   56.20   56.07
 8    58.74   50.02   66.79   58.63   58.51
@@ -341,11 +341,12 @@ between codes 0 and 1 and between codes 14 and 15, and equal neighbours; the wor
 orders; the search against the sweep's pick for a target crossed at every code; and output that
 is missing a code, an end or a figure, or holds a word where a number belongs. It rewrites
 signoff's headers of the five corners for tt and must get signoff's own tt header. It then runs
-the bench as signoff does at ff_m40 on the schematic. The chosen code 5 gave 58.17 MHz, and an
-open-loop AC run of the bench at code 5 alone gave 58.26 and 58.18 MHz at the two ends (the test
-allows 2 %). Each code step must add two trim units, 17.5 uA, to the supply current within 15 %
+the bench as signoff does at ff_m40 on the schematic. The chosen code 5 gave 58.175 MHz at the worse
+end, and an open-loop AC run of the bench at code 5 alone gave 58.263 and 58.175 MHz at 0 V and
+0.35 V (the test allows 2 % on the worse end, in its run by ``make test`` of 2026-12-25). Each code step must add two trim units, 17.5 uA, to the supply current within 15 %
 at both ends, which a swapped bit would break. The search's typical code must be the least that
-reaches the target, so the test runs the code below it at tt.
+reaches the target, so the test runs the code below it at tt, and its GBW must be the one that
+signoff's own tt header gives at that code, within 0.1 %.
 
 The same test holds ``size.tcl``'s predictions at tt to the loop bench: GBW within 5 % and gain
 within 2 dB. The bench gave 58.74 MHz and 76.08 dB against the predicted 57.68 MHz (1.8 % low) and

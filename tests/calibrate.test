@@ -300,6 +300,16 @@ test calibrate-run-typical "the typical reference is the least code from the flo
     list [expr {$gbw >= [calibrate::target_mhz]}] [expr {$below < [calibrate::target_mhz]}]
 } -result {1 1}
 
+# The reference again, with signoff's own tt header in place of the rewritten one.
+test calibrate-run-typical-header "the typical GBW is the one that signoff's tt header gives at the same code, within 0.1 %" -body {
+    regexp {typical reference: code (\d+) at (\S+) MHz} $output -> typical gbw
+    set header [file join $work header_tt.spice]
+    write_text $header [header_of tt]
+    set folder [file join $work signoff_tt]
+    file mkdir $folder
+    within [calibrate::gbw_at $folder $header $netlist $typical] $gbw 0.001
+} -result 1
+
 test calibrate-run-spread "the spread printed is the ratio of the chosen GBW to the typical one" -body {
     regexp {typical reference: code \d+ at (\S+) MHz} $output -> gbw
     within [dict get $figures gbw_spread_pct] [expr {100 * abs([dict get $figures gbw_mhz] / $gbw - 1)}] 1e-6
