@@ -1,4 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require delta
 set out [file join $root tables sky130A]
 set work [file join $root build tables]
 foreach {option value} $argv {
@@ -39,24 +41,6 @@ if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
 
-# MODEL SECTIONS
-# The section's files are included directly, because ngspice reads them in a fraction of the
-# time that .lib takes over the whole combined library.
-proc model_section {section} {
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set path [file join $folder sky130.lib.spice]
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section\n" $text -> body]} {
-        fail "no section $section in $path"
-    }
-    regsub -all -line {^\.include (\S+)$} $body ".include $folder/\\1" body
-    return $body
-}
-
 # DECKS
 # Each deck covers one device, corner and L, with an instance for each drain voltage on a
 # shared gate, source and bulk. v(g) and v(b) are written on every row, so the reader does not
@@ -65,7 +49,7 @@ proc deck {device corner temperature length data} {
     set sign [expr {$device eq "nfet_01v8" ? 1 : -1}]
     set model sky130_fd_pr__$device
     set lines [list "* gm/Id sweep of $model at corner $corner, $temperature C, L $length um" \
-        [model_section $corner] ".temp $temperature" ".option seed=1"]
+        [::delta::kit::model_section $corner] ".temp $temperature" ".option seed=1"]
     set saves {v(g) v(b)}
     set vectors {vg vb}
     set lets {{let vg = v(g)} {let vb = v(b)}}
@@ -223,7 +207,10 @@ foreach device $devices {
             set run ${device}_${corner}_l$length
             set data [file join $work $run.data]
             set path [file join $work $run.spice]
-            lassign [deck $device $corner $temperature $length $data] text vectors
+            if {[catch {deck $device $corner $temperature $length $data} result]} {
+                fail $result
+            }
+            lassign $result text vectors
             set channel [open $path w]
             puts -nonewline $channel $text
             close $channel

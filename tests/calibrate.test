@@ -21,14 +21,21 @@ proc table_of {args} {
     return $table
 }
 
+# The report of a table with the code that the calibration picks from it.
+proc report_of {table target floor} {
+    set gbw [calibrate::worst $table $calibrate::codes gbw_mhz min]
+    return [calibrate::report $table [calibrate::pick $gbw $target $floor]]
+}
+
 proc rising_from {start step} {
     return [lmap code $::calibrate::codes {expr {$start + $code * $step}}]
 }
 
-# signoff's header of a corner, with its kit paths moved to this machine's PDK_ROOT.
+# signoff's header of a corner, with its kit paths moved under this machine's PDK_ROOT.
 proc header_of {corner} {
     set text [read_text [file join $::fixtures header_$corner.spice]]
-    return [string map [list /opt/pdk/ $::env(PDK_ROOT)/] $text]
+    regsub -all -line {^(\.include )\S*(/sky130A/libs\.tech/)} $text "\\1$::env(PDK_ROOT)\\2" text
+    return $text
 }
 
 # PICKING THE CODE
@@ -54,7 +61,7 @@ test calibrate-pick-floor "a code under the tail floor that reaches the target i
 } -result 5
 
 test calibrate-report-none "with no code reaching the target the report prints -1 and a GBW that fails the row" -body {
-    set lines [calibrate::report [table_of 0 [rising_from 20 2] 0.35 [rising_from 20 2]] 55 5]
+    set lines [report_of [table_of 0 [rising_from 20 2] 0.35 [rising_from 20 2]] 55 5]
     set figures [read_figures [join $lines \n]]
     list [dict get $figures trim_code] [expr {[dict get $figures gbw_mhz] < $calibrate::gbw_min_mhz}]
 } -result {-1 1}
@@ -64,7 +71,7 @@ test calibrate-report-worse-end "the chosen code is the least one whose worse en
     set high [lmap value $low {expr {$value + 1.5}}]
     set picks {}
     foreach order [list [list 0 $low 0.35 $high] [list 0 $high 0.35 $low]] {
-        lappend picks [dict get [read_figures [join [calibrate::report [table_of {*}$order] 55 5] \n]] trim_code]
+        lappend picks [dict get [read_figures [join [report_of [table_of {*}$order] 55 5] \n]] trim_code]
     }
     set picks
 } -result {8 8}

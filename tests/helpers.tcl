@@ -82,17 +82,7 @@ proc extract_cell {cell folder} {
     return [file join $folder extracted $cell.spice]
 }
 
-# One section of the combined model library, written out as .lib would read it. ngspice takes
-# about 5 s a run to read the library through .lib and 0.3 s to read the section's own files.
-proc model_lines {section} {
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set text [read_text [file join $folder sky130.lib.spice]]
-    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section\n" $text -> body]} {
-        error "no section $section in $folder/sky130.lib.spice"
-    }
-    regsub -all -line {^\.include (\S+)$} $body ".include $folder/\\1" body
-    return $body
-}
+interp alias {} model_lines {} ::delta::kit::model_section
 
 # The deck with what signoff adds: models of a corner, supply, temperature, seed and the cell.
 proc corner_deck {text netlist section temp} {

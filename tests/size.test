@@ -131,7 +131,7 @@ test size-table-outside "a length the tables do not hold is refused" -body {
 # Each device of sizes.tcl's operating list, finger by finger, with its drain and source at the
 # predicted voltages and its gate driven until it carries the predicted current.
 test size-op "gm, gds and Vdsat from .op of the input, mirror and cascode at their currents within 10 % of the tables" -body {
-    set lines [list "* sized devices at their predicted currents" [::size::model_lines tt] ".temp 27"]
+    set lines [list "* sized devices at their predicted currents" [::delta::kit::model_section tt] ".temp 27"]
     set prints {}
     foreach {name type sign} {M1 pfet_01v8 -1 M3 nfet_01v8 1 M5 nfet_01v8 1} {
         set op [dict get $operating $name]

@@ -310,11 +310,9 @@ proc ::calibrate::print_table {table codes} {
 # The figures of a sweep as "name = value" lines: the chosen code, its GBW (0 when no code
 # reaches the target, so that the row fails), the other figures at the chosen code or, with
 # none, at code 15, the current at the mid code and the monotonic flag.
-proc ::calibrate::report {table target floor} {
+proc ::calibrate::report {table code} {
     variable codes
     variable mid_code
-    set gbw [worst $table $codes gbw_mhz min]
-    set code [pick $gbw $target $floor]
     set lines [list "trim_code = $code" "gbw_monotonic = [monotonic $table $codes]"]
     set figures [figures_at $table [expr {$code < 0 ? 15 : $code}]]
     if {$code < 0} {
@@ -347,13 +345,12 @@ proc ::calibrate::main {} {
 
     set table [simulate $work loop_sweep [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $codes] $codes]
     print_table $table $codes
-    set lines [report $table $target $floor]
-    foreach line $lines {
-        puts $line
-    }
     set gbw_by_code [worst $table $codes gbw_mhz min]
     set code [pick $gbw_by_code $target $floor]
     set gbw [lindex $gbw_by_code [expr {max($code, 0)}]]
+    foreach line [report $table $code] {
+        puts $line
+    }
 
     # SPREAD AGAINST THE TYPICAL CORNER
     # Away from tt the same netlist is run with the typical header, and its code is found by

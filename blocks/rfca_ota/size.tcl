@@ -1,6 +1,8 @@
 # Usage: tclsh blocks/rfca_ota/size.tcl [--out FILE] [--work FOLDER]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tables gmid.tcl]
+lappend auto_path [file join $here .. .. tcl]
+package require delta
 
 namespace eval ::size {
     variable kit sky130A
@@ -229,34 +231,14 @@ proc ::size::small_signal {design p rho} {
     set wout [expr {1.0 / ($rout * $load)}]
     set share [expr {$gm_main / $gm}]
 
-    # Crossover of the loop gain in unity feedback, by bisection on |H|
-    set lo [expr {$wout}]
-    set hi [expr {1e12}]
-    for {set step 0} {$step < 200} {incr step} {
-        set w [expr {sqrt($lo * $hi)}]
-        if {[abs_h $gain $wout $wa $wb $share $w] > 1} {
-            set lo $w
-        } else {
-            set hi $w
-        }
-    }
-    set wt [expr {sqrt($lo * $hi)}]
+    # Crossover of the loop gain in unity feedback
+    set wt [crossover $gain $wout $wa $wb $share]
     set pm [expr {180 + [arg_h $wout $wa $wb $share $wt]}]
     set pi [expr {acos(-1)}]
 
     # The same crossover without the inputs' load, as an open-loop AC run sees it
     set wout_open [expr {1.0 / ($rout * ($cl + $cout))}]
-    set lo $wout_open
-    set hi 1e12
-    for {set step 0} {$step < 200} {incr step} {
-        set w [expr {sqrt($lo * $hi)}]
-        if {[abs_h $gain $wout_open $wa $wb $share $w] > 1} {
-            set lo $w
-        } else {
-            set hi $w
-        }
-    }
-    set wt_open [expr {sqrt($lo * $hi)}]
+    set wt_open [crossover $gain $wout_open $wa $wb $share]
     return [dict create gm_s $gm gm_main_s $gm_main gm_aux_s $gm_aux rout_ohm $rout \
         gain_db [expr {20 * log10($gain)}] ca_f $ca cb_f $cb cout_f $cout cin_f $cin \
         gbw_eq12_mhz [expr {$rho * $gm / (2 * $pi * $load) / 1e6}] \
@@ -281,6 +263,21 @@ proc ::size::arg_h {wout wa wb share w} {
         set angle [expr {$angle - 360}]
     }
     return $angle
+}
+
+# Where |H| falls through 1, by bisection on a log scale from the output pole up.
+proc ::size::crossover {gain wout wa wb share} {
+    set lo $wout
+    set hi 1e12
+    for {set step 0} {$step < 200} {incr step} {
+        set w [expr {sqrt($lo * $hi)}]
+        if {[abs_h $gain $wout $wa $wb $share $w] > 1} {
+            set lo $w
+        } else {
+            set hi $w
+        }
+    }
+    return [expr {sqrt($lo * $hi)}]
 }
 
 proc ::size::path {wout wa wb share w} {
@@ -804,21 +801,6 @@ proc ::size::rounded {design} {
 }
 
 # SIMULATION
-# One section of the kit's combined model library, written out as .lib would read it, which
-# loads far faster than the .lib line.
-proc ::size::model_lines {process} {
-    global env
-    set folder [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    set channel [open [file join $folder sky130.lib.spice]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "\n\\.lib $process\n(.*?)\n\\.endl $process\n" $text -> body]} {
-        error "no section $process in $folder/sky130.lib.spice"
-    }
-    regsub -all -line {^\.include (\S+)$} $body ".include $folder/\\1" body
-    return $body
-}
-
 # Instance lines of one device, a line a finger.
 proc ::size::instances {name type W L step drain gate source bulk} {
     lassign [fingers $W $step] count finger
@@ -845,7 +827,7 @@ proc ::size::core_deck {design corner code kind} {
     set nodes [dict get $p nodes]
     set vg [expr {$vdd - [dict get $p devices M9 vgs]}]
     set lines [list "* rfca core, $kind, $corner, code $code, written by blocks/rfca_ota/size.tcl" \
-        [model_lines [dict get $corners $corner process]] ".temp [dict get $corners $corner temp]" \
+        [::delta::kit::model_section [dict get $corners $corner process]] ".temp [dict get $corners $corner temp]" \
         "Vdd VDD 0 $vdd" "Itail VDD T [format %.6g [dict get $p i11_ua]]u" \
         "Vinp INP 0 DC $vcm_in AC 0.5" "Vinn INN 0 DC $vcm_in AC 0.5 180" \
         "Vcn VCN 0 [format %.6g [dict get $nodes vcn]]" "Vcp VCP 0 [format %.6g [dict get $nodes vcp]]"]

@@ -68,3 +68,19 @@ proc ::delta::kit::sources {kit names} {
 proc ::delta::kit::layer {kit role} {
     return [dict get [get $kit] layers $role]
 }
+
+# One section of sky130A's combined model library, written out as .lib would read it: ngspice
+# reads the section's own files in a fraction of the time that .lib takes over the whole library.
+proc ::delta::kit::model_section {section} {
+    global env
+    set folder [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    set path [file join $folder sky130.lib.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section\n" $text -> body]} {
+        error "no section $section in $path"
+    }
+    regsub -all -line {^\.include (\S+)$} $body ".include $folder/\\1" body
+    return $body
+}
