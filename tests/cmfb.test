@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 source [file join $root benches cmfb cmfb.tcl]
-set env(ROOT) $root
 set work [scratch cmfb]
 file mkdir $work
 cd $work

@@ -2,7 +2,6 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 source [file join $root blocks rfca_ota sizes.tcl]
 source [file join $root blocks rfca_ota calibrate.tcl]
-set env(ROOT) $root
 set work [scratch loop]
 file mkdir $work
 set netlist [file join $root build rfca_ota rfca_ota.spice]
