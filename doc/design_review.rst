@@ -295,7 +295,7 @@ Review by random dicts
 ----------------------
 
 A draw of 48 random pair dicts that validation accepted, 24 a kit, gave 16 clean cells of 24 on
-each kit. Every failure came from the two defects below. Each case of the finding is kept in
+each kit, and every failure came from D1 and D2 below. Later draws found D3 and D4. Each case of the finding is kept in
 ``tests/cases``: dicts that must build clean are under ``tests/cases/cells/KIT/`` and are signed
 off in drc, lvs and pex by ``make check-cases`` on every CI run, and dicts that must be refused are
 spec cases.
@@ -339,6 +339,33 @@ spec cases.
        0.33 um at L 0.13 um in NMOS and PMOS, pass drc, lvs and pex in ``make check-cases``; the
        catalogue cell ``nmos_ab_min`` of ihp-sg13g2 holds the least finger in signoff; tests
        ``row-columns-*`` and ``row-min-finger-*``.
+   * - D3
+     - high
+     - A second draw, of 80 legal mirror, array, cascode and pair dicts in both kits, found ringed
+       cells past the latch-up distance: tall fingers (a cascode pair of 42 um PMOS fingers on
+       ihp-sg13g2, LU.a, and of 32 um fingers on sky130A, LU.2 and LU.3) and rows stacked in one
+       ring (an ihp-sg13g2 PMOS array of seven rows). The latch-up check ran only for ring
+       ``none``. A third draw found a sky130A pair of three 8 um rows in a ``ptap`` ring (LU.2).
+     - A tap strip is drawn between rows wherever a row lies past the distance, in every gap of
+       a common-centroid cell, and the distance to the ring's sides counts. A finger past it with
+       taps on both sides is refused for every ring, naming the rule.
+     - The tall fingers of the finding are refused (``spec-fail-*-latchup_cascode_tall``,
+       ``spec-fail-sky130A-latchup_mirror_tall``), as are the cascode pairs one grid step past the
+       tallest accepted (``spec-fail-*-latchup_cascode_past``); the tallest
+       (``latchup_cascode_limit``), the seven-row array (``latchup_array_rows``), the three-row
+       pair (``latchup_pair_rows``) and seven rows between bars (``latchup_rows_noring``) pass
+       drc, lvs and pex in ``make check-cases`` and the own checks; tests ``spec-strips-*`` and
+       ``row-reach-*``.
+   * - D4
+     - medium
+     - The same draw found an ihp-sg13g2 mirror of 11 um fingers, L 10 um and two dummies whose
+       Metal1 dummy strap grew past 10 um both ways and ran 0.22 um from the dummy gate strap,
+       where M1.f needs 0.6 um.
+     - The kit tables name the wide-metal rules of the layers drawn (M1.f, M2.f, M3.f; met1.3b,
+       met2.3b). The dummy strap is kept within the width, and a layout with any metal rectangle
+       past it is refused.
+     - ``wide_dummy_strap`` passes drc, lvs and pex in ``make check-cases``; tests
+       ``spec-wide-strap`` and ``row-wide-*``.
 
 Before the fix, one sweep of finger widths was run with ``signoff run --only drc,lvs,pex`` on
 pairs of both kits (2026-12-25; NMOS ABBA at L 0.5 um and at the kit's least L, PMOS ABBA at the

@@ -159,11 +159,30 @@ passes LVS and latch-up rules on its own: a tap bar of the body's kind runs abov
 rows across the whole cell, contacted like a ring side, and a li strap at each side joins the
 dummies to both bars. ``B`` is labelled on the lower bar, and a PMOS cell keeps the n-well over
 the whole cell. Bars above and below keep every finger within the latch-up distance of a tap
-however long the row is, which bars at the row ends would not. A finger so tall that its middle
-lies that far from the bars' contacts is refused at validation, with the rule named: the limit is
+however long the row is, which bars at the row ends would not. A block that places such a cell
+inside its own ring abuts it on the bars.
+
+Latch-up
+--------
+
+Every point of a cell's diffusion must lie within the kit's latch-up distance of a tap contact:
 14.915 um on sky130A, the distance that Magic's deck grows from the tap contacts for LU.2 and
-LU.3, so fingers up to 26.625 um pass, and 20 um on ihp-sg13g2 (LU.a), so fingers up to 36.575
-um pass. A block that places such a cell inside its own ring abuts it on the bars.
+LU.3, and 20 um on ihp-sg13g2 (LU.a, which the deck applies to PMOS only and the library to
+both). The library measures the distance from each diffusion island to the contact rows of the
+ring's top and bottom sides, the bars and any strips, and to the contact columns of the ring's
+left and right sides. The worst point of an island lies at its worst height and its worst x at
+once, so the island's distance is the smaller of the two, and a narrow ringed cell can hold taller
+fingers than a wide one or one with ring ``none``, which has no side contacts.
+
+Where rows stack past that distance, the cell draws a tap strip across the inside of the ring
+between two rows, contacted like a ring side and joined to the ring or to the bars' li straps, so
+it is ``B``. Going down from the top row, the first row out of reach takes a strip below it, then
+one above it, until every row is reached. A common-centroid cell takes a strip in every gap or in
+none, so that its rows keep one pitch. A single finger that lies past the distance with taps on
+both sides is refused at validation with the rule named. For a cascode pair of two fingers with L
+10 um in its ring, the tallest finger passes at 27 um on sky130A and at 36.91 um on ihp-sg13g2,
+where the ring's sides bind. With ring ``none`` a pair of L 0.5 um passes up to 26.625 um on
+sky130A and 36.575 um on ihp-sg13g2.
 
 Abutted arrays
 --------------
@@ -251,7 +270,11 @@ run on the low layer, risers and buses on the high layer. The kit table also giv
 that Magic adds around a cut or via type, the suffix of sizes in netlists (none on sky130A, whose
 models take um, and ``u`` on ihp-sg13g2, whose models take metres) and the type names that Magic
 saves, which the own checks read. Where a kit has a wide-metal spacing rule on its local layer
-(SG13G2 M1.e), the gate pads keep that spacing from the contact columns. Lengths are converted to Magic's
+(SG13G2 M1.e), the gate pads keep that spacing from the contact columns. The wider spacing for
+metal past 10 um (SG13G2 M1.f, M2.f and M3.f) or 3 um (sky130A met1.3b and met2.3b) is never
+needed, because the drawing keeps every metal rectangle within that width and refuses a layout
+that has one. The dummy strap of a finger taller than 10 um on ihp-sg13g2 is therefore drawn
+10 um high about the row's middle. Lengths are converted to Magic's
 internal units (5 nm, from ``magscale 1 2``) in ``grid.tcl`` only, and a length off the grid is
 refused, never rounded.
 

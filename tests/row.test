@@ -48,9 +48,9 @@ test row-kit-sources "rules are named as the kit's deck names them, and own choi
     list [::delta::kit::sources ihp-sg13g2 {via low_via_enc_long}] [::delta::kit::sources sky130A {ring_clearance}]
 } -result {{M2.c1 V2.a} {}}
 
-# TAP REACH OF A PAIR WITHOUT A RING
+# TAP REACH BETWEEN BARS
 proc reach_of {shapes} {
-    ::delta::fingers::bar_reach [dict create shapes $shapes]
+    ::delta::fingers::tap_reach [dict create shapes $shapes]
 }
 
 test row-reach-middle "a finger between two bars is reached at its middle from the nearer bar" -body {
@@ -67,6 +67,49 @@ test row-reach-orders "the worst of two rows is found in either order of the sha
 test row-reach-no-taps "a pair with no tap contact has no reach to measure" -body {
     reach_of {{ndiff 0 100 10 200}}
 } -returnCodes error -result {no tap contact or no diffusion to measure the reach between}
+
+# TAP REACH INSIDE A RING
+set ring {{ptapcont 0 0 1000 10} {ptapcont 0 990 1000 1000} {ptapcont 0 20 10 980} {ptapcont 990 20 1000 980}}
+
+test row-reach-columns "a tall narrow island is reached from the nearer side column" -body {
+    reach_of [list {*}$ring {ndiff 100 100 300 900}]
+} -result 290
+
+test row-reach-rows-bind "a wide short island is reached from the nearer contact row" -body {
+    reach_of [list {*}$ring {ndiff 100 800 900 900}]
+} -result 190
+
+test row-reach-columns-orders "the worst of two islands is found in either order of the shapes" -body {
+    set left {ndiff 100 100 300 900}
+    set right {ndiff 600 100 700 900}
+    list [reach_of [list {*}$ring $left $right]] [reach_of [list {*}$ring $right $left]]
+} -result {390 390}
+
+test row-reach-one-side "a contact row on one side only reaches the far edge" -body {
+    ::delta::fingers::span_reach 100 300 {{0 10}}
+} -result 290
+
+test row-reach-unreached "an island that no contact row or column spans has no reach to measure" -body {
+    reach_of {{ptapcont 0 0 10 10} {ndiff 100 100 300 300}}
+} -returnCodes error -result {no tap contact row or column reaches the diffusion from 100 100 to 300 300}
+
+# WIDE METAL
+test row-wide-at-limit "a Metal1 square of exactly 10 um passes on ihp-sg13g2" -body {
+    ::delta::fingers::check_wide ihp-sg13g2 {{local 0 0 2000 2000}}
+} -result {}
+
+test row-wide-past "Metal1 one grid step past 10 um both ways is refused, naming M1.f" -body {
+    ::delta::fingers::check_wide ihp-sg13g2 {{local 0 0 2001 2001}}
+} -returnCodes error -result {a local rectangle of 10.005 by 10.005 um is wider than 10 um, past which ihp-sg13g2 needs the wide spacing (M1.f)}
+
+test row-wide-long-narrow "a long line under the width passes" -body {
+    ::delta::fingers::check_wide ihp-sg13g2 {{low 0 0 90000 2000} {high 0 0 2000 90000}}
+} -result {}
+
+test row-wide-sky130 "on sky130A met1 past 3 um both ways is refused, and li has no such rule" -body {
+    list [catch {::delta::fingers::check_wide sky130A {{low 0 0 601 601}}} message] $message \
+        [::delta::fingers::check_wide sky130A {{local 0 0 9000 9000} {low 0 0 600 600}}]
+} -result {1 {a low rectangle of 3.005 by 3.005 um is wider than 3 um, past which sky130A needs the wide spacing (m1.3b)} {}}
 
 # WIDE BREAKS
 set cascode {A {gate G source SA drain DA} B {gate G source SB drain DB}}

@@ -97,10 +97,78 @@ set bad {
     sky130A    cascode_pattern_letters {key pattern: value 'ABCA': devices must be A and B (found A, B, C)}
     sky130A    cascode_unequal_counts {key pattern: value 'ABBAB': devices have unequal finger counts}
     sky130A    cascode_ratio_key   {key ratio: value '1': not a key of primitive cascode}
-    sky130A    ring_none_too_tall  {key W: value '53.26': with ring none the diffusion of a 26.63 um finger lies up to 14.915 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
-    ihp-sg13g2 ring_none_too_tall  {key W: value '73.16': with ring none the diffusion of a 36.58 um finger lies up to 20 um from a tap contact, past the latch-up distance 20 um of ihp-sg13g2 (LU.a)}
+    sky130A    ring_none_too_tall  {key W: value '53.26': the diffusion of a 26.63 um finger lies up to 14.915 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
+    ihp-sg13g2 ring_none_too_tall  {key W: value '73.16': the diffusion of a 36.58 um finger lies up to 20 um from a tap contact, past the latch-up distance 20 um of ihp-sg13g2 (LU.a)}
+    sky130A    latchup_cascode_tall {key W: value '64': the diffusion of a 32 um finger lies up to 17.41 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
+    sky130A    latchup_mirror_tall {key W: value '64': the diffusion of a 32 um finger lies up to 17.6 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
+    ihp-sg13g2 latchup_cascode_tall {key W: value '84': the diffusion of a 42 um finger lies up to 22.54 um from a tap contact, past the latch-up distance 20 um of ihp-sg13g2 (LU.a)}
+    sky130A    latchup_cascode_past {key W: value '54.01': the diffusion of a 27.005 um finger lies up to 14.915 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
+    ihp-sg13g2 latchup_cascode_past {key W: value '73.83': the diffusion of a 36.915 um finger lies up to 20 um from a tap contact, past the latch-up distance 20 um of ihp-sg13g2 (LU.a)}
     sky130A    ring_with_device    {key device: value 'nfet_01v8': not a key of primitive ring}
 }
+# TAP STRIPS BETWEEN ROWS
+proc case_spec {kit case} {
+    return [::delta::spec::validate [::delta::spec::read_file [file join $::cases cells $kit $case.tcl]]]
+}
+
+proc strips_of {layout} {
+    set rows 0
+    foreach shape [dict get $layout shapes] {
+        lassign $shape role x0 y0 x1 y1
+        if {$role in {ptapcont ntapcont} && $x1 - $x0 > $y1 - $y0} {
+            incr rows
+        }
+    }
+    return [expr {$rows - 2}]
+}
+
+proc row_pitches {spec layout} {
+    set W [::delta::grid::units [dict get $spec finger_W]]
+    set bottoms [lsort -integer -unique [lmap shape [dict get $layout shapes] {
+        expr {[lindex $shape 0] in {ndiff pdiff} && [lindex $shape 4] - [lindex $shape 2] == $W ? [lindex $shape 2] : [continue]}
+    }]]
+    return [lsort -unique [lmap low [lrange $bottoms 0 end-1] high [lrange $bottoms 1 end] {expr {$high - $low}}]]
+}
+
+test spec-strips-rows "seven stacked rows in an ntap ring take strips, without which a row lies past LU.a" -body {
+    set spec [case_spec ihp-sg13g2 latchup_array_rows]
+    set limit [dict get [::delta::kit::rules ihp-sg13g2] latchup]
+    set layout [::delta::array::layout $spec]
+    set bare [::delta::fingers::draw $spec [::delta::array::ports $spec] [lrepeat 6 0]]
+    list [strips_of $layout] [expr {[::delta::fingers::tap_reach $layout] < $limit}] \
+        [expr {[tcl::mathfunc::max {*}[dict get $bare reaches]] >= $limit}]
+} -result {3 1 1}
+
+test spec-strips-centroid "a common-centroid pair takes a strip in every gap and keeps one row pitch" -body {
+    set spec [case_spec sky130A latchup_pair_rows]
+    set layout [::delta::pair::layout $spec]
+    list [strips_of $layout] [llength [row_pitches $spec $layout]]
+} -result {2 1}
+
+test spec-strips-bars "rows between the bars of ring none take strips too" -body {
+    set spec [case_spec sky130A latchup_rows_noring]
+    set layout [::delta::array::layout $spec]
+    list [strips_of $layout] [expr {[::delta::fingers::tap_reach $layout] < [dict get [::delta::kit::rules sky130A] latchup]}]
+} -result {3 1}
+
+test spec-strips-narrow "seven rows in a ring narrow enough for its sides take no strip" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $root blocks rfca_ota sky130A rfca_trim.tcl]]]
+    strips_of [::delta::array::layout $spec]
+} -result 0
+
+test spec-wide-strap "the dummy strap of a tall finger stays within the Metal1 width of M1.f" -body {
+    set spec [case_spec ihp-sg13g2 wide_dummy_strap]
+    set limit [dict get [::delta::kit::rules ihp-sg13g2] local_huge]
+    set wide 0
+    foreach shape [dict get [::delta::mirror::layout $spec] shapes] {
+        lassign $shape role x0 y0 x1 y1
+        if {$role eq "local" && $x1 - $x0 > $limit && $y1 - $y0 > $limit} {
+            incr wide
+        }
+    }
+    set wide
+} -result 0
+
 foreach {kit case message} $bad {
     test spec-fail-$kit-$case "$kit $case stops the build with one error and leaves nothing" -body {
         set out [scratch spec-$kit-$case]

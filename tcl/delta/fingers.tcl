@@ -161,10 +161,46 @@ proc ::delta::fingers::rows {spec} {
     return $out
 }
 
-# Layout of the cell. Nets whose lines the rows do not join themselves are joined by buses on
+# Layout of the cell, with a tap strip between two rows wherever a row would lie past the
+# latch-up distance of the taps around it. Going down from the top row, the first row out of
+# reach gets a strip below it, then one above it; a row still out of reach with strips on both
+# sides is left so, for validation to refuse. A common-centroid cell takes a strip in every gap
+# or in none, so that its rows keep one pitch.
+proc ::delta::fingers::layout {spec ports} {
+    set limit [dict get [::delta::kit::rules [dict get $spec kit]] latchup]
+    set gaps [expr {[llength [dict get $spec rows]] - 1}]
+    set taps [lrepeat $gaps 0]
+    while 1 {
+        set drawn [draw $spec $ports $taps]
+        set far ""
+        set index 0
+        foreach reach [dict get $drawn reaches] {
+            if {$reach >= $limit} {
+                set far $index
+                break
+            }
+            incr index
+        }
+        if {$far eq ""} break
+        if {$far < $gaps && ![lindex $taps $far]} {
+            lset taps $far 1
+        } elseif {$far > 0 && ![lindex $taps $far-1]} {
+            lset taps [expr {$far - 1}] 1
+        } else {
+            break
+        }
+    }
+    if {1 in $taps && 0 in $taps && [::delta::check::common_centroid $spec]} {
+        set drawn [draw $spec $ports [lrepeat $gaps 1]]
+    }
+    return [dict get $drawn layout]
+}
+
+# One drawing of the cell, with tap strips in the gaps flagged in taps (gap i lies below row
+# i). Returns the layout and the latch-up reach of every row. Nets whose lines the rows do not join themselves are joined by buses on
 # the high layer beside the rows: nets with lines above a row on the left, nets with lines below
 # it on the right, and nets with both on both sides.
-proc ::delta::fingers::layout {spec ports} {
+proc ::delta::fingers::draw {spec ports taps} {
     set kit [dict get $spec kit]
     set rules [::delta::kit::rules $kit]
     set device [::delta::kit::device $kit [dict get $spec device]]
@@ -186,13 +222,9 @@ proc ::delta::fingers::layout {spec ports} {
     # Risers overhang their track's via, so rows keep the high spacing between facing risers.
     set overhang [expr {$high_via_enc_long - $via_border}]
     set gap [expr {max($low_space, $high_space + 2 * $overhang)}]
+    set extents [lmap unit $units {dict get $unit extent}]
+    set offsets [stack $extents $taps $gap [strip_gap $rules]]
     set count [llength $units]
-    set offsets [lrepeat $count 0]
-    for {set index [expr {$count - 2}]} {$index >= 0} {incr index -1} {
-        lassign [dict get [lindex $units $index] extent] y_bottom
-        lassign [dict get [lindex $units $index+1] extent] - y_top
-        lset offsets $index [expr {[lindex $offsets $index+1] + $y_top - $y_bottom + $gap}]
-    }
     set first $dummies
     set last [expr {[dict get [lindex $units 0] strips] - 1 - $dummies}]
     set shapes {}
@@ -290,9 +322,17 @@ proc ::delta::fingers::layout {spec ports} {
     set pad_left [expr {$gx0 + $L / 2 - $pad_width / 2 + $pad_width}]
     lassign [::delta::row::gate_span $rules $W $L [expr {$fingers - $dummies}]] gx0 gx1
     set pad_right [expr {$gx0 + $L / 2 - $pad_width / 2}]
+    # A dummy strap past the kit's wide-metal width would need the wide spacing to the pad strap
+    # beside it, so it is kept to that width about the row's middle.
+    set strap_y0 $local_low
+    set strap_y1 [expr {$W - $local_low}]
+    if {[info exists local_huge] && $strap_y1 - $strap_y0 > $local_huge} {
+        set strap_y0 [expr {($W - $local_huge) / 2}]
+        set strap_y1 [expr {$strap_y0 + $local_huge}]
+    }
     foreach dy $offsets {
-        lappend shapes [list local $inner_x0 [expr {$local_low + $dy}] $reach_left [expr {$W - $local_low + $dy}]]
-        lappend shapes [list local $reach_right [expr {$local_low + $dy}] $inner_x1 [expr {$W - $local_low + $dy}]]
+        lappend shapes [list local $inner_x0 [expr {$strap_y0 + $dy}] $reach_left [expr {$strap_y1 + $dy}]]
+        lappend shapes [list local $reach_right [expr {$strap_y0 + $dy}] $inner_x1 [expr {$strap_y1 + $dy}]]
         lappend shapes [list local $inner_x0 [expr {$pad_y0 + $dy}] $pad_left [expr {$pad_y1 + $dy}]]
         lappend shapes [list local $pad_right [expr {$pad_y0 + $dy}] $inner_x1 [expr {$pad_y1 + $dy}]]
     }
@@ -314,8 +354,46 @@ proc ::delta::fingers::layout {spec ports} {
         set drawn [::delta::ring::draw $rules $ring $box]
     }
     lappend shapes {*}[dict get $drawn shapes]
+    set kind [expr {$ring eq "none" ? [dict get $device body] : $ring}]
+    foreach y0 [strips $rules $extents $offsets $taps] {
+        set top [expr {$y0 + [::delta::ring::width $rules]}]
+        set strip [::delta::ring::draw $rules $kind [list [lindex $box 0] $top [lindex $box 2] $top] bottom]
+        lappend shapes {*}[dict get $strip shapes]
+    }
     lappend labels [list B {*}[dict get $drawn label]]
-    return [dict create shapes $shapes labels $labels box [dict get $drawn outer] ports $ports]
+    check_wide $kit $shapes
+
+    # LATCH-UP REACH OF EVERY ROW
+    set contacts [lmap shape $shapes {
+        expr {[lindex $shape 0] in {ptapcont ntapcont} ? [lrange $shape 1 end] : [continue]}
+    }]
+    set reaches {}
+    foreach unit $units dy $offsets {
+        set worst 0
+        foreach shape [shift [dict get $unit shapes] $dy] {
+            if {[lindex $shape 0] eq "${polarity}diff"} {
+                set worst [expr {max($worst, [reach [lrange $shape 1 end] $contacts])}]
+            }
+        }
+        lappend reaches $worst
+    }
+    return [dict create reaches $reaches \
+        layout [dict create shapes $shapes labels $labels box [dict get $drawn outer] ports $ports]]
+}
+
+# The drawing keeps every metal rectangle within the width past which the kit's wide-metal
+# spacing applies, because no spacing in the layout allows for it.
+proc ::delta::fingers::check_wide {kit shapes} {
+    set rules [::delta::kit::rules $kit]
+    foreach shape $shapes {
+        lassign $shape role x0 y0 x1 y1
+        if {![dict exists $rules ${role}_huge]} continue
+        set limit [dict get $rules ${role}_huge]
+        if {$x1 - $x0 > $limit && $y1 - $y0 > $limit} {
+            set step $::delta::grid::step_um
+            error "a $role rectangle of [::delta::grid::show [expr {($x1 - $x0) * $step}]] by [::delta::grid::show [expr {($y1 - $y0) * $step}]] um is wider than [::delta::grid::show [expr {$limit * $step}]] um, past which $kit needs the wide spacing ([join [::delta::kit::sources $kit ${role}_huge] {, }])"
+        }
+    }
 }
 
 # The nets that get a bus on the left and on the right, in bus order: per row, common nets,
@@ -386,29 +464,98 @@ proc ::delta::fingers::instances {spec} {
     return $lines
 }
 
-# Largest vertical distance, in internal units, from a point of the rows' diffusion to the
-# nearest row of tap contacts; the contacts of the bars span the whole row.
-proc ::delta::fingers::bar_reach {layout} {
+# ROWS AND TAP STRIPS
+# Offsets of the rows, the last at 0, with a tap strip in every gap i (below row i) whose flag
+# in taps is set.
+proc ::delta::fingers::stack {extents taps gap strip_gap} {
+    set count [llength $extents]
+    set offsets [lrepeat $count 0]
+    for {set index [expr {$count - 2}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $extents $index] y_bottom
+        lassign [lindex $extents $index+1] - y_top
+        set space [expr {[lindex $taps $index] ? $strip_gap : $gap}]
+        lset offsets $index [expr {[lindex $offsets $index+1] + $y_top - $y_bottom + $space}]
+    }
+    return $offsets
+}
+
+# A strip keeps the ring's clearance to the rows on both sides.
+proc ::delta::fingers::strip_gap {rules} {
+    return [expr {2 * [dict get $rules ring_clearance] + [::delta::ring::width $rules]}]
+}
+
+# Lower edges of the strips.
+proc ::delta::fingers::strips {rules extents offsets taps} {
+    set out {}
+    foreach tap $taps offset [lrange $offsets 1 end] extent [lrange $extents 1 end] {
+        if {$tap} {
+            lappend out [expr {$offset + [lindex $extent 1] + [dict get $rules ring_clearance]}]
+        }
+    }
+    return $out
+}
+
+# Largest distance from a point of the diffusion {x0 y0 x1 y1} to the nearest tap contact, where
+# contact rows span the diffusion across and contact columns span it along its height, as the
+# sides of a ring, bars and strips do. Rows and columns are judged apart, because the worst
+# point lies at the worst height and the worst x at once.
+proc ::delta::fingers::reach {diffusion contacts} {
+    lassign $diffusion x0 y0 x1 y1
+    set rows {}
+    set columns {}
+    foreach contact $contacts {
+        lassign $contact cx0 cy0 cx1 cy1
+        if {$cx0 <= $x0 && $cx1 >= $x1} {
+            lappend rows [list $cy0 $cy1]
+        } elseif {$cy0 <= $y0 && $cy1 >= $y1} {
+            lappend columns [list $cx0 $cx1]
+        }
+    }
+    set across [span_reach $y0 $y1 $rows]
+    set along [span_reach $x0 $x1 $columns]
+    if {$across eq "" && $along eq ""} {
+        error "no tap contact row or column reaches the diffusion from $x0 $y0 to $x1 $y1"
+    }
+    return [tcl::mathfunc::min {*}[concat $across $along]]
+}
+
+# Largest distance from a point of the span a .. b to the nearest contact span outside it, or
+# empty when no contact lies on either side.
+proc ::delta::fingers::span_reach {a b spans} {
+    set below [lmap span $spans {expr {[lindex $span 1] <= $a ? [lindex $span 1] : [continue]}}]
+    set above [lmap span $spans {expr {[lindex $span 0] >= $b ? [lindex $span 0] : [continue]}}]
+    if {[llength $below] == 0 && [llength $above] == 0} {
+        return ""
+    } elseif {[llength $below] == 0} {
+        return [expr {[tcl::mathfunc::min {*}$above] - $a}]
+    } elseif {[llength $above] == 0} {
+        return [expr {$b - [tcl::mathfunc::max {*}$below]}]
+    }
+    set low [tcl::mathfunc::max {*}$below]
+    set high [tcl::mathfunc::min {*}$above]
+    set middle [expr {min(max(($low + $high) / 2, $a), $b)}]
+    return [expr {min($middle - $low, $high - $middle)}]
+}
+
+# Largest distance, in internal units, from a point of the cell's diffusion to the nearest tap
+# contact.
+proc ::delta::fingers::tap_reach {layout} {
     set diffusions {}
     set contacts {}
     foreach shape [dict get $layout shapes] {
-        lassign $shape role x0 y0 x1 y1
+        lassign $shape role
         if {$role in {ndiff pdiff}} {
-            lappend diffusions [list $y0 $y1]
+            lappend diffusions [lrange $shape 1 end]
         } elseif {$role in {ptapcont ntapcont}} {
-            lappend contacts [list $y0 $y1]
+            lappend contacts [lrange $shape 1 end]
         }
     }
     if {[llength $contacts] == 0 || [llength $diffusions] == 0} {
         error "no tap contact or no diffusion to measure the reach between"
     }
-    set reach 0
+    set worst 0
     foreach diffusion $diffusions {
-        lassign $diffusion y0 y1
-        set below [tcl::mathfunc::max {*}[lmap c $contacts {expr {[lindex $c 1] <= $y0 ? [lindex $c 1] : [continue]}}]]
-        set above [tcl::mathfunc::min {*}[lmap c $contacts {expr {[lindex $c 0] >= $y1 ? [lindex $c 0] : [continue]}}]]
-        set middle [expr {min(max(($below + $above) / 2, $y0), $y1)}]
-        set reach [expr {max($reach, min($middle - $below, $above - $middle))}]
+        set worst [expr {max($worst, [reach $diffusion $contacts])}]
     }
-    return $reach
+    return $worst
 }

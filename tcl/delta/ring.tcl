@@ -6,13 +6,10 @@ namespace eval ::delta::ring {}
 # their spacing in from the band's edges, so two rings abutted side by side keep it. The label
 # lies on the first side's low band.
 proc ::delta::ring::draw {rules kind box {sides {bottom top left right}}} {
-    set sizes [::delta::row::sizes $rules]
+    set cut_area [dict get [::delta::row::sizes $rules] cut_area]
     dict with rules {}
-    set cut_area [dict get $sizes cut_area]
     lassign $box x0 y0 x1 y1
-    set w [expr {max($cont + 2 * max($diff_cont_enc, ($cont_space + 1) / 2), \
-        $cut_area + 2 * max($low_cut_enc - $cut_border, $local_cut_enc - $cut_border, \
-        ($cut_space - 2 * $cut_border + 1) / 2))}]
+    set w [width $rules]
     set X0 [expr {"left" in $sides ? $x0 - $w : $x0}]
     set Y0 [expr {"bottom" in $sides ? $y0 - $w : $y0}]
     set X1 [expr {"right" in $sides ? $x1 + $w : $x1}]
@@ -43,6 +40,25 @@ proc ::delta::ring::draw {rules kind box {sides {bottom top left right}}} {
     }
     return [dict create shapes $shapes outer [list $X0 $Y0 $X1 $Y1] \
         label [list low {*}[dict get $bands [lindex $sides 0]]]]
+}
+
+# Width of a band, in internal units.
+proc ::delta::ring::width {rules} {
+    set cut_area [dict get [::delta::row::sizes $rules] cut_area]
+    dict with rules {}
+    return [expr {max($cont + 2 * max($diff_cont_enc, ($cont_space + 1) / 2), \
+        $cut_area + 2 * max($low_cut_enc - $cut_border, $local_cut_enc - $cut_border, \
+        ($cut_space - 2 * $cut_border + 1) / 2))}]
+}
+
+# Tap contacts of the band from y0 to y0 + width on the given side of a box, as {y0 y1}. A strip
+# between rows is drawn as the bottom side of a box.
+proc ::delta::ring::contacts {rules side y0} {
+    set w [width $rules]
+    set cont [dict get $rules cont]
+    set across [expr {($w - $cont) / 2}]
+    set offset [expr {$side eq "bottom" ? $across : $w - $across - $cont}]
+    return [list [expr {$y0 + $offset}] [expr {$y0 + $offset + $cont}]]
 }
 
 proc ::delta::ring::ports {spec} {

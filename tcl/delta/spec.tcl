@@ -148,17 +148,15 @@ proc ::delta::spec::validate_mos {spec} {
     return [format %.3f $finger_W]
 }
 
-# The tap bars of a cell without a ring reach a tall finger only from above and below.
+# The layout puts tap strips between rows where they are needed, so only a row too tall for the
+# taps around it is left past the latch-up distance.
 proc ::delta::spec::check_latchup {spec} {
-    if {[dict get $spec ring] ne "none"} {
-        return
-    }
     set kit [dict get $spec kit]
-    set reach [::delta::fingers::bar_reach [::delta::[dict get $spec primitive]::layout $spec]]
+    set reach [::delta::fingers::tap_reach [::delta::[dict get $spec primitive]::layout $spec]]
     set limit [dict get [::delta::kit::rules $kit] latchup]
     if {$reach >= $limit} {
         set step $::delta::grid::step_um
-        fail W [dict get $spec W] "with ring none the diffusion of a [format %.6g [dict get $spec finger_W]] um finger lies up to [::delta::grid::show [expr {$reach * $step}]] um from a tap contact, past the latch-up distance [::delta::grid::show [expr {$limit * $step}]] um of $kit ([join [::delta::kit::sources $kit latchup] {, }]); use more fingers or a ring"
+        fail W [dict get $spec W] "the diffusion of a [format %.6g [dict get $spec finger_W]] um finger lies up to [::delta::grid::show [expr {$reach * $step}]] um from a tap contact, past the latch-up distance [::delta::grid::show [expr {$limit * $step}]] um of $kit ([join [::delta::kit::sources $kit latchup] {, }]); use more fingers"
     }
 }
 

@@ -65,6 +65,12 @@ rule low_via_enc_long     0.05    M2.c1
 rule high_via_enc         0.005   M3.c
 rule high_via_enc_long    0.05    M3.c1
 rule high_space           0.21    M3.b
+rule local_huge           10      M1.f        ;# Metal1 wider than this keeps local_space_huge
+rule local_space_huge     0.6     M1.f
+rule low_huge             10      M2.f
+rule low_space_huge       0.6     M2.f
+rule high_huge            10      M3.f
+rule high_space_huge      0.6     M3.f
 rule latchup              20      LU.a        ;# PMOS only in the deck, applied to both
 
 # Magic draws Via1 and Via2 as their cut grown by 0.005 um on every side (squares-grid 5 190

@@ -65,6 +65,10 @@ rule low_via_enc_long     0.085   via.5a
 rule high_via_enc         0.055   m2.4
 rule high_via_enc_long    0.085   m2.5
 rule high_space           0.14    m2.2
+rule low_huge             3       m1.3b       ;# met1 wider than this keeps low_space_huge; li has none
+rule low_space_huge       0.28    m1.3b
+rule high_huge            3       m2.3b
+rule high_space_huge      0.28    m2.3b
 rule latchup              14.915  {LU.2 LU.3}  ;# 15 um in the rules; Magic grows 14.915 um from the contacts
 
 # Magic draws mcon as its cut and via1 as its cut grown by 0.055 um on every side

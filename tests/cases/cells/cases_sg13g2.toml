@@ -17,6 +17,9 @@ cells = [
     "ring_none_nmos_long", "ring_none_nmos_long_abut",
     "ring_none_quad_min", "ring_none_quad_min_abut",
     "ring_none_tall_pmos", "ring_none_tall_pmos_abut",
+    "latchup_array_rows", "latchup_array_rows_abut",
+    "wide_dummy_strap", "wide_dummy_strap_abut",
+    "latchup_cascode_limit", "latchup_cascode_limit_abut",
 ]
 layout = "build/cases/ihp-sg13g2/{cell}.gds"
 schematic = "build/cases/ihp-sg13g2/{cell}.spice"

@@ -15,6 +15,9 @@ cells = [
     "ring_none_quad_min", "ring_none_quad_min_abut",
     "ring_none_tall_nfet", "ring_none_tall_nfet_abut",
     "ring_none_tall_pfet", "ring_none_tall_pfet_abut",
+    "latchup_pair_rows", "latchup_pair_rows_abut",
+    "latchup_rows_noring", "latchup_rows_noring_abut",
+    "latchup_cascode_limit", "latchup_cascode_limit_abut",
 ]
 layout = "build/cases/sky130A/{cell}.gds"
 schematic = "build/cases/sky130A/{cell}.spice"

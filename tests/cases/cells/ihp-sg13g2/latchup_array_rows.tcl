@@ -1,0 +1,10 @@
+primitive array
+kit ihp-sg13g2
+device sg13_lv_pmos
+W 14.68
+L 6.815
+fingers 1
+pattern 1/2/1/2/2/0/2
+dummies 3
+ring ntap
+bits 3

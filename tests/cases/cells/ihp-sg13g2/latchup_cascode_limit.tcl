@@ -1,0 +1,9 @@
+primitive cascode
+kit ihp-sg13g2
+device sg13_lv_pmos
+W 73.82
+L 10
+fingers 2
+pattern ABBA
+dummies 1
+ring ntap

@@ -1,0 +1,11 @@
+primitive mirror
+kit ihp-sg13g2
+device sg13_lv_nmos
+W 11
+L 10
+fingers 1
+pattern AB
+dummies 2
+ring ptap
+ratio 1
+form plain

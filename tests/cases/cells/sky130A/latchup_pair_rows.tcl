@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_01v8
+W 48
+L 4
+fingers 6
+pattern ABBA/BAAB/ABBA
+dummies 2
+ring ptap

@@ -1,0 +1,10 @@
+primitive array
+kit sky130A
+device pfet_01v8
+W 12
+L 2
+fingers 1
+pattern 1/2/1/2/2/0/2
+dummies 2
+ring none
+bits 3

@@ -1,0 +1,9 @@
+primitive cascode
+kit sky130A
+device nfet_01v8
+W 64
+L 10
+fingers 2
+pattern ABBA
+dummies 1
+ring ptap

@@ -1,0 +1,11 @@
+primitive mirror
+kit sky130A
+device pfet_01v8
+W 64
+L 10
+fingers 2
+pattern ABBA
+dummies 1
+ring ntap
+ratio 1
+form plain
