@@ -295,7 +295,7 @@ Review by random dicts
 ----------------------
 
 A draw of 48 random pair dicts that validation accepted, 24 a kit, gave 16 clean cells of 24 on
-each kit, and every failure came from D1 and D2 below. Later draws found D3 and D4. Each case of the finding is kept in
+each kit, and every failure came from D1 and D2 below. Later draws found D3 to D5. Each case of the finding is kept in
 ``tests/cases``: dicts that must build clean are under ``tests/cases/cells/KIT/`` and are signed
 off in drc, lvs and pex by ``make check-cases`` on every CI run, and dicts that must be refused are
 spec cases.
@@ -347,13 +347,14 @@ spec cases.
        ring (an ihp-sg13g2 PMOS array of seven rows). The latch-up check ran only for ring
        ``none``. A third draw found a sky130A pair of three 8 um rows in a ``ptap`` ring (LU.2).
      - A tap strip is drawn between rows wherever a row lies past the distance, in every gap of
-       a common-centroid cell, and the distance to the ring's sides counts. A finger past it with
+       a cell whose centroid rests on one row pitch, and the distance to the ring's sides counts. A finger past it with
        taps on both sides is refused for every ring, naming the rule.
      - The tall fingers of the finding are refused (``spec-fail-*-latchup_cascode_tall``,
        ``spec-fail-sky130A-latchup_mirror_tall``), as are the cascode pairs one grid step past the
        tallest accepted (``spec-fail-*-latchup_cascode_past``); the tallest
        (``latchup_cascode_limit``), the seven-row array (``latchup_array_rows``), the three-row
-       pair (``latchup_pair_rows``) and seven rows between bars (``latchup_rows_noring``) pass
+       pair (``latchup_pair_rows``), a four-row quad (``latchup_quad_rows``) and seven rows
+       between bars (``latchup_rows_noring``) pass
        drc, lvs and pex in ``make check-cases`` and the own checks; tests ``spec-strips-*`` and
        ``row-reach-*``.
    * - D4
@@ -366,6 +367,17 @@ spec cases.
        past it is refused.
      - ``wide_dummy_strap`` passes drc, lvs and pex in ``make check-cases``; tests
        ``spec-wide-strap`` and ``row-wide-*``.
+   * - D5
+     - high
+     - A third draw, of 40 legal pair dicts aimed at common-centroid quads, built and passed LVS
+       in every case, but 8 (4 a kit) failed the centroid test: in ``BAABBCCC/DDDAADDD/CCCBBAAB``
+       each row holds three letters and gets two pad levels on one side and one on the other, so
+       the rows stood at uneven pitch while validation counts them by index.
+     - Where a common centroid rests on the row pitch, every row is drawn as tall as the
+       tallest row on each side, so the rows keep one pitch. The centroid test is unchanged.
+     - ``centroid_three_letters`` of both kits passes drc, lvs and pex in ``make check-cases``
+       and the centroid test in ``make check-centroid``; tests ``spec-centroid-pitch``,
+       ``spec-one-pitch`` and ``spec-strips-centroid``.
 
 Before the fix, one sweep of finger widths was run with ``signoff run --only drc,lvs,pex`` on
 pairs of both kits (2026-12-25; NMOS ABBA at L 0.5 um and at the kit's least L, PMOS ABBA at the

@@ -124,6 +124,15 @@ the lower one. The quad needs two fingers a letter, because with one finger a le
 of device in ``ABCD`` falls on strips of both parities. ``AABBCCDD/DDCCBBAA`` puts the centroids
 of all four devices on one point.
 
+A row's height above and below its diffusion follows its own pad levels and tracks, so a row with
+three gate nets is taller on the side that holds two of them. Validation judges a common centroid
+by row index, which holds as drawn only at one row pitch wherever the letters of a matched group
+are spread over the rows unlike each other (``AABB/CCDD/DDCC/BBAA``, but not ``ABBA/BAAB`` or a
+cascoded mirror). Such a cell is drawn with every row as tall as the tallest reach of any row on
+each side, which stacks its rows at one pitch; every other cell keeps each row's own height. ``BAABBCCC/DDDAADDD/CCCBBAAB`` is such a quad: its rows hold three letters
+each, and at their own heights the centroids of ``GB`` and ``GC`` lay 30 grid units below that of
+``GA`` on sky130A.
+
 Routing
 -------
 
@@ -177,8 +186,8 @@ fingers than a wide one or one with ring ``none``, which has no side contacts.
 Where rows stack past that distance, the cell draws a tap strip across the inside of the ring
 between two rows, contacted like a ring side and joined to the ring or to the bars' li straps, so
 it is ``B``. Going down from the top row, the first row out of reach takes a strip below it, then
-one above it, until every row is reached. A common-centroid cell takes a strip in every gap or in
-none, so that its rows keep one pitch. A single finger that lies past the distance with taps on
+one above it, until every row is reached. A cell whose rows must keep one pitch for its common
+centroid (see Rows) takes a strip in every gap or in none. A single finger that lies past the distance with taps on
 both sides is refused at validation with the rule named. For a cascode pair of two fingers with L
 10 um in its ring, the tallest finger passes at 27 um on sky130A and at 36.91 um on ihp-sg13g2,
 where the ring's sides bind. With ring ``none`` a pair of L 0.5 um passes up to 26.625 um on

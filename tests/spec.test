@@ -139,11 +139,31 @@ test spec-strips-rows "seven stacked rows in an ntap ring take strips, without w
         [expr {[tcl::mathfunc::max {*}[dict get $bare reaches]] >= $limit}]
 } -result {3 1 1}
 
-test spec-strips-centroid "a common-centroid pair takes a strip in every gap and keeps one row pitch" -body {
-    set spec [case_spec sky130A latchup_pair_rows]
+test spec-strips-centroid "a quad whose centroid rests on the row pitch takes a strip in every gap" -body {
+    set spec [case_spec sky130A latchup_quad_rows]
     set layout [::delta::pair::layout $spec]
     list [strips_of $layout] [llength [row_pitches $spec $layout]]
-} -result {2 1}
+} -result {3 1}
+
+test spec-strips-even-rows "a pair with equal shares of each device in every row takes strips only where needed" -body {
+    set spec [case_spec sky130A latchup_pair_rows]
+    strips_of [::delta::pair::layout $spec]
+} -result 1
+
+test spec-one-pitch "rows keep one pitch only where a group's letters are spread over them unlike each other" -body {
+    list [::delta::fingers::one_pitch [case_spec sky130A latchup_quad_rows]] \
+        [::delta::fingers::one_pitch [case_spec ihp-sg13g2 centroid_three_letters]] \
+        [::delta::fingers::one_pitch [case_spec sky130A latchup_pair_rows]] \
+        [::delta::fingers::one_pitch [case_spec sky130A mirror_cascoded_least_L]] \
+        [::delta::fingers::one_pitch [case_spec ihp-sg13g2 latchup_array_rows]]
+} -result {1 1 0 0 0}
+
+test spec-centroid-pitch "a quad with three gate nets a row keeps one row pitch in both kits" -body {
+    lmap kit {sky130A ihp-sg13g2} {
+        set spec [case_spec $kit centroid_three_letters]
+        llength [row_pitches $spec [::delta::pair::layout $spec]]
+    }
+} -result {1 1}
 
 test spec-strips-bars "rows between the bars of ring none take strips too" -body {
     set spec [case_spec sky130A latchup_rows_noring]

@@ -161,11 +161,30 @@ proc ::delta::fingers::rows {spec} {
     return $out
 }
 
+# True for a common-centroid cell in which the letters of a matched group are spread over the
+# rows unlike each other, so that their centroids hold only with the rows at one pitch.
+proc ::delta::fingers::one_pitch {spec} {
+    if {![::delta::check::common_centroid $spec]} {
+        return 0
+    }
+    foreach group [dict get $spec groups] {
+        set shares [lmap letter $group {
+            set counts [lmap sequence [dict get $spec rows] {llength [lsearch -all -exact $sequence $letter]}]
+            set total [tcl::mathop::+ {*}$counts]
+            lmap count $counts {expr {double($count) / $total}}
+        }]
+        if {[llength [lsort -unique $shares]] > 1} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Layout of the cell, with a tap strip between two rows wherever a row would lie past the
 # latch-up distance of the taps around it. Going down from the top row, the first row out of
 # reach gets a strip below it, then one above it; a row still out of reach with strips on both
-# sides is left so, for validation to refuse. A common-centroid cell takes a strip in every gap
-# or in none, so that its rows keep one pitch.
+# sides is left so, for validation to refuse. A cell whose rows must keep one pitch takes a strip
+# in every gap or in none.
 proc ::delta::fingers::layout {spec ports} {
     set limit [dict get [::delta::kit::rules [dict get $spec kit]] latchup]
     set gaps [expr {[llength [dict get $spec rows]] - 1}]
@@ -190,7 +209,7 @@ proc ::delta::fingers::layout {spec ports} {
             break
         }
     }
-    if {1 in $taps && 0 in $taps && [::delta::check::common_centroid $spec]} {
+    if {1 in $taps && 0 in $taps && [one_pitch $spec]} {
         set drawn [draw $spec $ports [lrepeat $gaps 1]]
     }
     return [dict get $drawn layout]
@@ -223,6 +242,15 @@ proc ::delta::fingers::draw {spec ports taps} {
     set overhang [expr {$high_via_enc_long - $via_border}]
     set gap [expr {max($low_space, $high_space + 2 * $overhang)}]
     set extents [lmap unit $units {dict get $unit extent}]
+
+    # Rows whose pitch sets the centroids are stacked at one pitch, each as tall as the tallest
+    # reach of any row's lines below and above it, so that the centroids counted by row index
+    # hold as drawn.
+    if {[one_pitch $spec]} {
+        set low [tcl::mathfunc::min {*}[lmap extent $extents {lindex $extent 0}]]
+        set high [tcl::mathfunc::max {*}[lmap extent $extents {lindex $extent 1}]]
+        set extents [lrepeat [llength $extents] [list $low $high]]
+    }
     set offsets [stack $extents $taps $gap [strip_gap $rules]]
     set count [llength $units]
     set first $dummies

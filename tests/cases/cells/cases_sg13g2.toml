@@ -20,6 +20,7 @@ cells = [
     "latchup_array_rows", "latchup_array_rows_abut",
     "wide_dummy_strap", "wide_dummy_strap_abut",
     "latchup_cascode_limit", "latchup_cascode_limit_abut",
+    "centroid_three_letters", "centroid_three_letters_abut",
 ]
 layout = "build/cases/ihp-sg13g2/{cell}.gds"
 schematic = "build/cases/ihp-sg13g2/{cell}.spice"

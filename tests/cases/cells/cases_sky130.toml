@@ -18,6 +18,8 @@ cells = [
     "latchup_pair_rows", "latchup_pair_rows_abut",
     "latchup_rows_noring", "latchup_rows_noring_abut",
     "latchup_cascode_limit", "latchup_cascode_limit_abut",
+    "centroid_three_letters", "centroid_three_letters_abut",
+    "latchup_quad_rows", "latchup_quad_rows_abut",
 ]
 layout = "build/cases/sky130A/{cell}.gds"
 schematic = "build/cases/sky130A/{cell}.spice"

@@ -1,0 +1,9 @@
+primitive pair
+kit ihp-sg13g2
+device sg13_lv_nmos
+W 1.98
+L 0.13
+fingers 6
+pattern BAABBCCC/DDDAADDD/CCCBBAAB
+dummies 1
+ring ptap

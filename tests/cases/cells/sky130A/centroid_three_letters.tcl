@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_01v8
+W 2.52
+L 0.15
+fingers 6
+pattern BAABBCCC/DDDAADDD/CCCBBAAB
+dummies 1
+ring ptap

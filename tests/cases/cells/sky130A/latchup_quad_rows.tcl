@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_01v8
+W 64
+L 4
+fingers 8
+pattern AABB/CCDD/DDCC/BBAA
+dummies 1
+ring ptap
