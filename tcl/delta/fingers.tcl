@@ -216,9 +216,9 @@ proc ::delta::fingers::layout {spec ports} {
 }
 
 # One drawing of the cell, with tap strips in the gaps flagged in taps (gap i lies below row
-# i). Returns the layout and the latch-up reach of every row. Nets whose lines the rows do not join themselves are joined by buses on
-# the high layer beside the rows: nets with lines above a row on the left, nets with lines below
-# it on the right, and nets with both on both sides.
+# i). Returns the layout and the latch-up reach of every row. Nets whose lines the rows do not
+# join themselves are joined by buses on the high layer beside the rows: nets with lines above a
+# row on the left, nets with lines below it on the right, and nets with both on both sides.
 proc ::delta::fingers::draw {spec ports taps} {
     set kit [dict get $spec kit]
     set rules [::delta::kit::rules $kit]
