@@ -233,10 +233,34 @@ The loop bench's control block sets each code by altering the sources of the tri
 each code runs the operating point and Tian's two AC runs at both input ends, all in one ngspice
 session, so every code sees the same mismatch sample. We alter the sources rather than use
 ``alterparam`` and ``reset``, because each ``reset`` reads the model library again, about 1.7 s a
-code; altered sources leave the parsed sample untouched. Operating points start with gmin
-stepping (``option noopiter``), because in the kit's hsa mode a first Newton step from the
-previous code's point overflowed the xhigh-po resistor's model in the first signoff run of the
-sweep, at ff_m40 (code 15) and in three of the 30 samples, which ngspice reports as an error.
+code; altered sources leave the parsed sample untouched.
+
+Every operating point of the loop and CMFB benches starts from a node set of the operating point
+at tt, code 7 (outputs, folding and cascode nodes, bias and CMFB nodes, rounded to 10 mV). In the
+signoff run of 2026-12-25 the first Newton run from it converged in every operating point at tt,
+ss_125 and fs and in the 30 samples; at sf 30 and at ff_m40 54 of the 96 operating points of the
+sweep fell back to dynamic gmin stepping from the node set, which ran clean, and the figures are
+those of the earlier runs to the digits quoted below. Starts from 0 V failed for a reason of the
+kit's model. CMS, where the two CMFB resistors meet,
+has no DC path but them, and the body of the xhigh-po resistor is a behavioural resistor whose
+voltage coefficient, ``1 - bp2 + bp2 * sqrt(1 + (bq2 * |V| * Efac)^2)`` with ``bp2 = -0.1228``,
+turns its resistance negative past about 660 V (W 0.35 um, L 70 um). A homotopy that lets CMS run
+away therefore finds no restoring current:
+
+- A first Newton run from 0 V overflowed the model at ff_m40 (code 15) and in three of the 30
+  samples in the first signoff run of the sweep.
+- Dynamic gmin stepping (``option noopiter``, the next start we used) overflowed it at ss, 27 C,
+  with low resistors and capacitors, at code 3 and the 0 V input end, where the iterate reached
+  about 2e171 V across ``xrn`` (``Error: 2.60681e+169, 2 out of range for ^``).
+- Source stepping (``option noopiter gminsteps=0``), tried next, ran clean at that crossing but
+  in sample 14 at tt accepted a false point at code 5 (loop gain 9.6 dB, supply current
+  -333 uA), and gmin stepping from the node set accepted one at tt, codes 8 and 10, with CMS at
+  -6.6e14 V. ngspice accepts such a point because its tolerance is relative to the node voltage.
+
+An error line still voids a run. ``tests/convergence.test`` runs code 3 at the crossing from
+dynamic gmin stepping without the node set and expects the run to fail on the overflow, runs it
+from the bench's node set and expects both ends, and runs the loop bench through ``signoff sim``
+with ``tests/cases/rfca_ota/ss_27_low.toml``, which adds the crossing as a corner.
 
 ``calibrate.tcl`` reads one line for each code and input end and takes each code's GBW at the
 worse end. It picks the least code whose GBW reaches 55 MHz, the row's 50 MHz and a guard of
@@ -247,20 +271,22 @@ and ``gbw_spread_pct`` is left out, so that both rows fail. ``gbw_monotonic`` is
 strictly with the code at each input end.
 
 The spread is taken against the typical corner on the same netlist. Where signoff's corner is not
-tt, the script rewrites signoff's header for tt (process, resistor and capacitor corners and
-temperature; the seed, the mismatch switch and the supply stay) and finds the typical code by
+tt, the script rewrites signoff's header for tt (process, resistor and capacitor corners,
+temperature, and the supply set to 1.8 V, the specification's VDD at every corner; the seed and
+the mismatch switch stay) and finds the typical code by
 successive approximation, a binary search from the floor code to code 15 that needs at most four
 single-code runs. The search is valid because signoff's own tt run shows the sweep monotonic on
 the same netlist. At tt and in the mismatch samples, which run at tt, the reference is the run
 itself, so the spread is 0. The CMFB bench finds its code by the same search at its own corner.
 
-In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 (by ``make test``), on the schematic:
+In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 with the bench's node-set start (by
+``make signoff-rfca_ota``), on the schematic:
 
 ======= ==== ========= ======== ========= ========= ===========
 corner  code tail      GBW      spread    monoton.  supply at
              (uA)      (MHz)    (%)                 code 8 (uA)
 ======= ==== ========= ======== ========= ========= ===========
-tt      7    105.00    56.28    0         1         255.8
+tt      7    105.00    56.29    0         1         255.8
 ss_125  11   140.00    55.56    1.29      1         261.8
 ff_m40  5    87.50     58.18    3.36      1         250.1
 sf      7    105.00    56.20    0.14      1         256.2
@@ -273,27 +299,30 @@ picked code 7 in 29 samples and code 8 in one, and GBW rose strictly in every sa
 ss_125, sf and fs, where the simulated GBW at code 7 (code 11 at ss_125) already reaches
 55 MHz.
 
-GBW by code at the worse input end, from the same run:
+GBW by code at the worse input end, from the same run. The tt and ss_125 columns differ from those
+of the earlier start by gmin stepping by up to 0.3 % at some codes (63.19 against 63.39 MHz at
+tt, code 10), a spread of converged points within ngspice's default tolerances; the picked codes
+did not change.
 
 ==== ======= ======= ======= ======= =======
 code tt      ss_125  ff_m40  sf      fs
 ==== ======= ======= ======= ======= =======
-0    33.55   28.34   38.60   33.47   33.45
-1    37.70   31.94   43.27   37.63   37.58
-2    41.48   35.19   47.46   41.42   41.34
-3    44.89   38.16   51.34   44.84   44.72
-4    48.07   40.90   54.88   48.02   47.89
-5    51.00   43.42   58.18   50.95   50.81
-6    53.74   45.78   61.25   53.67   53.53
-7    56.28   47.96   64.12   56.20   56.07
-8    58.74   50.02   66.79   58.63   58.51
-9    61.05   51.99   69.39   60.90   60.80
-10   63.19   53.82   71.80   62.98   62.93
-11   65.31   55.56   74.09   65.03   65.03
-12   67.26   57.23   76.27   66.88   66.95
-13   69.18   58.79   78.32   68.71   68.88
-14   70.95   60.28   80.27   70.36   70.63
-15   72.75   61.72   82.14   71.96   72.40
+0    33.61   28.35   38.60   33.47   33.45
+1    37.80   31.94   43.27   37.63   37.58
+2    41.52   35.19   47.46   41.42   41.34
+3    44.91   38.25   51.34   44.84   44.72
+4    48.08   40.96   54.88   48.02   47.89
+5    51.01   43.46   58.18   50.95   50.81
+6    53.74   45.80   61.25   53.67   53.53
+7    56.29   47.98   64.12   56.20   56.07
+8    58.74   50.03   66.79   58.63   58.51
+9    61.05   52.00   69.39   60.90   60.80
+10   63.39   53.83   71.80   62.98   62.93
+11   65.45   55.56   74.09   65.03   65.03
+12   67.36   57.23   76.27   66.88   66.95
+13   69.26   58.79   78.32   68.71   68.88
+14   71.01   60.28   80.27   70.36   70.63
+15   72.78   61.72   82.14   71.96   72.40
 ==== ======= ======= ======= ======= =======
 
 At ss_125 code 15 gives 12 % more than the target, so four codes of reserve remain there. With the
@@ -313,7 +342,7 @@ corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
              (dB)    (MHz)   (deg)  (uA)    (mV)     gain    ugf     PM
                                                      (dB)    (MHz)   (deg)
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
-tt      7    76.60   56.28   71.37  238.4   144.1    51.51   3.67    76.53
+tt      7    76.60   56.29   71.38  238.4   143.7    51.51   3.67    76.53
 ss_125  11   68.43   55.56   71.93  314.4   165.4    41.52   3.09    78.38
 ff_m40  5    79.31   58.18   70.62  198.8   110.9    54.72   3.95    76.18
 sf      7    76.74   56.20   71.47  238.8   89.9     51.97   3.76    76.38
@@ -331,8 +360,8 @@ Checks of the figures
 ``tests/loop.test`` runs the loop bench at tt with its line of codes cut to code 8, against an
 open-loop AC run whose DC point 1 GH inductors hold, at both input ends. Because the E sources
 draw no current, Tian's loop gain is the open-loop gain itself, and the two agreed to the printed
-digits (76.08 and 76.55 dB, 58.74 and 59.03 MHz, 71.82 and 71.49 degrees at 0 V and 0.35 V, in
-the test's run by ``make test`` of 2026-12-25). The test allows 1 dB, 5 % and 3 degrees. The
+digits (76.08 and 76.54 dB, 58.74 and 59.03 MHz, 71.82 and 71.49 degrees at 0 V and 0.35 V, in
+the test's run of 2026-12-25 with the bench's node-set start). The test allows 1 dB, 5 % and 3 degrees. The
 open-loop deck is the bench's own, opened by the test.
 
 ``tests/calibrate.test`` holds the calibration to tables made up for each case: a GBW just under
@@ -359,9 +388,9 @@ DC loop gain exactly, because the gates of M9 and M10 draw no current; the bench
 1 dB. By hand, the unity-gain frequency is a gm_pair (gm9 / gm_MD) / (2 pi C), with the followers'
 gain a, the error pair's gm_a gm_b / (gm_a + gm_b), and C of 2.044 pF for CL and the outputs' own
 capacitance; the second pole is gm_MD over the gates on CMC. The bench must agree within 10 % in
-frequency and 5 degrees in phase margin. In the test's run by ``make test`` of 2026-12-25 the
-bench gave 51.51 dB, 3.670 MHz and 76.53 degrees, the DC step 51.41 dB, and the hand calculation
-3.804 MHz and 80.69 degrees; the hand margin is higher because it leaves out the poles at CMS, the followers and the
+frequency and 5 degrees in phase margin. In the test's run of 2026-12-25 with the bench's
+node-set start the bench gave 51.51 dB, 3.674 MHz and 76.53 degrees, the DC step 51.41 dB, and the
+hand calculation 3.808 MHz and 80.69 degrees; the hand margin is higher because it leaves out the poles at CMS, the followers and the
 cascode node of MD.
 
 Common-mode range and gain cost

@@ -31,13 +31,6 @@ proc rising_from {start step} {
     return [lmap code $::calibrate::codes {expr {$start + $code * $step}}]
 }
 
-# signoff's header of a corner, with its kit paths moved under this machine's PDK_ROOT.
-proc header_of {corner} {
-    set text [read_text [file join $::fixtures header_$corner.spice]]
-    regsub -all -line {^(\.include )\S*(/sky130A/libs\.tech/)} $text "\\1$::env(PDK_ROOT)\\2" text
-    return $text
-}
-
 # PICKING THE CODE
 test calibrate-pick-next "a GBW just under the target at one code picks the next" -body {
     set gbw [rising_from 40 2]
@@ -185,6 +178,12 @@ test calibrate-typical-sample "a mismatch sample's header at tt stays as it is, 
     set text [read_text [file join $fixtures header_tt_sample_3.spice]]
     expr {[lrange [split [calibrate::typical_header $text] \n] 1 end] eq [lrange [split $text \n] 1 end]}
 } -result 1
+
+test calibrate-typical-supply "a header at another supply is rewritten to the typical 1.8 V" -body {
+    set text [read_text [file join $fixtures header_ss_125.spice]]
+    set got [calibrate::typical_header [edit_line $text {^\.param vdd=1\.8\n} ".param vdd=1.62\n"]]
+    list [regexp -line -all {^\.param vdd=1\.8$} $got] [regexp -all {1\.62} $got]
+} -result {1 0}
 
 test calibrate-typical-no-temp "a header without its temperature fails" -body {
     set text [read_text [file join $fixtures header_ss_125.spice]]

@@ -207,3 +207,11 @@ proc within {a b fraction} {
     }
     return "$a against $b"
 }
+
+# signoff's header of a corner as stored in tests/fixtures/calibrate, with its kit paths moved
+# under this machine's PDK_ROOT.
+proc header_of {corner} {
+    set text [read_text [file join $::root tests fixtures calibrate header_$corner.spice]]
+    regsub -all -line {^(\.include )\S*(/sky130A/libs\.tech/)} $text "\\1$::env(PDK_ROOT)\\2" text
+    return $text
+}

@@ -70,6 +70,11 @@ C {vsource.sym} 0 250 0 0 {name=Vcmi value=0 savecurrent=false}
 C {lab_pin.sym} 0 220 0 0 {name=p47 sig_type=std_logic lab=CMI}
 C {lab_pin.sym} 0 280 0 0 {name=p48 sig_type=std_logic lab=0}
 C {code_shown.sym} -700 450 0 0 {name=control only_toplevel=false value="
+* Operating points start from the one at tt, code 7, as in the loop bench.
+.nodeset v(outp)=0.91 v(outn)=0.91 v(xdut.a)=0.69 v(xdut.aa)=0.69 v(cmc)=0.69 v(xdut.cmr)=1.49
++ v(xdut.cms)=1.16 v(xdut.cn)=1.49 v(xdut.cp)=1.49 v(xdut.ec)=0.31 v(xdut.nb)=0.77
++ v(xdut.sn)=1.16 v(xdut.sp)=1.16 v(xdut.sr)=1.14 v(xdut.t)=1.34 v(xdut.vcn)=1.20
++ v(xdut.vcp)=0.35 v(xdut.x)=0.41 v(xdut.y)=0.41 v(cmg)=0.69
 .control
 set num_threads=1
 

@@ -74,12 +74,17 @@ C {vsource.sym} 0 250 0 0 {name=Vcmi value=0 savecurrent=false}
 C {lab_pin.sym} 0 220 0 0 {name=p49 sig_type=std_logic lab=CMI}
 C {lab_pin.sym} 0 280 0 0 {name=p50 sig_type=std_logic lab=0}
 C {code_shown.sym} -700 450 0 0 {name=control only_toplevel=false value="
+* The operating point at tt, code 7, is the start of every operating point. CMS, where the CMFB
+* resistors meet, has no other DC path, and far from the solution the xhigh_po model's voltage
+* coefficient turns its resistance negative (past about 660 V). Gmin or source stepping can run
+* CMS away, to an overflow error (about 2e171 V across xrn at ss, 27 C, low resistors, code 3)
+* or to a false point that ngspice accepts by its relative tolerance (CMS at -6.6e14 V at tt).
+.nodeset v(outp)=0.91 v(outn)=0.91 v(xdut.a)=0.69 v(xdut.aa)=0.69 v(xdut.cmc)=0.69
++ v(xdut.cmr)=1.49 v(xdut.cms)=1.16 v(xdut.cn)=1.49 v(xdut.cp)=1.49 v(xdut.ec)=0.31
++ v(xdut.nb)=0.77 v(xdut.sn)=1.16 v(xdut.sp)=1.16 v(xdut.sr)=1.14 v(xdut.t)=1.34
++ v(xdut.vcn)=1.20 v(xdut.vcp)=0.35 v(xdut.x)=0.41 v(xdut.y)=0.41
 .control
 set num_threads=1
-* In the kit's hsa mode the first Newton step from the previous code's point can overflow the
-* resistor model's expression at code 15, which ngspice reports as an error. The operating point
-* therefore starts with gmin stepping, which three in four of them needed anyway.
-option noopiter
 let vtop = @vdd[dc]
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 

@@ -177,8 +177,9 @@ proc ::calibrate::search {evaluate target floor {top 15}} {
 }
 
 # TYPICAL HEADER
-# signoff's header of a corner, rewritten for the typical corner with the same netlist, supply
-# line, seed and mismatch switch. Every line must be one that is kept or one that is rewritten.
+# signoff's header of a corner, rewritten for the typical corner with the same netlist, seed and
+# mismatch switch. The supply is set to the typical 1.8 V, which the specification holds at
+# every corner. Every line must be one that is kept or one that is rewritten.
 proc ::calibrate::typical_header {text} {
     variable typical
     set process [dict get $typical process]

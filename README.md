@@ -258,11 +258,12 @@ signoff runs as the bench, picks the least code from the floor code 5 up whose G
 prints the loop's figures at that code, the current at code 8 and the spread against tt. The
 CMFB bench finds the same code by a binary search.
 
-In `signoff run signoff/rfca_ota.toml` by `make test` on 2026-12-25 the calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-25 with the benches' node-set start the
+calibration picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
-| tt | 7 | 56.28 MHz | 0 % | 76.60 dB | 71.37 deg | 255.8 uA |
+| tt | 7 | 56.29 MHz | 0 % | 76.60 dB | 71.38 deg | 255.8 uA |
 | ss_125 | 11 | 55.56 MHz | 1.29 % | 68.43 dB | 71.93 deg | 261.8 uA |
 | ff_m40 | 5 | 58.18 MHz | 3.36 % | 79.31 dB | 70.62 deg | 250.1 uA |
 | sf | 7 | 56.20 MHz | 0.14 % | 76.74 dB | 71.47 deg | 256.2 uA |
@@ -277,7 +278,9 @@ fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the s
 `gbw_monotonic` at every corner. The rows after extraction and the slew row stand in
 `signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test` and `tests/cmfb.test` hold the
-predictions, the calibration and the benches to second simulations and hand calculations.
+predictions, the calibration and the benches to second simulations and hand calculations, and
+`tests/convergence.test` runs the loop bench at a crossing of the specification's ranges that
+once voided it.
 
 The dict, the drawing rules and the primitives are described in `doc/library.rst`, and the
 findings of the plan's design reviews with the tests that cover them in `doc/design_review.rst`.
