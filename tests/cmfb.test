@@ -45,7 +45,7 @@ test cmfb-bench-missing-netlist "the bench fails when its netlist is missing" -b
 } -result {1 1}
 
 # THE BENCH AT TT, AND A SECOND SIMULATION AND A HAND CALCULATION OF ITS FIGURES
-write_text [file join $work header.spice] "[model_lines tt]\n.param vdd=1.8\n.temp 27\n"
+write_text [file join $work header.spice] "[::delta::kit::model_section tt]\n.param vdd=1.8\n.temp 27\n"
 set bench_code [catch {exec env SIGNOFF_HEADER=[file join $work header.spice] SIGNOFF_NETLIST=$netlist \
     SIGNOFF_DIR=$work [info nameofexecutable] [file join $root benches cmfb cmfb.tcl] 2>@1} bench_output]
 set bench [read_figures $bench_output]

@@ -82,12 +82,10 @@ proc extract_cell {cell folder} {
     return [file join $folder extracted $cell.spice]
 }
 
-interp alias {} model_lines {} ::delta::kit::model_section
-
 # The deck with what signoff adds: models of a corner, supply, temperature, seed and the cell.
 proc corner_deck {text netlist section temp} {
     set lines [split $text \n]
-    set header [list [model_lines $section] {.param vdd=1.8} ".temp $temp" {.option seed=1}]
+    set header [list [::delta::kit::model_section $section] {.param vdd=1.8} ".temp $temp" {.option seed=1}]
     if {$netlist ne ""} {
         lappend header ".include $netlist"
     }

@@ -51,16 +51,6 @@ proc ::delta::ring::width {rules} {
         ($cut_space - 2 * $cut_border + 1) / 2))}]
 }
 
-# Tap contacts of the band from y0 to y0 + width on the given side of a box, as {y0 y1}. A strip
-# between rows is drawn as the bottom side of a box.
-proc ::delta::ring::contacts {rules side y0} {
-    set w [width $rules]
-    set cont [dict get $rules cont]
-    set across [expr {($w - $cont) / 2}]
-    set offset [expr {$side eq "bottom" ? $across : $w - $across - $cont}]
-    return [list [expr {$y0 + $offset}] [expr {$y0 + $offset + $cont}]]
-}
-
 proc ::delta::ring::ports {spec} {
     return B
 }
