@@ -24,8 +24,9 @@ First review
      - The locked ``rfca_ota.limits.toml`` holds all six binding rows and the four stretch rows
        at every corner.
      - signoff ``spec`` rows ``slew_slower_edge``, ``supply_mid_code`` and ``gbw_spread`` of
-       ``signoff/rfca_ota.toml``. On the schematic ``supply_mid_code`` is met at 261.8 uA
-       (ss_125) and ``gbw_spread`` at 3.36 % (ff_m40); the slew bench is not built yet and the
+       ``signoff/rfca_ota.toml``. On the schematic, in the signoff run of 2026-12-25 after the
+       drawn diffusion, ``supply_mid_code`` is met at 269.6 uA (ss_125) and ``gbw_spread`` at
+       3.74 % (ff_m40); the slew bench is not built yet and the
        figures after extraction wait for the layout (pending ``rfca_ota:spec:*`` rows).
    * - R2
      - high
@@ -36,8 +37,8 @@ First review
      - Replaced by T5. ``size.tcl`` picks each corner's code with the tail floor and checks it
        (test ``size-budget-floor``), and ``calibrate.tcl`` picks no code under the floor code
        (test ``calibrate-pick-floor``); at ff_m40 it picks code 5, the floor code, with a tail of
-       87.5 uA. ``slew_slower_edge`` at ff_m40 waits for the slew bench (pending
-       ``rfca_ota:spec:slew_slower_edge``).
+       91.25 uA in the signoff run after the drawn diffusion. ``slew_slower_edge`` at ff_m40
+       waits for the slew bench (pending ``rfca_ota:spec:slew_slower_edge``).
    * - R3
      - high
      - Equation (14) predicts SR-/SR+ = 5, but with M2 and M2a at I_D11 / 2 each the ratio is
@@ -97,7 +98,8 @@ First review
        M3, M5, M7 and M9 at every corner, at the chosen code and at code 15. The loop bench
        prints ``vds_margin_mv``, the least Vds - Vdsat of M11, a trim unit, M3, M4 and M5 to
        M10, at both input ends: the stretch row ``headroom`` is met on the schematic at each
-       corner's calibrated code, 89.9 mV at sf (code 7). After extraction and in the crossing study it is not measured yet (pending
+       corner's calibrated code, 85.6 mV at sf (code 7) in the signoff run after the drawn
+       diffusion. After extraction and in the crossing study it is not measured yet (pending
        ``delta:rfca_ota_stretch``, ``delta:crossing_study``).
    * - R8
      - high
@@ -107,11 +109,12 @@ First review
        gm*rds tables at 125 C, and checks the non-dominant poles at 3 times GBW or more.
      - ``size.tcl`` picks the lengths of M3 to M10 by the gain at ss/125 C and code 15 from the
        gm/gds tables at 125 C (check ``gain_db``, test ``size-budget-gain``). ``dc_gain`` is met
-       on the schematic at the calibrated codes, 68.43 dB at ss_125 (code 11); after extraction
-       it waits for the layout
+       on the schematic at the calibrated codes, 68.15 dB at ss_125 (code 11) in the signoff run
+       after the drawn diffusion; after extraction it waits for the layout
        (pending ``rfca_ota:spec:dc_gain``). The planted fault ``cascode_length`` (M5 to M8 at
        0.15 um) is caught by ``dc_gain/schematic`` in signoff's ``faults`` check, at 57.22 to
-       58.74 dB over the five corners at their calibrated codes.
+       58.74 dB over the five corners at their calibrated codes in the earlier run before the
+       drawn diffusion.
    * - R9
      - high
      - The centroid, dummies and ring checks pass a cell with no devices, from a hierarchical
@@ -199,14 +202,17 @@ plan.
      - The CMFB senses the outputs with lvt PMOS source followers and a resistive average, which
        load the outputs only with gates, and drives M9 and M10. Its bench ``cmfb`` breaks the
        loop at the control node at every corner, at the calibrated code: ``cmfb_phase_margin``
-       is met on the schematic, 76.18 degrees at ff_m40 (code 5) and more elsewhere. Test
-       ``cmfb.test`` (run of
-       2026-12-25) holds the sensed common mode to the outputs' within 5 mV over a swing of
+       is met on the schematic, 75.98 degrees at ff_m40 (code 5) and more elsewhere in the
+       signoff run after the drawn diffusion. Test ``cmfb.test`` (run of 2026-12-25 before the
+       drawn diffusion) holds the sensed common mode to the outputs' within 5 mV over a swing of
        1.6 Vpp at the five corners at code 8, finds the output common mode within 14 mV of its
        value at zero swing, the cost in differential gain against an ideal common-mode loop at
        -0.30 to 0.98 dB (limit 1 dB), and at least 16.1 dB of common-mode loop gain at full
-       swing. The loop
-       gain is held against ``size.tcl`` in ``loop.test``. The sag in a large step waits for the
+       swing. After the drawn diffusion (``cmfb.test`` on 2026-12-25) the cost is -0.30 to
+       0.15 dB at four corners and 1.20 dB at ss_125, where the output common mode sits 37 mV
+       under VCM, so the 1 dB is not met there (listed miss ``cmfb-gain-cost``, pending
+       ``delta:cmfb_gain_cost``); the sensing holds within 5 mV and the loop keeps 15.9 dB at full
+       swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large step waits for the
        slew bench (pending ``delta:cmfb_step``), and the figures after extraction for the
        layout.
 
@@ -239,7 +245,8 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        ``bias_*_margin_mv``, test ``size-budget-bias``). Test ``size-op`` biases the sized M1, M3
        and M5 at their predicted currents, M5 at its real source voltage, and holds gm, gds and
        Vdsat of ``.op`` to the tables within 10 %. On the schematic, the stretch row ``headroom``
-       is met at 89.9 mV (sf, code 7) and ``dc_gain`` at 68.43 dB (ss_125, code 11); after
+       is met at 85.6 mV (sf, code 7) and ``dc_gain`` at 68.15 dB (ss_125, code 11) in the
+       signoff run after the drawn diffusion; after
        extraction they wait for the layout (pending ``delta:rfca_ota_stretch``,
        ``rfca_ota:spec:dc_gain``).
    * - T2
@@ -253,10 +260,13 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
      - ``size.tcl`` measures the ratio of the sized core's short-circuit Gm to equation (12) at
        tt and ss/125 C in ngspice and sizes with it; test ``size-crossover`` holds the predicted
        GBW to the crossover of an AC run of the sized core at tt within 3 %, and test
-       ``loop-predicted-gbw`` holds it to the loop bench at tt within 5 % (57.68 against
-       58.74 MHz). At each corner's calibrated code the schematic meets ``gbw`` at 55.56 MHz or
-       more (ss_125, code 11, where ``size.tcl`` planned code 12); after extraction the row waits
-       for the layout (pending ``rfca_ota:spec:gbw``).
+       ``loop-predicted-gbw`` holds the same model without the wiring allowance, which the
+       schematic does not hold, to the loop bench at tt within 5 %. In the signoff run after the
+       drawn diffusion the bench gives 59.28 MHz at code 8 against 58.42 MHz from the model
+       without wiring (1.5 % under) and 56.28 MHz with it. At each corner's calibrated code the schematic
+       meets ``gbw`` at 55.85 MHz or more in that run (ss_125, code 11, where ``size.tcl``
+       planned code 13); after extraction the row waits for the layout (pending
+       ``rfca_ota:spec:gbw``).
    * - T3
      - medium
      - Non-dominant poles at 3 times GBW allow 60.4 degrees, and 10 % more capacitance at nodes A
@@ -265,9 +275,10 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        allowance, at least 65 degrees.
      - ``size.tcl`` predicts the phase margin from both paths, the recycled one through A and B,
        with 10 % more capacitance at A, B and the outputs, and refuses a design under 65 degrees
-       (check ``pm_deg``, test ``size-budget-pm``). On the schematic the loop bench gives at
-       least 71.15 degrees (ff_m40) and 71.36 degrees over 30 samples at tt; after extraction the
-       row waits for the layout (pending ``rfca_ota:spec:phase_margin``).
+       (check ``pm_deg``, test ``size-budget-pm``). On the schematic, in the signoff run after
+       the drawn diffusion, the loop bench gives at least 70.04 degrees (ff_m40) and
+       70.47 degrees over 30 samples at tt; after extraction the row waits for the layout
+       (pending ``rfca_ota:spec:phase_margin``).
    * - T4
      - high
      - During slew M2a was found carrying 102 of 120 uA and M4 limited by the folding node, the
@@ -288,7 +299,8 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        ``tail_above_floor_ua`` and ``idd_mid_ua``, tests ``size-budget-floor`` and
        ``size-budget-idd``). ``calibrate.tcl`` takes the floor code from ``sizes.tcl`` and picks
        the least code from it up whose GBW reaches 55 MHz (tests ``calibrate-pick-floor`` and
-       ``calibrate-floor``). On the schematic ``supply_mid_code`` is met at 261.8 uA (ss_125);
+       ``calibrate-floor``). On the schematic ``supply_mid_code`` is met at 269.6 uA (ss_125) in
+       the signoff run after the drawn diffusion;
        ``slew_slower_edge`` waits for the slew bench (pending ``rfca_ota:spec:*``).
 
 Review by random dicts
@@ -386,3 +398,90 @@ M2.d and fingers of 0.40 to 0.50 um failed M2.d, as the finding says, while 0.55
 On sky130A, fingers of 0.42, 0.425, 0.45, 0.50, 0.55 and 0.60 um all passed drc, lvs and pex, so
 sky130A does not have the defect. After the fix the same sweep, with a PMOS quad with ring ``none``
 at each width added, passed on both kits (120 cells with their arrays).
+
+Review of the layout part
+-------------------------
+
+One reviewer read the layout part of the plan before it was built, with one operating point, five
+cell extractions and one schematic simulation of slew, swing and noise outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The tail floor assumed I_D8 = I_D11 / 2. At ff/-40 C, code 5, M4's drain sits at 0.33 V
+       against its diode's 0.69 V, and M9 carries 37.5 uA instead of 43.75 uA, so
+       I_D8 / (CL + C_out) is 18.5 V/us on the schematic.
+     - The floor comes from the simulated I_D8 at each corner and an output load that includes
+       the extracted cells, and ``size.tcl`` states the floor code at each corner.
+     - Half built. The output load of ``size.tcl`` now holds the group cells' junctions and a
+       wiring allowance of 60 fF a side (U2), which raised the floor from 87.15 to 90.30 uA.
+       The floor from the simulated I_D8 and the slew bench are not built yet (pending
+       ``delta:tail_floor``, ``rfca_ota:spec:slew_slower_edge`` and ``delta:hand_checks``).
+   * - U2
+     - medium
+     - The primitives' SPICE gave no ``ad``, ``as``, ``pd`` or ``ps``, so the schematic held no
+       junction capacitance in any group cell. Extraction adds 70 fF at B against 11 fF allowed,
+       40 fF at A against 36 fF, and about 80 fF a side at the outputs.
+     - Every finger's SPICE carries its drawn diffusion, and the allowance is stated in fF a node
+       from the cells' extraction.
+     - Every finger and dummy of both kits carries its drawn diffusion; ``tests/diffusion.test``
+       holds the sums on every net of four cells a kit to ``signoff extract`` within 1 %. The
+       junction tables (``tables-junction-*``) are held to an AC run and to ``capbd`` of a
+       cascode finger. ``size.tcl`` adds each node's junction from the group cells' geometry and
+       a wiring allowance of 45, 50 and 60 fF at A, B and each output; ``tests/wiring.test``
+       holds the allowance to the extracted wiring of the group cells plus 10 fF of routing, and
+       ``size-crossover`` holds the prediction to an AC run of the core built from the same
+       cells. After extraction of the block, ``gbw`` and ``phase_margin`` wait for the layout
+       (pending ``rfca_ota:spec:gbw``, ``rfca_ota:spec:phase_margin``).
+   * - U3
+     - high
+     - Three benches of 30 samples for offset, CMRR and PSRR, each with its own code search, put
+       CI on two cores past 60 minutes once extraction slows every run.
+     - The locked rows read one bench, ``match``, and the first extracted loop run is timed in
+       both extraction modes.
+     - The locked specification names ``match.vos_mv``, ``match.cmrr_db`` and
+       ``match.psrr_db``, and the pending rows name the match bench. The bench is not built yet
+       (pending ``delta:benches``), and the timing of the extraction modes waits for the layout
+       (pending ``delta:rfca_ota_layout``). ``make test`` prints its wall time on every CI run.
+   * - U4
+     - high
+     - Pointing the configuration at the layout before the benches and faults follow it breaks
+       the landing: the loop bench reads ten schematic device names, and the trim-swap patch
+       edits only the schematic.
+     - The benches' device reads and both OTA faults move to the layout in the same landing as
+       the layout.
+     - Not built yet: the layout (pending ``delta:rfca_ota_layout``).
+   * - U5
+     - medium
+     - Every PMOS cell draws its n-well 0.18 um past its abutment box, so abutting a cell with
+       its well on VDD to the input quad (well on T) shorts T to VDD.
+     - ``place.tcl`` refuses to abut cells whose wells are on different nets and keeps the well
+       spacing plus both overhangs between them.
+     - Not built yet: ``place.tcl`` (pending ``delta:place``).
+   * - V1
+     - high
+     - The slew of each output was to be measured without a window. The common mode moves 145 to
+       201 mV during a step, so each output's own slope is under the row while its peak is 20 to
+       42 % above I_D8 / (CL + C_out).
+     - The slew of an edge is the average slope over the window in which the differential output
+       moves from 10 % to 90 % of its step; the bench also prints the peak slope, each output's
+       own slope, the settling and the common-mode excursion (stretch row ``cm_excursion``).
+     - Not built yet: the slew bench (pending ``rfca_ota:spec:slew_slower_edge``,
+       ``delta:rfca_ota_stretch``).
+   * - V2
+     - medium
+     - The swing at which the gain falls 3 dB is 0.95 Vpp at tt and 0.41 Vpp at ss/125 C against
+       the 1.6 Vpp stretch row, and the input noise is 38 nV/sqrt(Hz) at 1 MHz against
+       15 nV/sqrt(Hz), 87 % of it from the folding mirror.
+     - The range bench sets VCN and VCP for the swing, and the noise bench reports each group's
+       share. Both rows stay stretch rows.
+     - Not built yet: the range and noise benches (pending ``delta:benches``,
+       ``delta:rfca_ota_stretch``).

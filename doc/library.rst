@@ -107,6 +107,16 @@ of ``DB``. ``AABBBBAA`` puts sources at the row ends and gives each drain two in
 is the form to use where drain capacitance must match. ``nmos_abba`` keeps the one-letter form
 that its issue asked for; ``pmos_abba`` uses the doubled form.
 
+The netlist gives every finger and dummy the drawn area and perimeter of its drain and source
+(``ad``, ``pd``, ``as``, ``ps``). Each strip is drawn as wide as the row's strip pitch less L and
+as high as the finger, and its area and its whole perimeter, the gate edges included, are split
+equally between the fingers on either side of it. A strip at a row end or beside a break belongs
+to one finger. This is how the kits' own symbols count the strips of a device of ``nf`` fingers,
+and it agrees with Magic's extraction, which splits a shared strip in halves. The values are in
+um2 and um on sky130A and carry ``p`` and ``u`` on ihp-sg13g2, as each kit's netlists write them.
+``tests/diffusion.test`` holds the sums on every net of a pair, a mirror and a cascode cell of
+both kits to ``signoff extract`` of the same cell within 1 %.
+
 Dummy fingers end every row. Their gates, and the diffusion outside them, are tied on li to the
 ring, which is the off rail ``B`` of both polarities. The netlist lists each dummy as a device, so
 LVS counts them.

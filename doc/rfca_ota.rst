@@ -54,8 +54,33 @@ The GBW target is 55 MHz, 10 % above the row, and GBW is the crossover of a pole
 both paths: the main current passes the folding node B, and the recycled current passes the diode
 node A and then B, because B is the cascode's source. The loop's load is CL, the outputs' own
 capacitance and the gate capacitance of the opposite input, which unity feedback puts on each
-output. A, B and the outputs carry 10 % more capacitance than the tables give, for extraction, and
-the predicted phase margin must be at least 65 degrees (finding T3). The tail floor is the tail
+output. The predicted phase margin must be at least 65 degrees (finding T3).
+
+The capacitance at A, B and the outputs has three parts. The devices' own gate and drain
+capacitance comes from the tables, whose drain column holds no junction. The junction of every
+net comes from the drawn diffusion of the group cells that ``schematic.tcl`` types out of the same
+sizes (``blocks/rfca_ota/groups.tcl``), dummies and shared strips included, with area, edge and
+gate-edge coefficients from the junction tables at the node's reverse bias. The third part is a
+wiring allowance in fF a node:
+
+====== ========= ================= =========== ==========
+node   allowance group cells'      routing of  junction
+       (fF)      extracted wiring  the block   at tt, 8
+                 (fF)              (fF)        (fF)
+====== ========= ================= =========== ==========
+A      45        33.5              10          6.7
+B      50        39.2              10          33.0
+output 60        49.5              10          33.7
+====== ========= ================= =========== ==========
+
+The cells' wiring is the larger side of each pair, summed over the C elements of ``signoff
+extract`` of ``rfca_quad``, ``rfca_fold``, ``rfca_ncas`` and ``rfca_pcas`` on that net, with a
+coupling capacitor counted whole on both of its nets. The routing between the cells is not drawn
+yet, and 10 fF a node is our estimate for it. ``tests/wiring.test`` extracts the four cells on
+every CI run and fails when an allowance falls under the cells' wiring plus the routing, or stands
+more than 5 fF above it, so the allowance follows the cells when the sizes change. The CMFB's
+sinks MFA and MTA load A with their gates and are counted there. The CMFB's followers on the
+outputs are not counted. The tail floor is the tail
 whose SR+ = I_D11 / (2 (CL + C_out + C_in)) is 20 V/us plus 5 %, and every corner's code meets it
 (finding T5).
 
@@ -64,38 +89,33 @@ The script refuses a design that misses any of these budgets, and says which and
 Current plan
 ------------
 
-The plan below is the run of ``make sizes`` on 2026-12-25. Its choice was L 1 um at gm/Id 14
-for the folding mirror, L 0.7 um at gm/Id 14 for both cascodes and L 1 um at gm/Id 12 for the top
-sources, each gm/Id at tt and code 8. Currents are at code 8 (I_D11 = 113.75 uA).
+The plan below is the run of ``make sizes`` on 2026-12-25 with the junctions and the wiring
+allowance. Its choice was L 1 um at gm/Id 14 for the folding mirror, L 0.7 um at gm/Id 14 for
+both cascodes and L 1 um at gm/Id 12 for the top sources, each gm/Id at tt and code 8, the same as
+before. The extra load made every width a few percent larger: the folding mirror 15.8 um a diode
+(was 15.3 um), the NMOS cascodes 21.42 um (20.73 um), the PMOS cascodes 100.43 um in 22 fingers
+(97.3 um in 20), the top sources 88.29 um (85.41 um) and the fixed tail 38 fingers (35).
+Currents are at code 8 (I_D11 = 117.5 uA).
 
-=============================== ========= ========= ============= =========
-branch                          current   device    W / L (um)    fingers
-=============================== ========= ========= ============= =========
-input quad M1, M2, M1a, M2a     28.44 uA  pfet_01v8 7.00 / 0.5    4
-recycling diodes M3a, M4a       28.44 uA  nfet_01v8 15.30 / 1     4
-folding sources M3, M4          85.31 uA  nfet_01v8 45.90 / 1     12
-NMOS cascodes M5, M6            56.88 uA  nfet_01v8 20.73 / 0.7   6
-PMOS cascodes M7, M8            56.88 uA  pfet_01v8 97.30 / 0.7   20
-top sources M9, M10             56.88 uA  pfet_01v8 85.41 / 1     18
-reference diode MREF on IBIAS   10 uA     pfet_01v8 15.12 / 1     8
-fixed tail M11                  43.75 uA  pfet_01v8 66.15 / 1     35
-trim unit MTRIM                 8.75 uA   pfet_01v8 13.23 / 1     7
-VCN diode MBN and its source    5 uA      nfet_01v8 0.50 / 4, fed by 4 tail fingers
-VCP diode MBP and its sink      5 uA      pfet_01v8 3.00 / 4, drained by an NMOS mirror
-=============================== ========= ========= ============= =========
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
+corner  code I_D11   GBW     gain    gain    PM     SR+     SR-     SR-     A/GBW  B/GBW
+             (uA)    (MHz)   (dB)    code 15 (deg)  (V/us)  (k+1)/4 eq. 14
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
+tt      8    117.50  56.28   74.12   70.57   70.01   27.89  58.75   146.88  2.61   12.48
+ss_125  13   161.25  56.50   67.76   66.79   70.76   38.20  80.62   201.56  2.76   12.51
+ff_m40  5    91.25   55.93   77.21   73.81   69.52   21.69  45.62   114.06  2.52   12.60
+sf      8    117.50  56.27   74.15   70.60   70.21   27.88  58.75   146.88  2.62   13.00
+fs      8    117.50  56.26   74.11   70.52   69.82   27.90  58.75   146.88  2.61   12.04
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
 
-The tail is 43.75 uA plus 8.75 uA a code, from 43.75 uA at code 0 to 175 uA at code 15. The
-floor is 87.15 uA, reached at code 5. The VDD current budget at code 8 is 272.5 uA: 227.5 uA in the
-core, 15 uA in the bias cells and 30 uA held for the CMFB, whose design draws 27.05 uA of it. The
-input common mode may lie from 0 V to 0.35 V, where every corner at its code keeps 50 mV of
-Vds - Vdsat on M11, M1 and M1a.
+The output load grew from 33.6 fF to 108.3 fF a side at tt, so the tail floor rose from 87.15 to
+90.30 uA (still code 5), ss/125 C needs code 13 (was 12), which is the last code the reserve of
+two allows, and the code-8 supply current is 280 uA (was 272.5 uA). The least predicted phase
+margin fell from 71.65 to 69.52 degrees (ff/-40 C), and B now lies at 12 to 13 times GBW (was 18).
+The measured Gm ratio was 0.898 at tt and 0.882 at ss/125 C.
 
-Predicted figures
------------------
-
-From the same run, at each corner's code (gain also at code 15, where the gain target is set).
-SR+ is I_D11 / 2 over CL and the outputs' own capacitance. SR- is given by the plan's analysis,
-(k+1) I_D11 / (4 CL), and by equation (14), (3k+1) I_D11 / (4 CL), which bound the measured value.
+The earlier plan, from the run of ``make sizes`` on 2026-12-25 before the drawn diffusion, held
+A, B and the outputs at 10 % over the tables' capacitance with no junction in any group cell:
 
 ======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
 corner  code I_D11   GBW     gain    gain    PM     SR+     SR-     SR-     A/GBW  B/GBW
@@ -108,24 +128,20 @@ sf      8    113.75  57.65   74.26   70.68   72.31  27.96   56.88   142.19  2.78
 fs      8    113.75  57.68   74.22   70.59   72.16  27.98   56.88   142.19  2.77   17.91
 ======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
 
-The GBW spread over the corners is 1.8 %. The diode node A lies at 2.7 to 2.9 times GBW, under
-the three times of the first plan; finding T3 replaced that rule by the predicted phase margin,
-which is at least 71.7 degrees with the extraction allowance. The measured Gm ratio was 0.900 at tt and 0.893 at
-ss/125 C, so about 10 % of the Gm that equation (12) counts is lost, against the 6 to 9 % of
-finding T2. The least Vds - Vdsat of M3 under M5 is 143 mV (ff/-40 C, code 15) and of M9 under M7
-109 mV (ff/-40 C, code 15).
-
-The predictions were held to ngspice at tt in ``tests/size.test`` (2026-12-25):
+The predictions were held to ngspice at tt in ``tests/size.test`` (2026-12-25, the plan above):
 
 * Biased at their predicted currents and terminal voltages, the sized M1, M3 and M5 gave gm of
-  216.2, 1190.8 and 793.9 uS against 223.2, 1194.5 and 796.3 uS from the tables, gds of 2.23,
-  14.53 and 6.53 uS against 2.37, 13.27 and 6.13 uS, and Vdsat of 233, 119 and 121 mV against
-  227, 117 and 120 mV. M3's gds is 9.5 % above the table, at the edge of the test's 10 %, so the
-  predicted gain is about 0.8 dB optimistic there.
-* An AC run of the sized core with CL and an ideal common-mode loop crossed 0 dB at 59.53 MHz,
-  against 58.71 MHz from the pole-zero model (1.4 % lower). Equation (12) with the Gm ratio alone
-  gives 62.4 MHz, 4.8 % above the crossover, because A lies under three times GBW; the script
-  therefore predicts GBW from the pole-zero model.
+  220.0, 1230.1 and 820.8 uS against 228.0, 1233.8 and 822.6 uS from the tables, gds of 2.29,
+  14.69 and 6.69 uS against 2.44, 13.71 and 6.33 uS, and Vdsat of 237, 119 and 121 mV against
+  230, 118 and 120 mV. M3's gds is 7.2 % above the table, so the predicted gain is about 0.6 dB
+  optimistic there.
+* An AC run of the sized core, built from the fingers that the group cells emit (dummies and
+  drawn diffusion included) with the wiring allowance as capacitors on A, B and the outputs, CL
+  and an ideal common-mode loop, crossed 0 dB at 57.79 MHz against 57.24 MHz from the pole-zero
+  model (1.0 % higher). The junction thus enters the model and the run by separate routes, the
+  junction tables and the kit's own ``capbd``. Equation (12) with the Gm ratio alone gives
+  60.1 MHz, 4.0 % above the crossover, because A lies under three times GBW; the script therefore
+  predicts GBW from the pole-zero model.
 
 Schematic
 ---------
@@ -143,7 +159,7 @@ cell            primitive         devices                                   patt
 ``rfca_quad``   pair (CC quad)    M1, M2, M1a, M2a in their own n-well on T AABBCCDD/DDCCBBAA
 ``rfca_fold``   mirror, plain, 3  M3a and M4, and again M4a and M3          BBBAABBB, 2 rows
 ``rfca_ncas``   cascode           M5 and M6, gate VCN                       AAABBBBBBAAA
-``rfca_pcas``   cascode           M7 and M8, gate VCP                       two rows of 20
+``rfca_pcas``   cascode           M7 and M8, gate VCP                       two rows of 22
 ``rfca_src``    pair              M9 and M10, both gates on CMC             ABBA
 ``rfca_trim``   array, 4 bits     the trim, 7 fingers a unit                7 rows of 15
 =============== ================= ========================================= =================
@@ -279,8 +295,28 @@ single-code runs. The search is valid because signoff's own tt run shows the swe
 the same netlist. At tt and in the mismatch samples, which run at tt, the reference is the run
 itself, so the spread is 0. The CMFB bench finds its code by the same search at its own corner.
 
-In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 with the bench's node-set start (by
-``make signoff-rfca_ota``), on the schematic:
+In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 after the drawn-diffusion resizing (by
+``make signoff``), on the schematic:
+
+======= ==== ========= ======== ========= ========= ===========
+corner  code tail      GBW      spread    monoton.  supply at
+             (uA)      (MHz)    (%)                 code 8 (uA)
+======= ==== ========= ======== ========= ========= ===========
+tt      7    108.75    56.93    0         1         263.5
+ss_125  11   143.75    55.85    1.89      1         269.6
+ff_m40  5    91.25     59.06    3.74      1         257.7
+sf      7    108.75    56.83    0.17      1         263.9
+fs      7    108.75    56.70    0.41      1         262.7
+======= ==== ========= ======== ========= ========= ===========
+
+The tail is the plan's, 47.5 uA plus 8.75 uA a code. Over the 30 samples at tt the calibration
+picked code 7 in 25 samples, code 6 in four and code 8 in one, and GBW rose strictly in every
+sample. The plan of ``size.tcl`` predicted codes 8, 13, 5, 8 and 8; the calibration picks one
+code lower at tt, sf and fs and two lower at ss_125, where the simulated GBW at code 7 (code 11 at
+ss_125) already reaches 55 MHz.
+
+The earlier run of 2026-12-25, before the drawn diffusion, with the bench's node-set start (by
+``make signoff-rfca_ota``), gave:
 
 ======= ==== ========= ======== ========= ========= ===========
 corner  code tail      GBW      spread    monoton.  supply at
@@ -293,16 +329,38 @@ sf      7    105.00    56.20    0.14      1         256.2
 fs      7    105.00    56.07    0.38      1         255.0
 ======= ==== ========= ======== ========= ========= ===========
 
-The tail is the plan's, 43.75 uA plus 8.75 uA a code. Over the 30 samples at tt the calibration
-picked code 7 in 29 samples and code 8 in one, and GBW rose strictly in every sample. The plan of
-``size.tcl`` predicted codes 8, 12, 5, 8 and 8; the calibration picks one code lower at tt,
-ss_125, sf and fs, where the simulated GBW at code 7 (code 11 at ss_125) already reaches
-55 MHz.
+Its tail was the earlier plan's, 43.75 uA plus 8.75 uA a code. Over the 30 samples at tt the
+calibration picked code 7 in 29 samples and code 8 in one, and GBW rose strictly in every sample.
+The earlier plan predicted codes 8, 12, 5, 8 and 8, one above the calibration at tt, ss_125, sf
+and fs.
 
-GBW by code at the worse input end, from the same run. The tt and ss_125 columns differ from those
-of the earlier start by gmin stepping by up to 0.3 % at some codes (63.19 against 63.39 MHz at
-tt, code 10), a spread of converged points within ngspice's default tolerances; the picked codes
-did not change.
+GBW by code at the worse input end, from the run after the drawn diffusion:
+
+==== ======= ======= ======= ======= =======
+code tt      ss_125  ff_m40  sf      fs
+==== ======= ======= ======= ======= =======
+0    35.16   29.64   40.31   35.01   34.97
+1    39.10   33.05   44.72   38.97   38.90
+2    42.64   36.16   48.79   42.55   42.45
+3    45.93   39.08   52.47   45.87   45.75
+4    48.96   41.67   55.88   48.91   48.78
+5    51.80   44.09   59.06   51.74   51.60
+6    54.45   46.36   62.05   54.38   54.24
+7    56.93   48.49   64.85   56.83   56.70
+8    59.28   50.48   67.46   59.15   59.05
+9    61.77   52.38   69.96   61.37   61.30
+10   63.82   54.18   72.34   63.41   63.37
+11   65.82   55.85   74.56   65.39   65.42
+12   67.72   57.50   76.69   67.20   67.32
+13   69.56   59.02   78.68   68.98   69.20
+14   71.30   60.50   80.60   70.57   70.92
+15   73.03   61.90   82.42   72.14   72.67
+==== ======= ======= ======= ======= =======
+
+The same table from the earlier run before the drawn diffusion follows. Its tt and ss_125 columns
+differ from those of the earlier start by gmin stepping by up to 0.3 % at some codes (63.19
+against 63.39 MHz at tt, code 10), a spread of converged points within ngspice's default
+tolerances; the picked codes did not change.
 
 ==== ======= ======= ======= ======= =======
 code tt      ss_125  ff_m40  sf      fs
@@ -325,17 +383,32 @@ code tt      ss_125  ff_m40  sf      fs
 15   72.78   61.72   82.14   71.96   72.40
 ==== ======= ======= ======= ======= =======
 
-At ss_125 code 15 gives 12 % more than the target, so four codes of reserve remain there. With the
-nets of G0 and G3 exchanged at the trim array (the planted fault ``ota_trim_swap``), GBW jumps
-from 33.6 MHz at code 0 to 58.7 MHz at code 1 and falls back to 41.5 MHz at code 2 at tt, and
-signoff's ``faults`` check caught it in ``gbw_monotonic`` at every corner.
+At ss_125 code 15 gives 12.5 % more than the target (12 % in the earlier run), so four codes of
+reserve remain there. With the nets of G0 and G3 exchanged at the trim array (the planted fault
+``ota_trim_swap``), GBW jumped from 33.6 MHz at code 0 to 58.7 MHz at code 1 and fell back to
+41.5 MHz at code 2 at tt in the earlier run, and signoff's ``faults`` check caught it in
+``gbw_monotonic`` at every corner.
 
 Simulated figures
 -----------------
 
-From the same run, on the schematic at each corner's calibrated code, the worse of both input
-ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at code 8 and is in
-the table of the calibration above.
+From the run after the drawn diffusion, on the schematic at each corner's calibrated code, the
+worse of both input ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at
+code 8 and is in the table of the calibration above.
+
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
+             (dB)    (MHz)   (deg)  (uA)    (mV)     gain    ugf     PM
+                                                     (dB)    (MHz)   (deg)
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+tt      7    76.40   56.93   70.72  246.1   139.8    51.33   3.71    76.33
+ss_125  11   68.15   55.85   71.25  322.2   160.7    41.10   3.07    78.39
+ff_m40  5    79.02   59.06   70.04  206.3   106.8    54.44   4.02    75.98
+sf      7    76.52   56.83   70.91  246.4   85.6     51.76   3.80    76.17
+fs      7    76.01   56.70   70.54  245.3   186.5    49.82   3.28    77.68
+======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+
+The earlier run before the drawn diffusion gave:
 
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
 corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
@@ -349,10 +422,11 @@ sf      7    76.74   56.20   71.47  238.8   89.9     51.97   3.76    76.38
 fs      7    76.18   56.07   71.28  237.7   185.1    50.01   3.26    77.81
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
 
-Over 30 mismatch samples at tt, each at its own code, the least gain was 75.82 dB, the least GBW
-55.31 MHz and the least phase margin 71.24 degrees. With the cascodes at the kit's least L (the
-planted fault ``cascode_length``), the gain fell to 57.22 to 58.74 dB at the five corners, and
-signoff's ``faults`` check caught it in the gain row.
+Over 30 mismatch samples at tt, each at its own code, the run after the drawn diffusion gave a
+least gain of 75.98 dB, a least GBW of 55.07 MHz (sample 5, code 6) and a least phase margin of
+70.47 degrees. The earlier run gave 75.82 dB, 55.31 MHz and 71.24 degrees. In the earlier run,
+with the cascodes at the kit's least L (the planted fault ``cascode_length``), the gain fell to
+57.22 to 58.74 dB at the five corners, and signoff's ``faults`` check caught it in the gain row.
 
 Checks of the figures
 ---------------------
@@ -361,8 +435,8 @@ Checks of the figures
 open-loop AC run whose DC point 1 GH inductors hold, at both input ends. Because the E sources
 draw no current, Tian's loop gain is the open-loop gain itself, and the two agreed to the printed
 digits (76.08 and 76.54 dB, 58.74 and 59.03 MHz, 71.82 and 71.49 degrees at 0 V and 0.35 V, in
-the test's run of 2026-12-25 with the bench's node-set start). The test allows 1 dB, 5 % and 3 degrees. The
-open-loop deck is the bench's own, opened by the test.
+the test's run of 2026-12-25 before the drawn diffusion, with the bench's node-set start). The
+test allows 1 dB, 5 % and 3 degrees. The open-loop deck is the bench's own, opened by the test.
 
 ``tests/calibrate.test`` holds the calibration to tables made up for each case: a GBW just under
 the target at one code, exactly at it, at no code, and over it under the floor code; a fall
@@ -372,26 +446,34 @@ is missing a code, an end or a figure, or holds a word where a number belongs. I
 signoff's headers of the five corners for tt and must get signoff's own tt header. It then runs
 the bench as signoff does at ff_m40 on the schematic. The chosen code 5 gave 58.175 MHz at the worse
 end, and an open-loop AC run of the bench at code 5 alone gave 58.263 and 58.175 MHz at 0 V and
-0.35 V (the test allows 2 % on the worse end, in its run by ``make test`` of 2026-12-25). Each code step must add two trim units, 17.5 uA, to the supply current within 15 %
-at both ends, which a swapped bit would break. The search's typical code must be the least that
+0.35 V (the test allows 2 % on the worse end, in its run by ``make test`` of 2026-12-25 before the
+drawn diffusion). Each code step must add two trim units, 17.5 uA, to the supply current within
+15 % at both ends, which a swapped bit would break. The search's typical code must be the least that
 reaches the target, so the test runs the code below it at tt, and its GBW must be the one that
 signoff's own tt header gives at that code, within 0.1 %.
 
 The same test holds ``size.tcl``'s predictions at tt to the loop bench: GBW within 5 % and gain
-within 2 dB. The bench gave 58.74 MHz and 76.08 dB against the predicted 57.68 MHz (1.8 % low) and
-74.24 dB (1.8 dB low). Both are inside the tolerance, so no prediction is listed as a miss. The
-cause of the gain's gap was not traced; note that the prediction is made at an input common mode
-of 0.1 V, between the bench's two ends.
+within 2 dB. After the resizing ``size.tcl`` predicts 56.28 MHz and 74.12 dB at code 8 with the
+wiring allowance of 45 to 60 fF a node. The schematic holds no wiring, so the test takes the
+allowance out of the model for the GBW, which gives 58.42 MHz. The signoff run after the drawn
+diffusion gave 59.28 MHz at code 8 at the worse end, 1.5 % above it. That run prints no gain at
+code 8. In the
+earlier run before the drawn diffusion the bench gave 58.74 MHz and 76.08 dB against the
+predicted 57.68 MHz (1.8 % low) and 74.24 dB (1.8 dB low), both inside the tolerance. The cause
+of the gain's gap was not traced; note that the prediction is made at an input common mode of
+0.1 V, between the bench's two ends.
 
 ``tests/cmfb.test`` checks the CMFB bench at tt, at the code it found (7). A DC step of 1 mV on the probe's source gives the
 DC loop gain exactly, because the gates of M9 and M10 draw no current; the bench must agree within
 1 dB. By hand, the unity-gain frequency is a gm_pair (gm9 / gm_MD) / (2 pi C), with the followers'
 gain a, the error pair's gm_a gm_b / (gm_a + gm_b), and C of 2.044 pF for CL and the outputs' own
 capacitance; the second pole is gm_MD over the gates on CMC. The bench must agree within 10 % in
-frequency and 5 degrees in phase margin. In the test's run of 2026-12-25 with the bench's
-node-set start the bench gave 51.51 dB, 3.674 MHz and 76.53 degrees, the DC step 51.41 dB, and the
-hand calculation 3.808 MHz and 80.69 degrees; the hand margin is higher because it leaves out the poles at CMS, the followers and the
-cascode node of MD.
+frequency and 5 degrees in phase margin. In the test's run of 2026-12-25 before the drawn
+diffusion, with the bench's node-set start, the bench gave 51.51 dB, 3.674 MHz and 76.53 degrees,
+the DC step 51.41 dB, and the hand calculation 3.808 MHz and 80.69 degrees; the hand margin is
+higher because it leaves out the poles at CMS, the followers and the cascode node of MD. In the
+signoff run after the drawn diffusion the bench gave 51.33 dB, 3.712 MHz and 76.33 degrees at tt,
+code 7.
 
 Common-mode range and gain cost
 -------------------------------
@@ -401,28 +483,44 @@ the five corners at code 8 by offsetting the loop bench's probe sources, and ask
 mode (CMS against SR) follow the outputs' within 5 mV. It compares the open-loop differential gain
 with the CMFB against the same OTA whose followers see VCM and whose M9 and M10 are held by an
 ideal common-mode loop, and allows 1 dB of cost. Last, it asks the common-mode loop to keep
-10 dB of gain with the outputs 0.8 V apart. In its run by ``make test`` of 2026-12-25, with
-ngspice in the kit's hsa mode as under signoff, the output common mode stayed within 14 mV of its
-value at zero swing at every corner, and the cost was -0.30 to 0.98 dB. The 0.98 dB at ss_125
+10 dB of gain with the outputs 0.8 V apart. In its run by ``make test`` of 2026-12-25 before
+the drawn diffusion, with ngspice in the kit's hsa mode as under signoff, the output common mode
+stayed within 14 mV of its value at zero swing at every corner, and the cost was -0.30 to
+0.98 dB. The 0.98 dB at ss_125
 comes with the common-mode offset of -31 mV there, which moves the output stage's bias; the
 followers' gates draw no current. At full swing the common-mode loop kept 16.1 dB at ss_125,
 24.6 dB at fs and 31.7 to 48.0 dB at the other corners. Earlier runs of the tests, without the
 kit's start-up file, gave 0.95 dB at ss_125.
+
+After the drawn diffusion (``tests/cmfb.test`` run on 2026-12-25 with the sizes above) the
+output common mode sits 37 mV under VCM at ss_125 and 48 mV over it at ff_m40 at zero swing, and
+moves at most 15 mV over the swing. The cost is -0.30 to 0.15 dB at four corners and 1.20 dB at
+ss_125, over the 1 dB (listed miss ``cmfb-gain-cost``, pending ``delta:cmfb_gain_cost``). At full
+swing the common-mode loop keeps 15.9 dB at ss_125, 24.7 dB at fs and 32.0 to 48.0 dB elsewhere.
+In this run the full-swing deck starts without the outputs in its node set: from the bench's
+node set, which holds them together, and from a start 0.8 V apart, dynamic gmin stepping failed
+at ss_125 before ngspice found the point, and the tests void a run that prints a failure.
 
 What is left open
 -----------------
 
 * The bias diodes under 1 um of width are looked up in tables of 5 um devices, which leave out the
   narrow channel's higher threshold, so their simulated margins can only come out larger.
-* The output common mode sits 31 mV under VCM at ss_125 and 44 mV over it at ff_m40 (code 8), because the
-  fixed sinks copy the folding mirror at another drain voltage than MD's. The error pair takes it
-  up at a gain of about 40 dB.
+* The output common mode sat 31 mV under VCM at ss_125 and 44 mV over it at ff_m40 (code 8) in
+  the earlier run of ``tests/cmfb.test`` before the drawn diffusion, because the fixed sinks copy
+  the folding mirror at another drain voltage than MD's. The error pair takes it up at a gain of
+  about 40 dB.
 * The common-mode loop gain falls at full swing, to 16.1 dB at ss_125 with the outputs 0.8 V
-  apart, where the output devices near their triode edge. The slew bench will show how far the
-  common mode moves in a large step (pending ``delta:cmfb_step``).
-* The gain cost of 0.98 dB at ss_125 (code 8) is close to the 1 dB limit of the test, and the
-  range, cost and full-swing checks are run at code 8 only, not at each corner's calibrated code.
-* The CMFB's stretch gain falls to 41.52 dB at ss_125 at code 11, 1.5 dB above its 40 dB row.
+  apart in the same earlier run, where the output devices near their triode edge. The slew bench
+  will show how far the common mode moves in a large step (pending ``delta:cmfb_step``).
+* The gain cost is 1.20 dB at ss_125 (code 8) after the drawn diffusion, over the 1 dB of the
+  plan (0.98 dB in the earlier run), and the range, cost and full-swing checks are run at code 8
+  only, not at each corner's calibrated code.
+* The CMFB's stretch gain falls to 41.10 dB at ss_125 at code 11 in the signoff run after the
+  drawn diffusion, 1.1 dB above its 40 dB row (41.52 dB in the earlier run).
+* ``size.tcl``'s GBW at tt, code 8, is 56.28 MHz with the wiring allowance, 5.1 % under the loop
+  bench's 59.28 MHz, because the schematic holds no wiring. ``loop-predicted-gbw`` therefore
+  holds the bench to the same model with the allowance taken out, 58.42 MHz (1.5 % under).
 * The search that the CMFB bench uses is valid only where the loop bench finds GBW monotonic at
   the same corner and sample; the CMFB bench does not check this itself.
 * The trim switches were checked at DC only; the settling after a code change is not simulated.

@@ -30,8 +30,10 @@ set targets {2 3 4 6 8 10 12 14 16 18 20}
 set step 0.005
 set points [expr {round(1.8 / $step) + 1}]
 set jobs 4
+set junction_points [expr {round(1.7 / 0.05) + 1}]
+set junction_probes {{0 0} {10 0} {0 15} {0 25}}
 
-set quantities {id gm gds cgg cdd vdsat vth cgso cgdo cgbo capbd}
+set quantities {id gm gds cgg cdd vdsat vth cgso cgdo cgbo}
 set columns {L_um vds_v vsb_v gm_id id_w_ua_um gm_gds ft_ghz vdsat_v vgs_v vth_v cgg_w_ff_um cdd_w_ff_um}
 
 if {[auto_execok ngspice] eq ""} {
@@ -71,6 +73,38 @@ proc deck {device corner temperature length data} {
         "dc $gate $bulk" {*}$lets {set wr_vecnames} {set wr_singlescale} {option numdgt=7} \
         "wrdata $data [join $vectors]" .endc .end
     return [list [join $lines \n]\n $vectors]
+}
+
+# JUNCTION DECKS
+# Four probes a reverse bias from 0.1 V to 1.8 V, all off with gate, source and bulk on ground: no diffusion, an area
+# of 10 um2, and perimeters of 15 um and 25 um, which include the 5 um gate edge. Each bias is
+# its own operating point, because capbd read during a DC sweep does not follow the sweep. At
+# 0 V the device's drain and source are alike and the probes disagree, so the table starts above.
+proc junction_deck {device corner temperature} {
+    set sign [expr {$device eq "nfet_01v8" ? 1 : -1}]
+    set model sky130_fd_pr__$device
+    set lines [list "* junction probes of $model at corner $corner, $temperature C, W 5 um, L 1 um" \
+        [::delta::kit::model_section $corner] ".temp $temperature" ".option seed=1"]
+    set lets {}
+    set names {}
+    for {set point 0} {$point < $::junction_points} {incr point} {
+        set bias [format %.2f [expr {0.1 + 0.05 * $point}]]
+        lappend lines "Vd$point d$point 0 [expr {$sign * $bias}]"
+        set probe 0
+        foreach pair $::junction_probes {
+            incr probe
+            lassign $pair area perimeter
+            lappend lines "Xp${point}k$probe d$point 0 0 0 $model w=5 l=1 ad=$area as=0 pd=$perimeter ps=0"
+            lappend lets "let c_${point}_$probe = @m.xp${point}k$probe.m$model\[capbd\]"
+            lappend names c_${point}_$probe
+        }
+    }
+    lappend lines .control {set num_threads=1} op {*}$lets
+    foreach group [lmap start [lsearch -all $names *_1] {lrange $names $start [expr {$start + 3}]}] {
+        lappend lines "print [join $group]"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
 }
 
 # PARALLEL RUNS
@@ -141,15 +175,15 @@ proc read_data {run path vectors} {
 }
 
 # Table columns after L, vds and vsb at one sweep point. The kit's BSIM4 cgg and cdd leave out
-# the overlap and junction capacitances, so these are added: cgg takes cgso, cgdo and cgbo,
-# and cdd takes cgdo and capbd. The sums agree with the gate and drain capacitances of an AC
-# run at 1 MHz.
+# the overlap capacitances, so cgg takes cgso, cgdo and cgbo, and cdd takes cgdo. The drain's
+# junction is left out of cdd: it depends on the drawn diffusion, which the junction tables give
+# per um2 of area and per um of edge.
 proc point {values vgs where} {
     dict with values {
         set id [expr {abs($id)}]
         set gm [expr {abs($gm)}]
         set gate [expr {$cgg + $cgso + $cgdo + $cgbo}]
-        set drain [expr {$cdd + $cgdo + $capbd}]
+        set drain [expr {$cdd + $cgdo}]
         if {$id == 0 || $gds <= 0 || $gate <= 0} {
             fail "$where, vgs $vgs V: Id $id A, gds $gds S, cgg $gate F"
         }
@@ -215,9 +249,20 @@ foreach device $devices {
             puts -nonewline $channel $text
             close $channel
             file delete $data
-            dict set runs $run [dict create device $device corner $corner length $length \
+            dict set runs $run [dict create kind gmid device $device corner $corner length $length \
                 deck $path data $data vectors $vectors]
         }
+    }
+}
+
+foreach device $devices {
+    foreach {corner temperature} $corners {
+        set run junction_${device}_$corner
+        set path [file join $work $run.spice]
+        set channel [open $path w]
+        puts -nonewline $channel [junction_deck $device $corner $temperature]
+        close $channel
+        dict set runs $run [dict create kind junction device $device corner $corner deck $path]
     }
 }
 
@@ -236,6 +281,7 @@ if {[llength $failures] > 0} {
 # TABLES
 set tables [dict create]
 dict for {run entry} $runs {
+    if {[dict get $entry kind] ne "gmid"} continue
     dict with entry {}
     set rows [read_data $run $data $vectors]
     set curves [dict create]
@@ -287,5 +333,51 @@ foreach device $devices {
         close $channel
     }
 }
+# JUNCTION TABLES
+# Area, edge and gate-edge coefficients at each reverse bias, from the printed capbd of the four
+# probes. The 15 um and 25 um probes must differ from the bare one in proportion to their edge
+# beyond the gate, as the kit counts the gate edge inside pd; a kit that did not would fail here.
+proc junction_rows {run log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(c_\d+_\d)\s+=\s+(\S+)$} $text] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$run: $name = $value is not a capacitance (see $log)"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] != $::junction_points * [llength $::junction_probes]} {
+        fail "$run: [dict size $values] capacitances printed, not\
+            [expr {$::junction_points * [llength $::junction_probes]}] (see $log)"
+    }
+    set rows {}
+    for {set point 0} {$point < $::junction_points} {incr point} {
+        lassign [lmap probe {1 2 3 4} {expr {1e15 * [dict get $values c_${point}_$probe]}}] bare area short long
+        set edge [expr {($long - $short) / 10.0}]
+        set gate_edge [expr {$bare / 5.0}]
+        if {abs(($short - $bare) - 10 * $edge) > 0.02 * ($short - $bare)} {
+            fail "$run at [expr {0.1 + 0.05 * $point}] V: the edge does not grow with pd beyond the gate edge"
+        }
+        lappend rows [list [expr {0.1 + 0.05 * $point}] [expr {($area - $bare) / 10.0}] $edge $gate_edge]
+    }
+    return $rows
+}
+
+dict for {run entry} $runs {
+    if {[dict get $entry kind] ne "junction"} continue
+    dict with entry {}
+    set lines [list "# generated by tables/make_tables.tcl (make tables) from ngspice operating points\
+        of sky130_fd_pr__$device at corner $corner, [dict get $corners $corner] C, off, W 5 um, L 1 um;\
+        do not edit" [join {vj_v cj_ff_um2 cjsw_ff_um cjswg_ff_um} \t]]
+    foreach row [junction_rows $run [file rootname $deck].log] {
+        lappend lines [join [lmap value $row {format %.4g $value}] \t]
+    }
+    set channel [open [file join $out junction_${device}_$corner.tsv] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 puts "make_tables: [dict size $runs] ngspice runs, [expr {([clock milliseconds] - $start) / 1000.0}] s,\
     tables in $out"

@@ -207,6 +207,8 @@ set ideal_text [edit_line $ideal_text {^(XMFN \S+) OUTN } {\1 VCM }]
 write_text [file join $work ideal.spice] $ideal_text
 set ideal_deck [edit_line $real_deck {^xdut (.*) rfca_ota$} \
     "xdut \\1 CMC CMG rfca_ota_cm\nBcm CMG 0 V = v(cmc) + 100*((v(outp) + v(outn))/2 - v(vcm))"]
+# CMC is a port of rfca_ota_cm, so its node set is named from outside.
+set ideal_deck [string map {v(xdut.cmc) v(cmc)} $ideal_deck]
 set cost [dict create]
 dict for {corner place} $corners {
     lassign $place section temp
@@ -229,6 +231,9 @@ test cmfb-gain-cost "at every corner the CMFB costs at most 1 dB of differential
 set swing_bench [edit_line $cmfb_bench {^Ep INN CMI OUTP OUTN 0.5$} "Ep INN CMI OUTP OFS 0.5\nVofs OFS OUTN 0.8"]
 set swing_bench [edit_line $swing_bench {^En INP CMI OUTN OUTP 0.5$} "En INP CMI OFS OUTP 0.5"]
 set swing_bench [string map {"foreach vicm 0 0.35" "foreach vicm 0"} $swing_bench]
+# The outputs are left out of the node set, which holds them together: from there, and from a
+# start 0.8 V apart, dynamic gmin stepping failed at ss_125 before ngspice found the point.
+set swing_bench [string map {"v(outp)=0.91 v(outn)=0.91 " ""} $swing_bench]
 set swing [dict create]
 dict for {corner place} $corners {
     lassign $place section temp

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Reads a subcircuit with its own parser: ports, then per gate net the summed width, the
-# lengths seen and the instance count, in um. A size may carry the suffix u (the unit of
+# lengths seen and the instance count, in um. The diffusion sizes after l are not read here. A size may carry the suffix u (the unit of
 # ihp-sg13g2's models is the metre) or none (sky130A's models take um).
 proc read_subckt {text} {
     set ports {}
@@ -10,7 +10,7 @@ proc read_subckt {text} {
     foreach line [split $text \n] {
         if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
             set ports $names
-        } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} \
+        } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)(?:\s+(?:ad|as|pd|ps)=\S+)*$} \
                 $line -> drain gate source body model w l]} {
             foreach name {w l} {
                 if {![regexp {^([0-9.]+)u?$} [set $name] -> number]} {

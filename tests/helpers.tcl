@@ -69,13 +69,13 @@ proc read_text {path} {
 # BENCH DECKS
 # Builds the cell from its catalogue entry and extracts it with signoff, both under the test's
 # folder, so that the build and signoff's own folders are left alone.
-proc extract_cell {cell folder} {
+proc extract_cell {cell folder {kit sky130A}} {
     set layout [file join $folder layout]
     exec [info nameofexecutable] [file join $::root tcl build.tcl] \
-        [file join $::root catalogue sky130A $cell.tcl] $layout 2>@1
+        [file join $::root catalogue $kit $cell.tcl] $layout 2>@1
     set config [file join $folder extract.toml]
-    write_text $config [join [list {kind = "analog"} {kit = "sky130"} {[library]} \
-        "cells = \[\"$cell\"\]" "layout = \"$layout/{cell}.gds\"" \
+    write_text $config [join [list {kind = "analog"} "kit = \"[dict get {sky130A sky130 ihp-sg13g2 ihp-sg13g2} $kit]\"" \
+        {[library]} "cells = \[\"$cell\"\]" "layout = \"$layout/{cell}.gds\"" \
         "schematic = \"$layout/{cell}.spice\"" ""] \n]
     exec signoff extract -j 1 --out [file join $folder signoff] --to [file join $folder extracted] \
         $config $cell 2>@1

@@ -87,9 +87,17 @@ test loop-open-pm "at tt, both input ends, the bench's phase margin is the open-
 
 # PREDICTIONS OF SIZE.TCL
 # doc/rfca_ota.rst states the tolerance: GBW within 5 % and gain within 2 dB of the bench at tt.
-# The prediction is for an input common mode of 0.1 V, the bench's for the worse end.
-test loop-predicted-gbw "size.tcl's GBW at tt is the bench's within 5 %" -body {
-    within [dict get $predicted tt gbw_mhz] [dict get [calibrate::figures_at $loop_table 8] gbw_mhz] 0.05
+# The prediction is for an input common mode of 0.1 V, the bench's for the worse end. The
+# schematic holds no wiring, so its GBW is held to size.tcl's model with the wiring allowance
+# taken out, at the plan's Gm ratio.
+source [file join $root blocks rfca_ota size.tcl]
+test loop-predicted-gbw "size.tcl's GBW at tt and code 8 without the wiring allowance is the bench's within 5 %" -body {
+    set saved $::size::targets
+    dict set ::size::targets wiring_ff {a 0 b 0 out 0}
+    set point [::size::point $design tt 8 0.1]
+    set small [::size::small_signal $design $point [dict get $plan rho tt]]
+    set ::size::targets $saved
+    within [dict get $small gbw_mhz] [dict get [calibrate::figures_at $loop_table 8] gbw_mhz] 0.05
 } -result 1
 
 test loop-predicted-gain "size.tcl's gain at tt is the bench's within 2 dB" -body {

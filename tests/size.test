@@ -127,11 +127,72 @@ test size-table-outside "a length the tables do not hold is refused" -body {
     ::gmid::at sky130A nfet_01v8 tt 0.8 0.5 0 10
 } -returnCodes error -match glob -result {*L 0.8 um is not one of*}
 
+test size-junction-missing "a missing junction table names the device and corner" -body {
+    with_tables [file join $work empty] {::gmid::junction sky130A pfet_01v8 ss 0.5}
+} -returnCodes error -match glob -result {*missing (no junction table of device pfet_01v8 at corner ss on sky130A)}
+
+test size-junction-garbled "a junction row with a word for a number is refused with its line" -body {
+    set folder [file join $work garbled_junction sky130A]
+    file mkdir $folder
+    set lines [split [read_text [file join $saved_home sky130A junction_nfet_01v8_tt.tsv]] \n]
+    lset lines 4 [string map {0.2 zero} [lindex $lines 4]]
+    write_text [file join $folder junction_nfet_01v8_tt.tsv] [join $lines \n]
+    with_tables [file join $work garbled_junction] {::gmid::junction sky130A nfet_01v8 tt 0.3}
+} -returnCodes error -match glob -result {*junction_nfet_01v8_tt.tsv:5: 'zero' is not a number}
+
+test size-junction-outside "a bias under the table's first row is refused" -body {
+    ::gmid::junction sky130A nfet_01v8 tt 0.05
+} -returnCodes error -match glob -result {*junction bias 0.05 outside 0.1 to 1.8}
+
+# Halfway between two rows of the tt table, by hand.
+test size-junction-hand "the junction of 2 um2, 10 um and 3 um of gate edge at 0.925 V is the mean of its rows" -body {
+    set rows {}
+    foreach line [lrange [split [string trim [read_text [file join $saved_home sky130A junction_nfet_01v8_tt.tsv]]] \n] 2 end] {
+        set fields [split $line \t]
+        if {[lindex $fields 0] in {0.9 0.95}} {
+            lappend rows $fields
+        }
+    }
+    lassign $rows low high
+    set hand 0
+    foreach index {1 2 3} size {2 7 3} {
+        set hand [expr {$hand + $size * ([lindex $low $index] + [lindex $high $index]) / 2}]
+    }
+    within [::gmid::junction_ff sky130A nfet_01v8 tt 0.925 2 10 3] $hand 1e-9
+} -result 1
+
+test size-junction-gate "a gate edge longer than the perimeter is refused" -body {
+    ::gmid::junction_ff sky130A nfet_01v8 tt 0.9 2 3 3.5
+} -returnCodes error -match glob -result {*gate edge 3.5 um is longer than the perimeter 3 um}
+
+# The larger side of each pair stands for the node, whichever side it is.
+test size-junction-larger "the larger junction of X and Y is the folding node's, in both orders" -body {
+    set p [::size::point $design tt 8 0.0]
+    rename ::size::diffusion ::size::saved_diffusion
+    set out {}
+    foreach {x y} {1 3 3 1} {
+        proc ::size::diffusion {design} [list return [dict create \
+            X [dict create nfet_01v8 [list $x 10 5]] Y [dict create nfet_01v8 [list $y 10 5]] \
+            A [dict create nfet_01v8 {1 5 2}] AA [dict create nfet_01v8 {1 5 2}] \
+            OUTN [dict create pfet_01v8 {1 5 2}] OUTP [dict create pfet_01v8 {1 5 2}]]]
+        set ::size::junctions [dict create]
+        lappend out [format %.4f [dict get [::size::node_junction $design $p] b]]
+    }
+    rename ::size::diffusion {}
+    rename ::size::saved_diffusion ::size::diffusion
+    set ::size::junctions [dict create]
+    set larger [::gmid::junction_ff sky130A nfet_01v8 tt [dict get $p nodes x] 3 10 5]
+    list [expr {[lindex $out 0] eq [lindex $out 1]}] [within [lindex $out 0] $larger 1e-4]
+} -result {1 1}
+
 # PREDICTIONS AGAINST SIMULATION AT TT
 # Each device of sizes.tcl's operating list, finger by finger, with its drain and source at the
-# predicted voltages and its gate driven until it carries the predicted current.
+# predicted voltages and its gate driven until it carries the predicted current. The operating
+# point is found by source stepping alone, because gmin stepping fails on the stiff feedback
+# sources at some sizes and ngspice then prints a failure before it steps the sources.
 test size-op "gm, gds and Vdsat from .op of the input, mirror and cascode at their currents within 10 % of the tables" -body {
-    set lines [list "* sized devices at their predicted currents" [::delta::kit::model_section tt] ".temp 27"]
+    set lines [list "* sized devices at their predicted currents" [::delta::kit::model_section tt] ".temp 27" \
+        {.option noopiter gminsteps=0}]
     set prints {}
     foreach {name type sign} {M1 pfet_01v8 -1 M3 nfet_01v8 1 M5 nfet_01v8 1} {
         set op [dict get $operating $name]

@@ -6,6 +6,7 @@ set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root tcl]
 package require delta
 source [file join $here sizes.tcl]
+source [file join $here groups.tcl]
 
 set kit sky130A
 set ports {INP INN OUTP OUTN VCM IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS}
@@ -16,33 +17,8 @@ proc size {name key} {
 }
 
 # MATCHED GROUPS
-# Each group is a primitive of the library; its cell, its dict and the nets of its ports.
-set unit_fingers [size MTRIM fingers]
-set groups [list \
-    rfca_quad [dict create primitive pair device pfet_01v8 W [size M1 W] L [size M1 L] \
-        fingers [size M1 fingers] pattern AABBCCDD/DDCCBBAA dummies 1 ring ntap] \
-    rfca_fold [dict create primitive mirror device nfet_01v8 W [size M3a W] L [size M3a L] \
-        fingers [size M3a fingers] pattern BBBAABBB/BBBAABBB dummies 1 ring ptap ratio 3 form plain] \
-    rfca_ncas [dict create primitive cascode device nfet_01v8 W [size M5 W] L [size M5 L] \
-        fingers [size M5 fingers] pattern AAABBBBBBAAA dummies 1 ring ptap] \
-    rfca_pcas [dict create primitive cascode device pfet_01v8 W [size M7 W] L [size M7 L] \
-        fingers [size M7 fingers] pattern AAAAABBBBBBBBBBAAAAA/BBBBBAAAAAAAAAABBBBB dummies 1 ring ntap] \
-    rfca_src [dict create primitive pair device pfet_01v8 W [size M9 W] L [size M9 L] \
-        fingers [size M9 fingers] pattern ABBA dummies 1 ring ntap] \
-    rfca_trim [dict create primitive array device pfet_01v8 W [size MTRIM W] L [size MTRIM L] \
-        fingers $unit_fingers pattern [join [lrepeat $unit_fingers 323132303231323] /] dummies 1 \
-        ring ntap bits 4]]
-
-# Instances of the groups: name, cell and {port net} in the cell's port order.
-set placed {
-    xquad rfca_quad {DA X DB Y DC A DD AA GA INP GB INN GC INP GD INN S T B T}
-    xfolda rfca_fold {IN A OUT Y S VSS B VSS}
-    xfoldb rfca_fold {IN AA OUT X S VSS B VSS}
-    xncas rfca_ncas {DA OUTN DB OUTP SA X SB Y G VCN B VSS}
-    xpcas rfca_pcas {DA OUTN DB OUTP SA CN SB CP G VCP B VDD}
-    xsrc rfca_src {DA CN DB CP GA CMC GB CMC S VDD B VDD}
-    xtrim rfca_trim {G0 G0 G1 G1 G2 G2 G3 G3 S VDD B VDD D T}
-}
+set groups [::rfca::groups $sizes]
+set placed $::rfca::placed
 
 # SINGLE DEVICES
 # Name, sizes entry, and drain gate source body (a resistor: its two ends and body).

@@ -1,12 +1,14 @@
 # Usage: tclsh blocks/rfca_ota/size.tcl [--out FILE] [--work FOLDER]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tables gmid.tcl]
+source [file join $here groups.tcl]
 lappend auto_path [file join $here .. .. tcl]
 package require delta
 
 namespace eval ::size {
     variable kit sky130A
     variable here [file dirname [file normalize [info script]]]
+    variable diffusions [dict create]
 
     # Corner names of the specification, with the table's process and the temperature.
     variable corners {
@@ -31,7 +33,9 @@ namespace eval ::size {
         idd_ua 300
         mid_code 8
         pm_deg 65
-        extraction 0.10
+        wiring_ff {a 45 b 50 out 60}
+        routing_ff 10
+        wiring_slack_ff 5
         margin_mv 80
         margin_design_mv 100
         headroom_mv 50
@@ -197,12 +201,160 @@ proc ::size::point {design corner code vcm_in} {
     return $p
 }
 
+# DRAWN DIFFUSION
+# Area (um2), perimeter (um, gate edges included) and gate edge (um) of the drawn diffusion on
+# every net of one group cell: port -> {area perimeter gate}.
+proc ::size::cell_diffusion {entry} {
+    set spec [::delta::spec::validate $entry]
+    set height [dict get $spec finger_W]
+    set out [dict create]
+    foreach row [::delta::fingers::rows $spec] shares [::delta::fingers::strip_shares $spec] {
+        set fingers [dict get $row fingers]
+        set index 0
+        foreach net [dict get $row strips] share $shares {
+            set touching 0
+            foreach side [list [expr {$index - 1}] $index] {
+                if {$side >= 0 && $side < [llength $fingers] && [lindex $fingers $side 0] ne "break"} {
+                    incr touching
+                }
+            }
+            lassign $share area perimeter
+            lassign [expr {[dict exists $out $net] ? [dict get $out $net] : {0 0 0}}] a p g
+            dict set out $net [list [expr {$a + $touching * $area}] [expr {$p + $touching * $perimeter}] \
+                [expr {$g + $touching * $height}]]
+            incr index
+        }
+    }
+    return $out
+}
+
+# The drawn diffusion on the core's nets, from the group cells that schematic.tcl types out of
+# the same sizes: net -> device -> {area perimeter gate}. Validating a group costs tens of ms,
+# so each group dict is read once.
+proc ::size::diffusion {design} {
+    variable kit
+    variable diffusions
+    set groups [::rfca::groups [dict create {*}[device_list $design]]]
+    set out [dict create]
+    foreach {instance cell ports} $::rfca::placed {
+        set entry [dict merge [dict create primitive {} kit $kit] [dict get $groups $cell]]
+        if {![dict exists $diffusions $entry]} {
+            dict set diffusions $entry [cell_diffusion $entry]
+        }
+        set device [dict get $entry device]
+        dict for {port sums} [dict get $diffusions $entry] {
+            if {![dict exists $ports $port]} continue
+            set net [dict get $ports $port]
+            set old [expr {[dict exists $out $net $device] ? [dict get $out $net $device] : {0 0 0}}]
+            dict set out $net $device [lmap x $old y $sums {expr {$x + $y}}]
+        }
+    }
+    return $out
+}
+
+# Junction capacitance (fF) at the diode node A, the folding node B and the outputs, the larger
+# of each pair, at the operating point's reverse biases. The input quad's well is on the tail.
+proc ::size::node_junction {design p} {
+    variable kit
+    variable corners
+    variable targets
+    variable junctions
+    set key [list $design [dict get $p corner] [dict get $p nodes]]
+    if {[info exists junctions] && [dict exists $junctions $key]} {
+        return [dict get $junctions $key]
+    }
+    set diffusion [diffusion $design]
+    set process [dict get $corners [dict get $p corner] process]
+    set vdd [dict get $targets vdd]
+    set out [dict get $targets vcm_out]
+    dict with p nodes {}
+    set bias [dict create \
+        a [dict create nfet_01v8 $a pfet_01v8 [expr {$t - $a}]] \
+        b [dict create nfet_01v8 $x pfet_01v8 [expr {$t - $x}]] \
+        out [dict create nfet_01v8 $out pfet_01v8 [expr {$vdd - $out}]]]
+    set result [dict create]
+    foreach {node nets} {a {A AA} b {X Y} out {OUTN OUTP}} {
+        set largest 0
+        foreach net $nets {
+            set sum 0
+            dict for {device sizes} [dict get $diffusion $net] {
+                set sum [expr {$sum + [::gmid::junction_ff $kit $device $process \
+                    [dict get $bias $node $device] {*}$sizes]}]
+            }
+            set largest [expr {max($largest, $sum)}]
+        }
+        dict set result $node $largest
+    }
+    dict set junctions $key $result
+    return $result
+}
+
+# WIRING
+# Wiring (fF) of the group cells on A, B and the outputs, the larger of each pair, from their
+# extracted netlists (cell -> path).
+proc ::size::cell_wiring {extracted} {
+    set nets [dict create]
+    foreach {instance cell ports} $::rfca::placed {
+        if {$cell in {rfca_src rfca_trim}} continue
+        if {![dict exists $extracted $cell]} {
+            error "cell_wiring: no extracted netlist of $cell"
+        }
+        set wiring [::delta::check::wiring [dict get $extracted $cell] $cell]
+        foreach {port net} $ports {
+            set key [string tolower $port]
+            if {[dict exists $wiring $key]} {
+                dict set nets $net [expr {([dict exists $nets $net] ? [dict get $nets $net] : 0) + \
+                    [dict get $wiring $key]}]
+            }
+        }
+    }
+    set out [dict create]
+    foreach {node pair} {a {A AA} b {X Y} out {OUTN OUTP}} {
+        foreach net $pair {
+            if {![dict exists $nets $net]} {
+                error "cell_wiring: no wiring on net $net"
+            }
+        }
+        dict set out $node [expr {max([dict get $nets [lindex $pair 0]], [dict get $nets [lindex $pair 1]])}]
+    }
+    return $out
+}
+
+# Nodes whose allowance falls short of the cells' wiring and the block's routing, or stands more
+# than the slack above them, so that the allowance follows the cells when they change.
+proc ::size::wiring_problems {cells} {
+    variable targets
+    set routing [dict get $targets routing_ff]
+    set slack [dict get $targets wiring_slack_ff]
+    set problems {}
+    foreach node {a b out} {
+        set need [expr {[dict get $cells $node] + $routing}]
+        set allowance [dict get $targets wiring_ff $node]
+        if {$allowance < $need} {
+            lappend problems [format "node %s: allowance %g fF under %.2f fF of cells and %g fF of routing" \
+                $node $allowance [dict get $cells $node] $routing]
+        } elseif {$allowance > $need + $slack} {
+            lappend problems [format "node %s: allowance %g fF more than %g fF over %.2f fF of cells and %g fF of routing" \
+                $node $allowance $slack [dict get $cells $node] $routing]
+        }
+    }
+    return $problems
+}
+
+# Gate width (um) of the CMFB's sinks on each diode node, at the mirror's length.
+proc ::size::cmfb_sinks_um {design} {
+    set devices [lindex [cmfb_devices $design] 0]
+    return [expr {[dict get $devices MFA W] + [dict get $devices MTA W]}]
+}
+
 # SMALL SIGNAL
 # Gain, capacitances, poles and the loop's crossover and phase margin at one operating point.
 proc ::size::small_signal {design p rho} {
     variable targets
     set k [dict get $targets k]
-    set ext [expr {1 + [dict get $targets extraction]}]
+    set wiring [dict get $targets wiring_ff]
+    set junction [node_junction $design $p]
+    set sinks [cmfb_sinks_um $design]
     set cl [expr {[dict get $targets cl_pf] * 1e-12}]
     dict with design {}
     set d [dict get $p devices]
@@ -218,12 +370,14 @@ proc ::size::small_signal {design p rho} {
     set rout [expr {$rn * $rp / ($rn + $rp)}]
     set gain [expr {$rho * $gm * $rout}]
 
-    # Capacitances in F; cgg and cdd are fF per um
-    set ca [expr {$ext * 1e-15 * (([dict get $M3a cgg] + [dict get $M3a cdd]) * $W_mirror + \
-        [dict get $M3 cgg] * $k * $W_mirror + [dict get $M1a cdd] * $W_in)}]
-    set cb [expr {$ext * 1e-15 * ([dict get $M1 cdd] * $W_in + [dict get $M3 cdd] * $k * $W_mirror + \
-        [dict get $M5 cgg] * $W_n)}]
-    set cout [expr {$ext * 1e-15 * ([dict get $M5 cdd] * $W_n + [dict get $M7 cdd] * $W_p)}]
+    # Capacitances in F; cgg and cdd are fF per um, the junctions and wiring fF a node
+    set ca [expr {1e-15 * (([dict get $M3a cgg] + [dict get $M3a cdd]) * $W_mirror + \
+        [dict get $M3 cgg] * ($k * $W_mirror + $sinks) + [dict get $M1a cdd] * $W_in + \
+        [dict get $junction a] + [dict get $wiring a])}]
+    set cb [expr {1e-15 * ([dict get $M1 cdd] * $W_in + [dict get $M3 cdd] * $k * $W_mirror + \
+        [dict get $M5 cgg] * $W_n + [dict get $junction b] + [dict get $wiring b])}]
+    set cout [expr {1e-15 * ([dict get $M5 cdd] * $W_n + [dict get $M7 cdd] * $W_p + \
+        [dict get $junction out] + [dict get $wiring out])}]
     set cin [expr {1e-15 * ([dict get $M1 cgg] + [dict get $M1a cgg]) * $W_in}]
     set load [expr {$cl + $cout + $cin}]
     set wa [expr {[dict get $M3a gm] / $ca}]
@@ -801,12 +955,29 @@ proc ::size::rounded {design} {
 }
 
 # SIMULATION
-# Instance lines of one device, a line a finger.
-proc ::size::instances {name type W L step drain gate source bulk} {
-    lassign [fingers $W $step] count finger
+# The fingers of the core's groups as their cells emit them, with drawn diffusion and dummies,
+# each named after its group instance, on the block's nets renamed by renames. The trim array is
+# left out, as the decks feed the tail from a current source.
+proc ::size::group_instances {design renames} {
+    variable kit
+    variable emitted
+    set groups [::rfca::groups [dict create {*}[device_list $design]]]
     set lines {}
-    for {set n 1} {$n <= $count} {incr n} {
-        lappend lines "X${name}_$n $drain $gate $source $bulk sky130_fd_pr__$type w=$finger l=$L"
+    foreach {instance cell ports} $::rfca::placed {
+        if {$cell eq "rfca_trim"} continue
+        set entry [dict merge [dict create primitive {} kit $kit] [dict get $groups $cell]]
+        if {![info exists emitted] || ![dict exists $emitted $entry]} {
+            dict set emitted $entry [::delta::fingers::instances [::delta::spec::validate $entry]]
+        }
+        foreach line [dict get $emitted $entry] {
+            set words [split $line]
+            set nets [lmap port [lrange $words 1 4] {
+                set net [dict get $ports $port]
+                expr {[dict exists $renames $net] ? [dict get $renames $net] : $net}
+            }]
+            lappend lines [join [list X${instance}_[string range [lindex $words 0] 1 end] {*}$nets \
+                {*}[lrange $words 5 end]]]
+        }
     }
     return $lines
 }
@@ -831,20 +1002,12 @@ proc ::size::core_deck {design corner code kind} {
         "Vdd VDD 0 $vdd" "Itail VDD T [format %.6g [dict get $p i11_ua]]u" \
         "Vinp INP 0 DC $vcm_in AC 0.5" "Vinn INN 0 DC $vcm_in AC 0.5 180" \
         "Vcn VCN 0 [format %.6g [dict get $nodes vcn]]" "Vcp VCP 0 [format %.6g [dict get $nodes vcp]]"]
-    lappend lines {*}[instances M1 pfet_01v8 $W_in $L_in 4 X INP T T] \
-        {*}[instances M1a pfet_01v8 $W_in $L_in 4 A INP T T] \
-        {*}[instances M2 pfet_01v8 $W_in $L_in 4 Y INN T T] \
-        {*}[instances M2a pfet_01v8 $W_in $L_in 4 AA INN T T] \
-        {*}[instances M3a nfet_01v8 $W_mirror $L_mirror 2 A A 0 0] \
-        {*}[instances M4a nfet_01v8 $W_mirror $L_mirror 2 AA AA 0 0] \
-        {*}[instances M3 nfet_01v8 [expr {$k * $W_mirror}] $L_mirror [expr {2 * $k}] X AA 0 0] \
-        {*}[instances M4 nfet_01v8 [expr {$k * $W_mirror}] $L_mirror [expr {2 * $k}] Y A 0 0] \
-        {*}[instances M5 nfet_01v8 $W_n $L_cascode 2 OUTN VCN X 0] \
-        {*}[instances M6 nfet_01v8 $W_n $L_cascode 2 OUTP VCN Y 0] \
-        {*}[instances M7 pfet_01v8 $W_p $L_cascode 2 OUTN VCP CN VDD] \
-        {*}[instances M8 pfet_01v8 $W_p $L_cascode 2 OUTP VCP CP VDD] \
-        {*}[instances M9 pfet_01v8 $W_source $L_source 2 CN VG VDD VDD] \
-        {*}[instances M10 pfet_01v8 $W_source $L_source 2 CP VG VDD VDD]
+    lappend lines {*}[group_instances $design {CMC VG VSS 0}]
+    dict for {node nets} {a {A AA} b {X Y} out {OUTN OUTP}} {
+        foreach net $nets {
+            lappend lines "Cwire$net $net 0 [dict get $targets wiring_ff $node]f"
+        }
+    }
     if {$kind eq "gm"} {
         lappend lines "Vg VG 0 [format %.6g $vg]" "Voutp OUTP 0 $out" "Voutn OUTN 0 $out" \
             .control {set num_threads=1} {ac lin 1 100k 100k} \
@@ -975,7 +1138,8 @@ proc ::size::report {design plan rho result} {
 }
 
 # THE SIZES FILE
-proc ::size::sizes_text {design plan rho result} {
+# Every device of the core and its bias as sizes.tcl lists it, the CMFB apart.
+proc ::size::device_list {design} {
     variable targets
     dict with design {}
     set k [dict get $targets k]
@@ -1013,7 +1177,16 @@ proc ::size::sizes_text {design plan rho result} {
         lappend devices $name [list device nfet_01v8 W [format %.3f [expr {$count * $width}]] L 1 \
             fingers $count finger_W $width role $role]
     }
+    return $devices
+}
 
+proc ::size::sizes_text {design plan rho result} {
+    variable targets
+    dict with design {}
+    set finger [dict get $design tail_finger_um]
+    set n_f [expr {round($fixed_ua / $finger_ua)}]
+    set n_u [expr {round($unit_ua / $finger_ua)}]
+    set devices [device_list $design]
     lassign [cmfb_devices $design] cmfb_list cmfb_current
     lappend devices {*}$cmfb_list
 

@@ -4,31 +4,31 @@ set sizes {
     M2 {device pfet_01v8 W 7.000 L 0.5 fingers 4 finger_W 1.750 role {input quad, own n-well on the tail node}}
     M1a {device pfet_01v8 W 7.000 L 0.5 fingers 4 finger_W 1.750 role {input quad, own n-well on the tail node}}
     M2a {device pfet_01v8 W 7.000 L 0.5 fingers 4 finger_W 1.750 role {input quad, own n-well on the tail node}}
-    M3a {device nfet_01v8 W 15.300 L 1 fingers 4 finger_W 3.825 role {recycling mirror inputs (diodes)}}
-    M4a {device nfet_01v8 W 15.300 L 1 fingers 4 finger_W 3.825 role {recycling mirror inputs (diodes)}}
-    M3 {device nfet_01v8 W 45.900 L 1 fingers 12 finger_W 3.825 role {recycling mirror outputs, k times the inputs}}
-    M4 {device nfet_01v8 W 45.900 L 1 fingers 12 finger_W 3.825 role {recycling mirror outputs, k times the inputs}}
-    M5 {device nfet_01v8 W 20.730 L 0.7 fingers 6 finger_W 3.455 role {NMOS cascodes, gate VCN}}
-    M6 {device nfet_01v8 W 20.730 L 0.7 fingers 6 finger_W 3.455 role {NMOS cascodes, gate VCN}}
-    M7 {device pfet_01v8 W 97.300 L 0.7 fingers 20 finger_W 4.865 role {PMOS cascodes, gate VCP}}
-    M8 {device pfet_01v8 W 97.300 L 0.7 fingers 20 finger_W 4.865 role {PMOS cascodes, gate VCP}}
-    M9 {device pfet_01v8 W 85.410 L 1 fingers 18 finger_W 4.745 role {top sources, gate from the CMFB}}
-    M10 {device pfet_01v8 W 85.410 L 1 fingers 18 finger_W 4.745 role {top sources, gate from the CMFB}}
+    M3a {device nfet_01v8 W 15.800 L 1 fingers 4 finger_W 3.950 role {recycling mirror inputs (diodes)}}
+    M4a {device nfet_01v8 W 15.800 L 1 fingers 4 finger_W 3.950 role {recycling mirror inputs (diodes)}}
+    M3 {device nfet_01v8 W 47.400 L 1 fingers 12 finger_W 3.950 role {recycling mirror outputs, k times the inputs}}
+    M4 {device nfet_01v8 W 47.400 L 1 fingers 12 finger_W 3.950 role {recycling mirror outputs, k times the inputs}}
+    M5 {device nfet_01v8 W 21.420 L 0.7 fingers 6 finger_W 3.570 role {NMOS cascodes, gate VCN}}
+    M6 {device nfet_01v8 W 21.420 L 0.7 fingers 6 finger_W 3.570 role {NMOS cascodes, gate VCN}}
+    M7 {device pfet_01v8 W 100.430 L 0.7 fingers 22 finger_W 4.565 role {PMOS cascodes, gate VCP}}
+    M8 {device pfet_01v8 W 100.430 L 0.7 fingers 22 finger_W 4.565 role {PMOS cascodes, gate VCP}}
+    M9 {device pfet_01v8 W 88.290 L 1 fingers 18 finger_W 4.905 role {top sources, gate from the CMFB}}
+    M10 {device pfet_01v8 W 88.290 L 1 fingers 18 finger_W 4.905 role {top sources, gate from the CMFB}}
     MBN {device nfet_01v8 W 0.500 L 4 fingers 1 finger_W 0.500 role {bias diode of VCN, fed 5 uA}}
     MBP {device pfet_01v8 W 3.000 L 4 fingers 1 finger_W 3.000 role {bias diode of VCP, drained 5 uA}}
     MREF {device pfet_01v8 W 15.120 L 1 fingers 8 finger_W 1.890 role {reference diode on IBIAS, tail family of 1.25 uA a finger}}
-    M11 {device pfet_01v8 W 66.150 L 1 fingers 35 finger_W 1.890 role {fixed tail, tail family of 1.25 uA a finger}}
+    M11 {device pfet_01v8 W 71.820 L 1 fingers 38 finger_W 1.890 role {fixed tail, tail family of 1.25 uA a finger}}
     MTRIM {device pfet_01v8 W 13.230 L 1 fingers 7 finger_W 1.890 role {trim unit; bit i has 2^i units, tail family of 1.25 uA a finger}}
     MPN {device pfet_01v8 W 7.560 L 1 fingers 4 finger_W 1.890 role {source of the VCN diode, tail family of 1.25 uA a finger}}
     MPP {device pfet_01v8 W 7.560 L 1 fingers 4 finger_W 1.890 role {source of the NMOS reference of the VCP sink, tail family of 1.25 uA a finger}}
     MNR {device nfet_01v8 W 1.180 L 1 fingers 1 finger_W 1.180 role {NMOS reference diode}}
     MNS {device nfet_01v8 W 1.180 L 1 fingers 1 finger_W 1.180 role {sink of the VCP diode}}
-    MD {device pfet_01v8 W 18.980 L 1 fingers 4 finger_W 4.745 role {CMFB diode, 4 fingers of M9, gate on CMC}}
-    MDC {device pfet_01v8 W 21.620 L 0.7 fingers 4 finger_W 5.405 role {cascode of MD at the share of M7, gate VCP}}
-    MFA {device nfet_01v8 W 2.550 L 1 fingers 1 finger_W 2.550 role {fixed sink of CMC, gate A}}
-    MFB {device nfet_01v8 W 2.550 L 1 fingers 1 finger_W 2.550 role {fixed sink of CMC, gate AA}}
-    MTA {device nfet_01v8 W 1.700 L 1 fingers 1 finger_W 1.700 role {error pair tail, gate A}}
-    MTB {device nfet_01v8 W 1.700 L 1 fingers 1 finger_W 1.700 role {error pair tail, gate AA}}
+    MD {device pfet_01v8 W 19.620 L 1 fingers 4 finger_W 4.905 role {CMFB diode, 4 fingers of M9, gate on CMC}}
+    MDC {device pfet_01v8 W 22.320 L 0.7 fingers 4 finger_W 5.580 role {cascode of MD at the share of M7, gate VCP}}
+    MFA {device nfet_01v8 W 2.635 L 1 fingers 1 finger_W 2.635 role {fixed sink of CMC, gate A}}
+    MFB {device nfet_01v8 W 2.635 L 1 fingers 1 finger_W 2.635 role {fixed sink of CMC, gate AA}}
+    MTA {device nfet_01v8 W 1.755 L 1 fingers 1 finger_W 1.755 role {error pair tail, gate A}}
+    MTB {device nfet_01v8 W 1.755 L 1 fingers 1 finger_W 1.755 role {error pair tail, gate AA}}
     MEA {device nfet_01v8 W 1 L 2 fingers 1 finger_W 1 role {error pair, sensed side, drain VDD}}
     MEB {device nfet_01v8 W 1 L 2 fingers 1 finger_W 1 role {error pair, VCM side, drain CMC}}
     MFP {device pfet_01v8_lvt W 20 L 0.35 fingers 1 finger_W 20 role {follower of OUTP in its own n-well}}
@@ -42,17 +42,17 @@ set sizes {
     MWN {device nfet_01v8 W 1 L 0.15 fingers 1 finger_W 1 role {trim switch, bit gate to IBIAS while TRIMi is high; one a bit}}
     MWP {device pfet_01v8 W 1 L 0.15 fingers 1 finger_W 1 role {trim switch, bit gate to VDD while TRIMi is low; one a bit}}
 }
-set plan {ibias_ua 10 finger_ua 1.25 fixed_fingers 35 unit_fingers 7 fixed_ua 43.75 unit_ua 8.75 floor_ua 87.15 floor_code 5 target_mhz 55.00 vcm_out 0.9 vcm_in {0.00 0.35} cmfb_allowance_ua 30 cmfb_ua 27.05 idd_mid_ua 272.5 codes {tt 8 ss_125 12 ff_m40 5 sf 8 fs 8} rho {tt 0.8999 ss_125 0.8933 ff_m40 0.8999 sf 0.8999 fs 0.8999}}
+set plan {ibias_ua 10 finger_ua 1.25 fixed_fingers 38 unit_fingers 7 fixed_ua 47.5 unit_ua 8.75 floor_ua 90.30 floor_code 5 target_mhz 55.00 vcm_out 0.9 vcm_in {0.00 0.35} cmfb_allowance_ua 30 cmfb_ua 27.57 idd_mid_ua 280.0 codes {tt 8 ss_125 13 ff_m40 5 sf 8 fs 8} rho {tt 0.8975 ss_125 0.8824 ff_m40 0.8975 sf 0.8975 fs 0.8975}}
 set predicted {
-    tt {code 8 i11_ua 113.75 gbw_mhz 57.68 gbw_eq12_mhz 61.16 gbw_open_mhz 58.71 gain_db 74.24 gain_code15_db 70.64 pm_deg 72.23 cout_ff 33.6 cin_ff 40.3 nodes {t 1.3004 x 0.3471 a 0.6959 c 1.4832 vcn 1.1328 vcp 0.3333}}
-    ss_125 {code 12 i11_ua 148.75 gbw_mhz 56.62 gbw_eq12_mhz 59.72 gbw_open_mhz 57.62 gain_db 68.37 gain_code15_db 66.90 pm_deg 72.97 cout_ff 35.4 cin_ff 39.5 nodes {t 1.2208 x 0.4257 a 0.6937 c 1.4460 vcn 1.2235 vcp 0.4058}}
-    ff_m40 {code 5 i11_ua 87.5 gbw_mhz 56.98 gbw_eq12_mhz 60.69 gbw_open_mhz 58.01 gain_db 77.37 gain_code15_db 73.88 pm_deg 71.65 cout_ff 32.2 cin_ff 41.1 nodes {t 1.3481 x 0.2915 a 0.6968 c 1.5133 vcn 1.0661 vcp 0.2955}}
-    sf {code 8 i11_ua 113.75 gbw_mhz 57.65 gbw_eq12_mhz 61.11 gbw_open_mhz 58.68 gain_db 74.26 gain_code15_db 70.68 pm_deg 72.31 cout_ff 34.4 cin_ff 40.3 nodes {t 1.3508 x 0.3475 a 0.6671 c 1.4878 vcn 1.1031 vcp 0.2921}}
-    fs {code 8 i11_ua 113.75 gbw_mhz 57.68 gbw_eq12_mhz 61.17 gbw_open_mhz 58.71 gain_db 74.22 gain_code15_db 70.59 pm_deg 72.16 cout_ff 32.7 cin_ff 40.4 nodes {t 1.2501 x 0.3476 a 0.7251 c 1.4775 vcn 1.1636 vcp 0.3737}}
+    tt {code 8 i11_ua 117.5 gbw_mhz 56.28 gbw_eq12_mhz 60.17 gbw_open_mhz 57.24 gain_db 74.12 gain_code15_db 70.57 pm_deg 70.01 cout_ff 106.8 cin_ff 40.4 nodes {t 1.3040 x 0.3471 a 0.6960 c 1.4832 vcn 1.1328 vcp 0.3333}}
+    ss_125 {code 13 i11_ua 161.25 gbw_mhz 56.50 gbw_eq12_mhz 60.04 gbw_open_mhz 57.45 gain_db 67.76 gain_code15_db 66.79 pm_deg 70.76 cout_ff 110.3 cin_ff 39.7 nodes {t 1.2326 x 0.4208 a 0.6983 c 1.4501 vcn 1.2235 vcp 0.4058}}
+    ff_m40 {code 5 i11_ua 91.25 gbw_mhz 55.93 gbw_eq12_mhz 60.07 gbw_open_mhz 56.89 gain_db 77.21 gain_code15_db 73.81 pm_deg 69.52 cout_ff 103.4 cin_ff 41.2 nodes {t 1.3524 x 0.2911 a 0.6973 c 1.5138 vcn 1.0661 vcp 0.2955}}
+    sf {code 8 i11_ua 117.5 gbw_mhz 56.27 gbw_eq12_mhz 60.13 gbw_open_mhz 57.23 gain_db 74.15 gain_code15_db 70.60 pm_deg 70.21 cout_ff 107.3 cin_ff 40.4 nodes {t 1.3545 x 0.3475 a 0.6671 c 1.4878 vcn 1.1031 vcp 0.2921}}
+    fs {code 8 i11_ua 117.5 gbw_mhz 56.26 gbw_eq12_mhz 60.18 gbw_open_mhz 57.22 gain_db 74.11 gain_code15_db 70.52 pm_deg 69.82 cout_ff 106.0 cin_ff 40.5 nodes {t 1.2538 x 0.3476 a 0.7251 c 1.4776 vcn 1.1636 vcp 0.3737}}
 }
 set operating {
-    M1 {vgs 1.2003 vds 0.9533 vsb 0.0000 id_ua 28.4375 gm_us 223.176 gds_us 2.37391 vdsat 0.2270}
-    M3 {vgs 0.6989 vds 0.3471 vsb 0.0000 id_ua 85.3125 gm_us 1194.510 gds_us 13.26884 vdsat 0.1174}
-    M5 {vgs 0.7857 vds 0.5529 vsb 0.3471 id_ua 56.8750 gm_us 796.292 gds_us 6.13054 vdsat 0.1201}
+    M1 {vgs 1.2040 vds 0.9569 vsb 0.0000 id_ua 29.3750 gm_us 228.022 gds_us 2.44209 vdsat 0.2300}
+    M3 {vgs 0.6989 vds 0.3471 vsb 0.0000 id_ua 88.1250 gm_us 1233.752 gds_us 13.70563 vdsat 0.1175}
+    M5 {vgs 0.7857 vds 0.5529 vsb 0.3471 id_ua 58.7500 gm_us 822.646 gds_us 6.33316 vdsat 0.1200}
 }
-set design {L_in 0.5 L_tail 1 tail_gm_id 12 finger_ua 1.25 ibias_ua 10 bias_n_ua 5 bias_p_ua 5 finger_max_um 5 W_in 7.0 fixed_ua 43.75 unit_ua 8.75 W_bn 0.5 L_bn 4 W_bp 3 L_bp 4 tail_finger_um 1.890 L_mirror 1 L_cascode 0.7 L_source 1 W_mirror 15.3 W_n 20.73 W_p 97.30000000000001 W_source 85.41}
+set design {L_in 0.5 L_tail 1 tail_gm_id 12 finger_ua 1.25 ibias_ua 10 bias_n_ua 5 bias_p_ua 5 finger_max_um 5 W_in 7.0 fixed_ua 47.5 unit_ua 8.75 W_bn 0.5 L_bn 4 W_bp 3 L_bp 4 tail_finger_um 1.890 L_mirror 1 L_cascode 0.7 L_source 1 W_mirror 15.8 W_n 21.419999999999998 W_p 100.43 W_source 88.29}

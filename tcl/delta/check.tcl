@@ -566,3 +566,128 @@ proc ::delta::check::centroid {spec layout devices} {
     }
     return $problems
 }
+
+# DRAWN DIFFUSION AGAINST EXTRACTION
+# A SPICE number with its scale suffix, in SI.
+proc ::delta::check::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        error "'$text' is not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$value * $scale}]
+}
+
+# The element lines of subcircuit cell in a netlist, with continuation lines joined.
+proc ::delta::check::subckt_lines {path cell} {
+    set joined {}
+    foreach line [read_lines $path] {
+        if {[string match +* $line] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set inside 0
+    set lines {}
+    foreach line $joined {
+        set words [split [string trim $line]]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+        } elseif {$inside && $head eq ".ends"} {
+            return $lines
+        } elseif {$inside && $line ne "" && ![string match {\**} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    error "$path: no complete subcircuit $cell"
+}
+
+# Drawn diffusion of every net of a cell's netlist, summed over its MOS instances (X lines
+# with ad, as, pd and ps): net -> {area um2, perimeter um}. The drain is the first terminal and
+# the source the third, and net names are lowered, as SPICE reads them. Lengths are in metres on
+# a kit whose netlists write them with u.
+proc ::delta::check::diffusion {kit path cell} {
+    set metres [expr {[dict get [::delta::kit::get $kit] size_suffix] ne ""}]
+    set sums [dict create]
+    set count 0
+    foreach line [subckt_lines $path $cell] {
+        if {![string match -nocase x* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set values [dict create]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            }
+        }
+        foreach key {ad as pd ps} {
+            if {![dict exists $values $key]} {
+                error "$path: [lindex $words 0] in $cell has no $key"
+            }
+            if {[catch {spice_number [dict get $values $key]} number]} {
+                error "$path: [lindex $words 0] in $cell, $key: $number"
+            }
+            set scale [expr {$metres ? ([string match a* $key] ? 1e12 : 1e6) : 1}]
+            dict set values $key [expr {$number * $scale}]
+        }
+        foreach {terminal area perimeter} {1 ad pd 3 as ps} {
+            set net [string tolower [lindex $words $terminal]]
+            lassign [expr {[dict exists $sums $net] ? [dict get $sums $net] : {0 0}}] a p
+            dict set sums $net [list [expr {$a + [dict get $values $area]}] \
+                [expr {$p + [dict get $values $perimeter]}]]
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "$path: no MOS instance in $cell"
+    }
+    return $sums
+}
+
+# Nets whose drawn diffusion differs between two such sums by more than the fraction tolerance
+# in area or perimeter, as lines naming the net and both figures.
+proc ::delta::check::diffusion_differences {expected found tolerance} {
+    set problems {}
+    foreach net [lsort -unique [concat [dict keys $expected] [dict keys $found]]] {
+        foreach {index what unit} {0 area um2 1 perimeter um} {
+            set want [expr {[dict exists $expected $net] ? [lindex [dict get $expected $net] $index] : 0}]
+            set got [expr {[dict exists $found $net] ? [lindex [dict get $found $net] $index] : 0}]
+            if {abs($got - $want) > $tolerance * max(abs($want), abs($got))} {
+                lappend problems [format "net %s: %s %.4f %s where %.4f %s was expected" \
+                    $net $what $got $unit $want $unit]
+            }
+        }
+    }
+    return $problems
+}
+
+# WIRING OF AN EXTRACTED CELL
+# Capacitance of the C elements of a cell's extracted netlist on every net, in fF: net -> fF.
+# A capacitor between two nets counts on both, as a node held by a low impedance at its far end
+# sees it whole. Net names are lowered.
+proc ::delta::check::wiring {path cell} {
+    set sums [dict create]
+    set count 0
+    foreach line [subckt_lines $path $cell] {
+        if {![string match -nocase c* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            error "$path: capacitor line '$line' in $cell has no value"
+        }
+        if {[catch {spice_number [lindex $words 3]} farads]} {
+            error "$path: [lindex $words 0] in $cell: $farads"
+        }
+        if {$farads < 0} {
+            error "$path: [lindex $words 0] in $cell is negative"
+        }
+        foreach net [lsort -unique [string tolower [lrange $words 1 2]]] {
+            dict set sums $net [expr {([dict exists $sums $net] ? [dict get $sums $net] : 0) + 1e15 * $farads}]
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "$path: no capacitor in $cell"
+    }
+    return $sums
+}

@@ -461,35 +461,87 @@ proc ::delta::fingers::buses {plans lines} {
     return [list $left $right]
 }
 
-# One instance a finger, dummies included, each with the finger's width. Terminals are drain,
-# gate, source and body; a dummy's source is its strip on B.
+# One instance a finger, dummies included, each with the finger's width and its share of the
+# drawn strips. Terminals are drain, gate, source and body; a dummy's source is its strip on B.
 proc ::delta::fingers::instances {spec} {
     set kit [dict get $spec kit]
+    set table [::delta::kit::get $kit]
     set model [dict get [::delta::kit::device $kit [dict get $spec device]] model]
-    set suffix [dict get [::delta::kit::get $kit] size_suffix]
+    set suffix [dict get $table size_suffix]
     set size "w=[::delta::grid::show [dict get $spec finger_W]]$suffix l=[::delta::grid::show [dict get $spec L]]$suffix"
     set devices [dict get $spec devices]
     set lines {}
     set serial [dict create]
-    foreach row [rows $spec] {
+    foreach row [rows $spec] shares [strip_shares $spec] {
         set strips [dict get $row strips]
         set k 0
         foreach finger [dict get $row fingers] {
             lassign $finger kind letter gate
             set left [lindex $strips $k]
             set right [lindex $strips $k+1]
+            set drain [lindex $shares $k]
+            set source [lindex $shares $k+1]
             incr k
             if {$kind eq "break"} continue
-            set source [expr {$kind eq "dummy" ? "B" : [dict get $devices $letter source]}]
-            if {$left eq $source && ($right ne $source || $kind eq "device")} {
+            set source_net [expr {$kind eq "dummy" ? "B" : [dict get $devices $letter source]}]
+            if {$left eq $source_net && ($right ne $source_net || $kind eq "device")} {
                 lassign [list $right $left] left right
+                lassign [list $source $drain] drain source
             }
             set name [expr {$kind eq "dummy" ? "DUM" : $letter}]
             dict incr serial $name
-            lappend lines "X$name[dict get $serial $name] $left $gate $right B $model $size"
+            lassign $drain ad pd
+            lassign $source as ps
+            lappend lines [format "X%s%d %s %s %s B %s %s ad=%s%s as=%s%s pd=%s%s ps=%s%s" \
+                $name [dict get $serial $name] $left $gate $right $model $size \
+                [number $ad] [dict get $table area_suffix] [number $as] [dict get $table area_suffix] \
+                [number $pd] $suffix [number $ps] $suffix]
         }
     }
     return $lines
+}
+
+# DRAWN DIFFUSION
+# Every strip of a row is drawn strip wide and W high. Its area and perimeter, the gate edges
+# included, are split equally between the fingers on either side of it, so that a device of nf
+# fingers alone in a row gets the whole strips that the kit's symbols count for nf. Returns, a
+# row, the share {area um2, perimeter um} of a finger on each strip.
+proc ::delta::fingers::strip_shares {spec} {
+    set rules [::delta::kit::rules [dict get $spec kit]]
+    set W [::delta::grid::units [dict get $spec finger_W] W]
+    set L [::delta::grid::units [dict get $spec L] L]
+    set width [expr {[dict get [::delta::row::geometry $rules $W $L] strip] * $::delta::grid::step_um}]
+    set height [dict get $spec finger_W]
+    set out {}
+    foreach row [rows $spec] {
+        set fingers [dict get $row fingers]
+        set shares {}
+        for {set k 0} {$k < [llength [dict get $row strips]]} {incr k} {
+            set touching 0
+            foreach index [list [expr {$k - 1}] $k] {
+                if {$index >= 0 && $index < [llength $fingers] && [lindex $fingers $index 0] ne "break"} {
+                    incr touching
+                }
+            }
+            if {$touching == 0} {
+                lappend shares {0 0}
+            } else {
+                lappend shares [list [expr {$width * $height / $touching}] \
+                    [expr {2 * ($width + $height) / $touching}]]
+            }
+        }
+        lappend out $shares
+    }
+    return $out
+}
+
+# A value as netlists write it, to six decimals.
+proc ::delta::fingers::number {value} {
+    set text [format %.6f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
 }
 
 # ROWS AND TAP STRIPS

@@ -1,9 +1,9 @@
 * nmos_casc_pair: cascode on ihp-sg13g2, written by delta from catalogue/ihp-sg13g2/nmos_casc_pair.tcl
 .subckt nmos_casc_pair DA DB SA SB G B
-XDUM1 DA B B B sg13_lv_nmos w=2u l=0.5u
-XA1 DA G SA B sg13_lv_nmos w=2u l=0.5u
-XB1 DB G SB B sg13_lv_nmos w=2u l=0.5u
-XB2 DB G SB B sg13_lv_nmos w=2u l=0.5u
-XA2 DA G SA B sg13_lv_nmos w=2u l=0.5u
-XDUM2 DA B B B sg13_lv_nmos w=2u l=0.5u
+XDUM1 DA B B B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
+XA1 DA G SA B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
+XB1 DB G SB B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
+XB2 DB G SB B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
+XA2 DA G SA B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
+XDUM2 DA B B B sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.76p pd=2.38u ps=4.76u
 .ends nmos_casc_pair

@@ -2,7 +2,7 @@
 primitive mirror
 kit sky130A
 device nfet_01v8
-W 15.300
+W 15.800
 L 1
 fingers 4
 pattern BBBAABBB/BBBAABBB

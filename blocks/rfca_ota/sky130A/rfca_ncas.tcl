@@ -2,7 +2,7 @@
 primitive cascode
 kit sky130A
 device nfet_01v8
-W 20.730
+W 21.420
 L 0.7
 fingers 6
 pattern AAABBBBBBAAA

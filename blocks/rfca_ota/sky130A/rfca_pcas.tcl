@@ -2,9 +2,9 @@
 primitive cascode
 kit sky130A
 device pfet_01v8
-W 97.300
+W 100.430
 L 0.7
-fingers 20
-pattern AAAAABBBBBBBBBBAAAAA/BBBBBAAAAAAAAAABBBBB
+fingers 22
+pattern AAAAABBBBBBBBBBBAAAAAA/BBBBBAAAAAAAAAAABBBBBB
 dummies 1
 ring ntap

@@ -2,7 +2,7 @@
 primitive pair
 kit sky130A
 device pfet_01v8
-W 85.410
+W 88.290
 L 1
 fingers 18
 pattern ABBA

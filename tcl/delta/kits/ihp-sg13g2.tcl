@@ -5,8 +5,10 @@ dict set table magicrc libs.tech/magic/ihp-sg13g2.magicrc
 dict set table spice_lib libs.tech/ngspice/models/cornerMOSlv.lib
 
 # DEVICES
-# The kit's models take lengths in metres, so netlists write sizes with the suffix u.
+# The kit's models take lengths in metres, so netlists write lengths with the suffix u and
+# areas with p.
 dict set table size_suffix u
+dict set table area_suffix p
 dict set table devices sg13_lv_nmos {
     class mos polarity n model sg13_lv_nmos Wmin 0.15 Lmin 0.13 Lmax 10 body ptap
 }

@@ -5,8 +5,9 @@ dict set table magicrc libs.tech/magic/sky130A.magicrc
 dict set table spice_lib libs.tech/combined/sky130.lib.spice
 
 # DEVICES
-# The kit's models take lengths in um, so netlists write sizes without a suffix.
+# The kit's models take lengths in um and areas in um2, so netlists write sizes without a suffix.
 dict set table size_suffix {}
+dict set table area_suffix {}
 dict set table devices nfet_01v8 {
     class mos polarity n model sky130_fd_pr__nfet_01v8 Wmin 0.42 Lmin 0.15 Lmax 100 body ptap
 }

@@ -1,0 +1,154 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root blocks rfca_ota size.tcl]
+source [file join $root blocks rfca_ota sizes.tcl]
+
+set work [scratch wiring]
+set cells {rfca_quad rfca_fold rfca_ncas rfca_pcas}
+
+# EXTRACTION OF THE GROUP CELLS
+# The cells are built from the committed dicts, as make ota builds them, and extracted once.
+proc extract_groups {folder} {
+    set layout [file join $folder layout]
+    foreach cell $::cells {
+        exec [info nameofexecutable] [file join $::root tcl build.tcl] \
+            [file join $::root blocks rfca_ota sky130A $cell.tcl] $layout 2>@1
+    }
+    set config [file join $folder extract.toml]
+    write_text $config [join [list {kind = "analog"} {kit = "sky130"} {[library]} \
+        "cells = \[[join [lmap cell $::cells {string cat \" $cell \"}] {, }]\]" \
+        "layout = \"$layout/{cell}.gds\"" "schematic = \"$layout/{cell}.spice\"" ""] \n]
+    set out [dict create]
+    foreach cell $::cells {
+        exec signoff extract -j 1 --out [file join $folder signoff] --to [file join $folder extracted] \
+            $config $cell 2>@1
+        dict set out $cell [file join $folder extracted $cell.spice]
+    }
+    return $out
+}
+set extracted [extract_groups [file join $work cells]]
+
+test wiring-allowance "the wiring allowance at A, B and the outputs covers the cells' extracted wiring and the routing, within its slack" -body {
+    ::size::wiring_problems [::size::cell_wiring $extracted]
+} -result {}
+
+# The junction that size.tcl adds comes from the same drawn diffusion as the extracted devices.
+test wiring-diffusion "size.tcl's drawn diffusion on A, B and the outputs agrees with the extracted cells within 1 %" -body {
+    set found [dict create]
+    foreach {instance cell ports} $::rfca::placed {
+        if {![dict exists $extracted $cell]} continue
+        dict for {port sums} [::delta::check::diffusion sky130A [dict get $extracted $cell] $cell] {
+            set net [dict get $ports [string toupper $port]]
+            set old [expr {[dict exists $found $net] ? [dict get $found $net] : {0 0}}]
+            dict set found $net [lmap x $old y $sums {expr {$x + $y}}]
+        }
+    }
+    set expected [dict create]
+    dict for {net devices} [::size::diffusion $design] {
+        set sum {0 0}
+        dict for {device sizes} $devices {
+            set sum [lmap x $sum y [lrange $sizes 0 1] {expr {$x + $y}}]
+        }
+        dict set expected $net $sum
+    }
+    set problems {}
+    foreach net {A AA X Y OUTN OUTP} {
+        lappend problems {*}[::delta::check::diffusion_differences [dict create $net [dict get $expected $net]] \
+            [dict create $net [dict get $found $net]] 0.01]
+    }
+    set problems
+} -result {}
+
+# LIMITS OF THE ALLOWANCE
+# Cells' wiring that puts each node exactly at the allowance less the routing.
+proc at_limit {} {
+    set cells [dict create]
+    foreach node {a b out} {
+        dict set cells $node [expr {[dict get $::size::targets wiring_ff $node] - [dict get $::size::targets routing_ff]}]
+    }
+    return $cells
+}
+
+test wiring-limit-exact "cells at the allowance less the routing, or the slack below it, pass" -body {
+    set low [dict map {node value} [at_limit] {expr {$value - [dict get $::size::targets wiring_slack_ff]}}]
+    list [::size::wiring_problems [at_limit]] [::size::wiring_problems $low]
+} -result {{} {}}
+
+test wiring-limit-short "0.01 fF more wiring on one node than the allowance covers fails, on each node" -body {
+    lmap node {a b out} {
+        set cells [at_limit]
+        dict set cells $node [expr {[dict get $cells $node] + 0.01}]
+        llength [::size::wiring_problems $cells]
+    }
+} -result {1 1 1}
+
+test wiring-limit-slack "an allowance 0.01 fF past its slack over the wiring fails, on each node" -body {
+    lmap node {a b out} {
+        set cells [at_limit]
+        dict set cells $node [expr {[dict get $cells $node] - [dict get $::size::targets wiring_slack_ff] - 0.01}]
+        llength [::size::wiring_problems $cells]
+    }
+} -result {1 1 1}
+
+# READER
+proc netlist {folder lines} {
+    set path [file join $folder cell.spice]
+    write_text $path [join [list "* test" ".subckt cell A B C" {*}$lines .ends] \n]\n
+    return $path
+}
+set cases [file join $work cases]
+file mkdir $cases
+
+test wiring-sums "a coupling capacitor counts on both nets, with SPICE suffixes" -body {
+    set sums [::delta::check::wiring [netlist $cases {"C0 A B 2f" "C1 A 0 1.5e-15" "C2 c a 0.5f"}] cell]
+    dict map {net value} $sums {format %.3f $value}
+} -result {a 4.000 b 2.000 0 1.500 c 0.500}
+
+test wiring-larger-side "the larger of each pair is taken, in both orders" -body {
+    set out {}
+    foreach {x y} {3 5 5 3} {
+        set paths [dict create]
+        foreach cell $cells {
+            foreach {instance name ports} $::rfca::placed {
+                if {$name eq $cell} break
+            }
+            set lines {}
+            if {$cell eq "rfca_ncas"} {
+                lappend lines "C0 SA B ${x}f" "C1 SB B ${y}f" "C2 DA B 1f" "C3 DB B 1f"
+            } elseif {$cell eq "rfca_quad"} {
+                lappend lines "C0 DC B 1f" "C1 DD B 1f"
+            }
+            set path [file join $cases $cell.spice]
+            write_text $path [join [list "* test" ".subckt $cell [join [dict keys $ports]]" \
+                {*}[expr {[llength $lines] ? $lines : {"C0 B S 1f"}}] .ends] \n]\n
+            dict set paths $cell $path
+        }
+        lappend out [format %.1f [dict get [::size::cell_wiring $paths] b]]
+    }
+    set out
+} -result {5.0 5.0}
+
+test wiring-missing-file "a netlist that is not there fails" -body {
+    ::delta::check::wiring [file join $cases none.spice] cell
+} -returnCodes error -match glob -result *
+
+test wiring-garbled "a garbled capacitance fails" -body {
+    ::delta::check::wiring [netlist $cases {"C0 A B 2x"}] cell
+} -returnCodes error -match glob -result {*C0 in cell*}
+
+test wiring-no-value "a capacitor line without a value fails" -body {
+    ::delta::check::wiring [netlist $cases {"C0 A B"}] cell
+} -returnCodes error -match glob -result {*has no value*}
+
+test wiring-negative "a negative capacitance fails" -body {
+    ::delta::check::wiring [netlist $cases {"C0 A B -2f"}] cell
+} -returnCodes error -match glob -result {*negative*}
+
+test wiring-none "a cell without capacitors fails" -body {
+    ::delta::check::wiring [netlist $cases {"R0 A B 1k"}] cell
+} -returnCodes error -match glob -result {*no capacitor*}
+
+test wiring-cell-missing "a group cell without an extracted netlist fails" -body {
+    ::size::cell_wiring [dict remove $extracted rfca_pcas]
+} -returnCodes error -result {cell_wiring: no extracted netlist of rfca_pcas}
+
+cleanupTests

@@ -244,9 +244,11 @@ because `DA` holds both end strips of the row.
 ngspice runs of the sized core, and writes `blocks/rfca_ota/sizes.tcl`; `blocks/rfca_ota/
 schematic.tcl` types the schematic `rfca_ota.sch`, its symbol and the dicts of the matched groups
 out of it. All of these are committed, and neither `make tables`, `make sizes` nor `make
-schematic` runs in CI; `make ota` builds the netlist in CI. The run of `make sizes` on 2026-12-25
-gives a tail of 43.75 uA plus 8.75 uA a trim code, codes 5 (ff/-40 C) to 12 (ss/125 C), a
-predicted GBW of 56.6 to 57.7 MHz and 272.5 uA at code 8, of which the CMFB draws 27.05 uA.
+schematic` runs in CI; `make ota` builds the netlist in CI. The sizing counts the junction of the
+group cells' drawn diffusion and a wiring allowance of 45, 50 and 60 fF at the diode node, the
+folding node and each output. The run of `make sizes` on 2026-12-25 with them gives a tail of
+47.5 uA plus 8.75 uA a trim code, codes 5 (ff/-40 C) to 13 (ss/125 C), a predicted GBW of 55.9
+to 56.5 MHz and 280 uA at code 8, of which the CMFB draws 27.57 uA.
 
 The OTA has no layout yet, so `signoff/rfca_ota.toml` holds its rows to the schematic. Its benches
 are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback) and `cmfb`
@@ -258,24 +260,25 @@ signoff runs as the bench, picks the least code from the floor code 5 up whose G
 prints the loop's figures at that code, the current at code 8 and the spread against tt. The
 CMFB bench finds the same code by a binary search.
 
-In `signoff run signoff/rfca_ota.toml` of 2026-12-25 with the benches' node-set start the
-calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-25 after the drawn-diffusion resizing (by
+`make signoff`) the calibration picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
-| tt | 7 | 56.29 MHz | 0 % | 76.60 dB | 71.38 deg | 255.8 uA |
-| ss_125 | 11 | 55.56 MHz | 1.29 % | 68.43 dB | 71.93 deg | 261.8 uA |
-| ff_m40 | 5 | 58.18 MHz | 3.36 % | 79.31 dB | 70.62 deg | 250.1 uA |
-| sf | 7 | 56.20 MHz | 0.14 % | 76.74 dB | 71.47 deg | 256.2 uA |
-| fs | 7 | 56.07 MHz | 0.38 % | 76.18 dB | 71.28 deg | 255.0 uA |
+| tt | 7 | 56.93 MHz | 0 % | 76.40 dB | 70.72 deg | 263.5 uA |
+| ss_125 | 11 | 55.85 MHz | 1.89 % | 68.15 dB | 71.25 deg | 269.6 uA |
+| ff_m40 | 5 | 59.06 MHz | 3.74 % | 79.02 dB | 70.04 deg | 257.7 uA |
+| sf | 7 | 56.83 MHz | 0.17 % | 76.52 dB | 70.91 deg | 263.9 uA |
+| fs | 7 | 56.70 MHz | 0.41 % | 76.01 dB | 70.54 deg | 262.7 uA |
 
 GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
 at both input ends; GBW by code at each corner is in `doc/rfca_ota.rst`. Over the samples, each
-at its own code (7 in 29 samples, 8 in one), the least gain was 75.82 dB, the least GBW
-55.31 MHz and the least phase margin 71.24 degrees; the CMFB's least phase margin was
-76.18 degrees (ff_m40). The schematic meets every row that these benches judge. The planted
-fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic) fails
-`gbw_monotonic` at every corner. The rows after extraction and the slew row stand in
+at its own code (7 in 25 samples, 6 in four, 8 in one), the least gain was 75.98 dB, the least
+GBW 55.07 MHz and the least phase margin 70.47 degrees; the CMFB's least phase margin was
+75.98 degrees (ff_m40), all in the same run. The schematic meets every row that these benches
+judge. In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
+planted fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic)
+failed `gbw_monotonic` at every corner. The rows after extraction and the slew row stand in
 `signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test` and `tests/cmfb.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
