@@ -485,3 +485,48 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        share. Both rows stay stretch rows.
      - Not built yet: the range and noise benches (pending ``delta:benches``,
        ``delta:rfca_ota_stretch``).
+
+Review of the second random draw
+--------------------------------
+
+A draw of 120 legal dicts of every primitive in both kits, with a closing note on the benches,
+gave the two findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The loop and CMFB benches start every operating point from a node set of 17 nets inside
+       ``xdut``. An extracted netlist that renames or splits CMS loses that node set with only a
+       warning ("Nodeset on non-existent node"), and the overflow at the crossing ss, 27 C, low
+       R and C comes back.
+     - The layout labels every node-set net on metal in the top cell, and a test holds each
+       node-set name against the netlist that the bench runs on.
+     - ``tests/nodeset.test`` reads every ``.nodeset`` line of every bench and holds each name to
+       the inner nets of ``rfca_ota`` (loop bench) or of the split ``rfca_ota_cm`` (CMFB bench),
+       or to the bench's own nets. It fails on CMS renamed in a copy of the netlist, on a name
+       that is a port of the block, on a net the bench lacks and on four garbled lines, and it
+       refuses a configuration that names a layout until it is pointed at the extracted netlist.
+       The labels on metal wait for the layout (pending ``delta:rfca_ota_layout``), and
+       ``tests/convergence.test`` on the extracted netlist with it.
+   * - W2
+     - medium
+     - A sky130A row of three or more letters with L from 0.215 to 0.245 um (``ABBDDCCA``, W
+       7.76 um, 4 fingers) failed npc.1, and npc.2 at 0.215 um. Magic grows NPC around the pads of
+       two levels and bridges it across the staggered pads of neighbouring gates, and the bridge
+       left a notch 0.22 um wide.
+     - The pad levels stand far enough apart that the NPC of two levels keeps its spacing.
+     - The kit table holds the NPC enclosure (licon.15) and spacing (npc.1, npc.2), and the level
+       pitch keeps the poly contact plus both enclosures plus the spacing (0.64 um on sky130A,
+       up from 0.5 um). The reproducer ``npc_staggered_quad`` and the one-row cases at L 0.215,
+       0.23 and 0.245 um (``npc_staggered_row_L0p215``, ``_L0p23``, ``_L0p245``) pass drc, lvs and
+       pex with their abutted arrays in ``make check-cases``. Built with the library before the
+       fix, the same four cells and their arrays failed npc.1 in every cell and npc.2 at
+       0.215 um.

@@ -158,6 +158,12 @@ are ``S`` and ``DA`` and below ``S`` and ``DB``, and every shape above the row h
 image below, so the two drains see the same wiring. Short gates widen the strips, so that
 neighbouring gate pads keep the poly spacing.
 
+The pad levels stand one level pitch apart: the taller of a local pad plus its spacing and a
+strap plus its spacing, and on sky130A at least the poly contact with the NPC that Magic grows
+around it on both sides plus the NPC spacing (0.17 + 2 x 0.1 + 0.27 = 0.64 um). Closer levels
+let Magic bridge the NPC of staggered pads on neighbouring gates, and at L from 0.215 to 0.245 um
+the bridge left a notch under the NPC width (finding W2). ihp-sg13g2 has no NPC layer.
+
 A net whose lines the rows do not join themselves gets a met2 bus beside the rows: with more than
 one row every net, and in one row a net with both a strap and a track, such as ``IN`` of a plain
 mirror. Nets with lines above a row get a bus on the left, nets with lines below it a bus on the

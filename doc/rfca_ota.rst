@@ -68,13 +68,14 @@ node   allowance group cells'      routing of  junction
        (fF)      extracted wiring  the block   at tt, 8
                  (fF)              (fF)        (fF)
 ====== ========= ================= =========== ==========
-A      45        33.5              10          6.7
-B      50        39.2              10          33.0
+A      45        33.6              10          6.7
+B      50        39.3              10          33.0
 output 60        49.5              10          33.7
 ====== ========= ================= =========== ==========
 
 The cells' wiring is the larger side of each pair, summed over the C elements of ``signoff
-extract`` of ``rfca_quad``, ``rfca_fold``, ``rfca_ncas`` and ``rfca_pcas`` on that net, with a
+extract`` of ``rfca_quad``, ``rfca_fold``, ``rfca_ncas`` and ``rfca_pcas`` on that net (run of
+2026-12-25 with the pad-level pitch of finding W2; 0.1 fF less at A and B before it), with a
 coupling capacitor counted whole on both of its nets. The routing between the cells is not drawn
 yet, and 10 fF a node is our estimate for it. ``tests/wiring.test`` extracts the four cells on
 every CI run and fails when an allowance falls under the cells' wiring plus the routing, or stands

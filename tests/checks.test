@@ -169,8 +169,8 @@ test check-mag-subcell "a layout that still holds a subcell fails" -body {
 # Layouts built from arrays whose patterns exchange a unit of bit 1 with one of bit 3, left of
 # the centre and right of it, judged against the clean array.
 foreach {case says} {
-    array_swap_left  {centroid of G1 at (2093.000, 581.000) differs from G0 at (2222.000, 581.000)}
-    array_swap_right {centroid of G1 at (2351.000, 581.000) differs from G0 at (2222.000, 581.000)}
+    array_swap_left  {centroid of G1 at (2093.000, 609.000) differs from G0 at (2222.000, 609.000)}
+    array_swap_right {centroid of G1 at (2351.000, 609.000) differs from G0 at (2222.000, 609.000)}
 } {
     test check-centroid-$case "the centroid test fails an array built from $case" -body {
         set out [scratch check-build-$case]

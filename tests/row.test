@@ -4,6 +4,17 @@ proc rules {kit args} {
     return [dict merge [::delta::kit::rules $kit] $args]
 }
 
+# PAD LEVELS AND NPC
+# On sky130A the NPC around the pads of two levels (0.17 um contact, 0.1 um on each side) keeps
+# its 0.27 um spacing; ihp-sg13g2 keeps the metal pitch alone.
+test row-level-pitch-npc "the level pitch is 0.64 um on sky130A, 0.5 um without NPC and 0.63 um at 0.26 um NPC spacing, and ihp-sg13g2 keeps its metal pitch" -body {
+    set npc [::delta::route::level_pitch [rules sky130A]]
+    set metal [::delta::route::level_pitch [rules sky130A npc_space 0 npc_enc 0]]
+    set short [::delta::route::level_pitch [rules sky130A npc_space [::delta::grid::units 0.26]]]
+    list {*}[lmap pitch [list $npc $metal $short] {format %.2f [expr {$pitch * $::delta::grid::step_um}]}] \
+        [expr {[::delta::route::level_pitch [rules ihp-sg13g2]] == [::delta::route::level_pitch [rules ihp-sg13g2 npc_space 0]]}]
+} -result {0.64 0.50 0.63 1}
+
 # COLUMNS UNDER THE AREA RULES
 test row-columns-wide-finger "a finger of 0.6 um keeps the base columns on ihp-sg13g2" -body {
     ::delta::row::columns [rules ihp-sg13g2] [::delta::grid::units 0.6]

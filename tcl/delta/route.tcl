@@ -10,11 +10,15 @@ proc ::delta::route::pad_base {rules W {level 0}} {
     return [expr {$base + $level * [level_pitch $rules]}]
 }
 
-# Gate pads of different devices sit at different levels, one strap a level.
+# Gate pads of different devices sit at different levels, one strap a level. The NPC that the
+# kit grows around the pads of two levels must stand apart by its spacing: closer, it is bridged
+# across the staggered pads of neighbouring gates, and at some L the bridge leaves a notch under
+# its least width.
 proc ::delta::route::level_pitch {rules} {
     set sizes [::delta::row::sizes $rules]
     dict with rules {}
-    return [expr {max([dict get $sizes pad_local_h] + $local_space, [dict get $sizes strap_h] + $low_space)}]
+    return [expr {max([dict get $sizes pad_local_h] + $local_space, [dict get $sizes strap_h] + $low_space, \
+        $cont + 2 * $npc_enc + $npc_space)}]
 }
 
 # Poly pad, contact and local pad on the top end of gate k. A device pad also gets a cut.

@@ -42,6 +42,8 @@ rule tap_cont_enc_long    0.07    Cnt.c
 rule poly_cont_enc        0.07    Cnt.d
 rule poly_cont_enc_long   0.07    Cnt.d
 rule polycont_diff        0.14    Cnt.e
+rule npc_enc              0       {}          ;# no nitride poly cut layer
+rule npc_space            0       {}
 rule poly_space           0.18    Gat.b
 rule poly_diff            0.07    Gat.d
 rule poly_endcap          0.18    Gat.c

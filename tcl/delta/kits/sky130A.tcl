@@ -41,6 +41,8 @@ rule tap_cont_enc_long    0.12    licon.7
 rule poly_cont_enc        0.05    licon.8
 rule poly_cont_enc_long   0.08    licon.8a
 rule polycont_diff        0.19    licon.14
+rule npc_enc              0.1     licon.15    ;# Magic grows NPC by this around every poly contact
+rule npc_space            0.27    {npc.1 npc.2}
 rule poly_space           0.21    poly.2
 rule poly_diff            0.075   poly.4
 rule poly_endcap          0.13    poly.8

@@ -20,6 +20,10 @@ cells = [
     "latchup_cascode_limit", "latchup_cascode_limit_abut",
     "centroid_three_letters", "centroid_three_letters_abut",
     "latchup_quad_rows", "latchup_quad_rows_abut",
+    "npc_staggered_quad", "npc_staggered_quad_abut",
+    "npc_staggered_row_L0p215", "npc_staggered_row_L0p215_abut",
+    "npc_staggered_row_L0p23", "npc_staggered_row_L0p23_abut",
+    "npc_staggered_row_L0p245", "npc_staggered_row_L0p245_abut",
 ]
 layout = "build/cases/sky130A/{cell}.gds"
 schematic = "build/cases/sky130A/{cell}.spice"

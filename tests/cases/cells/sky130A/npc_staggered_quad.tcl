@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device pfet_01v8
+W 7.76
+L 0.235
+fingers 4
+pattern ABBDDCCA/ACCDDBBA
+dummies 4
+ring none

@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device nfet_01v8
+W 7.76
+L 0.215
+fingers 4
+pattern ABBDDCCA
+dummies 1
+ring ptap

@@ -1,0 +1,100 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root benches nodeset.tcl]
+source [file join $root benches cmfb cmfb.tcl]
+
+set work [scratch nodeset]
+file mkdir $work
+
+# The netlist that signoff hands the benches: the schematic's while the configuration names no
+# layout. Once it names one, this test must be pointed at the extracted netlist.
+proc bench_netlist {config} {
+    set text [read_text $config]
+    if {![regexp {\[\[cell\]\]\s*\nname = "rfca_ota"\s*\nlayout = "([^"]*)"\s*\nschematic = "([^"]+)"} $text -> layout schematic]} {
+        error "$config: no \[\[cell\]\] rfca_ota with its layout and schematic"
+    }
+    if {$layout ne ""} {
+        error "$config names the layout $layout: the node sets must be held to its extracted netlist"
+    }
+    return [file join $::root $schematic]
+}
+set netlist [read_text [bench_netlist [file join $root signoff rfca_ota.toml]]]
+set loop [read_text [file join $root benches loop loop_tb.spice]]
+set cmfb [read_text [file join $root benches cmfb cmfb_tb.spice]]
+
+# BENCHES
+test nodeset-loop "every node set of the loop bench is a net of rfca_ota or of the bench" -body {
+    ::nodeset::problems $loop $netlist xdut rfca_ota
+} -result {}
+
+test nodeset-cmfb "every node set of the CMFB bench is a net of the split rfca_ota_cm or of the bench" -body {
+    ::nodeset::problems $cmfb [split_cmc $netlist] xdut rfca_ota_cm
+} -result {}
+
+test nodeset-counts "the benches set 19 and 20 nodes, CMS among them" -body {
+    list [llength [::nodeset::names $loop]] [llength [::nodeset::names $cmfb]] \
+        [expr {"xdut.cms" in [::nodeset::names $loop] && "xdut.cms" in [::nodeset::names $cmfb]}]
+} -result {19 20 1}
+
+test nodeset-every-bench "the loop and CMFB benches are the only benches with a node set" -body {
+    set found {}
+    foreach path [lsort [glob -directory [file join $root benches] */*.spice]] {
+        if {[llength [::nodeset::names [read_text $path]]]} {
+            lappend found [file tail $path]
+        }
+    }
+    set found
+} -result {cmfb_tb.spice loop_tb.spice}
+
+# A RENAMED OR MISSING NET
+test nodeset-renamed "CMS renamed in a copy of the netlist is found in both benches" -body {
+    regsub -all {\mCMS\M} $netlist CMS_RENAMED renamed
+    write_text [file join $work renamed.spice] $renamed
+    list [::nodeset::problems $loop $renamed xdut rfca_ota] \
+        [::nodeset::problems $cmfb [split_cmc $renamed] xdut rfca_ota_cm]
+} -result {{{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota_cm}}}
+
+test nodeset-port "a node set on a port of the block, named inside it, is found" -body {
+    ::nodeset::problems ".nodeset v(xdut.outp)=0.9\nxdut INP OUTP rfca_ota\n" $netlist xdut rfca_ota
+} -result {{xdut.outp: no net outp in subcircuit rfca_ota}}
+
+test nodeset-top "a node set on a net that the bench lacks is found" -body {
+    ::nodeset::problems ".nodeset v(outq)=0.9 v(outp)=0.9\nxdut INP OUTP rfca_ota\nR1 OUTP 0 1k\n" \
+        $netlist xdut rfca_ota
+} -result {{outq: no net outq in the bench}}
+
+# GARBLED OR MISSING INPUT
+foreach {case line} {
+    bracket {.nodeset v(xdut.cms=1.16}
+    value {.nodeset v(xdut.cms)=high}
+    equals {.nodeset v(xdut.cms) 1.16}
+    empty {.nodeset}
+} {
+    test nodeset-garbled-$case "a garbled .nodeset line fails: $line" -body {
+        ::nodeset::names "* bench\n$line\n.end\n"
+    } -returnCodes error -match glob -result {*.nodeset*}
+}
+
+test nodeset-continuation "a name on a continuation line is read" -body {
+    ::nodeset::names ".nodeset v(a)=1\n+ v(xdut.B)=0.5e-1\n"
+} -result {a xdut.b}
+
+test nodeset-no-cell "a netlist without the block fails" -body {
+    ::nodeset::problems $loop "* empty\n.end\n" xdut rfca_ota
+} -returnCodes error -result {no subcircuit rfca_ota in the netlist}
+
+test nodeset-unknown-element "an element the reader does not know fails" -body {
+    ::nodeset::nets ".subckt cell A\nQ1 A B C npn\n.ends\n" cell
+} -returnCodes error -result {element Q1: unknown kind}
+
+test nodeset-layout "a configuration that names the layout fails until the test reads its extracted netlist" -body {
+    set text [read_text [file join $root signoff rfca_ota.toml]]
+    write_text [file join $work layout.toml] [string map {{layout = ""} {layout = "build/rfca_ota.gds"}} $text]
+    bench_netlist [file join $work layout.toml]
+} -returnCodes error -match glob -result {*names the layout build/rfca_ota.gds*}
+
+test nodeset-no-config-cell "a configuration without the block's cell fails" -body {
+    write_text [file join $work none.toml] "kind = \"analog\"\n"
+    bench_netlist [file join $work none.toml]
+} -returnCodes error -match glob -result {*no \[\[cell\]\] rfca_ota*}
+
+cleanupTests
