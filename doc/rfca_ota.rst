@@ -277,7 +277,10 @@ away therefore finds no restoring current:
 An error line still voids a run. ``tests/convergence.test`` runs code 3 at the crossing from
 dynamic gmin stepping without the node set and expects the run to fail on the overflow, runs it
 from the bench's node set and expects both ends, and runs the loop bench through ``signoff sim``
-with ``tests/cases/rfca_ota/ss_27_low.toml``, which adds the crossing as a corner.
+with ``tests/cases/rfca_ota/ss_27_low.toml``, which adds the crossing as a corner. With the sizes after the drawn diffusion the start
+from 0 V converged at every code 0 to 15 at that crossing (a probe on 2026-12-25), so the first of
+these tests is a listed miss (``tests/misses``): the hazard no longer shows there, and the benches
+keep their node set.
 
 ``calibrate.tcl`` reads one line for each code and input end and takes each code's GBW at the
 worse end. It picks the least code whose GBW reaches 55 MHz, the row's 50 MHz and a guard of

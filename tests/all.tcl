@@ -44,6 +44,7 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 
+set failures [lsort -unique $failures]
 foreach test $failures {
     if {[dict exists $misses $test]} {
         puts "listed miss: $test ([dict get $misses $test])"

@@ -61,11 +61,11 @@ test wiring-diffusion "size.tcl's drawn diffusion on A, B and the outputs agrees
 # LIMITS OF THE ALLOWANCE
 # Cells' wiring that puts each node exactly at the allowance less the routing.
 proc at_limit {} {
-    set cells [dict create]
+    set measured [dict create]
     foreach node {a b out} {
-        dict set cells $node [expr {[dict get $::size::targets wiring_ff $node] - [dict get $::size::targets routing_ff]}]
+        dict set measured $node [expr {[dict get $::size::targets wiring_ff $node] - [dict get $::size::targets routing_ff]}]
     }
-    return $cells
+    return $measured
 }
 
 test wiring-limit-exact "cells at the allowance less the routing, or the slack below it, pass" -body {
@@ -75,17 +75,17 @@ test wiring-limit-exact "cells at the allowance less the routing, or the slack b
 
 test wiring-limit-short "0.01 fF more wiring on one node than the allowance covers fails, on each node" -body {
     lmap node {a b out} {
-        set cells [at_limit]
-        dict set cells $node [expr {[dict get $cells $node] + 0.01}]
-        llength [::size::wiring_problems $cells]
+        set measured [at_limit]
+        dict set measured $node [expr {[dict get $measured $node] + 0.01}]
+        llength [::size::wiring_problems $measured]
     }
 } -result {1 1 1}
 
 test wiring-limit-slack "an allowance 0.01 fF past its slack over the wiring fails, on each node" -body {
     lmap node {a b out} {
-        set cells [at_limit]
-        dict set cells $node [expr {[dict get $cells $node] - [dict get $::size::targets wiring_slack_ff] - 0.01}]
-        llength [::size::wiring_problems $cells]
+        set measured [at_limit]
+        dict set measured $node [expr {[dict get $measured $node] - [dict get $::size::targets wiring_slack_ff] - 0.01}]
+        llength [::size::wiring_problems $measured]
     }
 } -result {1 1 1}
 

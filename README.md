@@ -31,7 +31,9 @@ make ota      # builds the OTA's groups and netlists its schematic into build/rf
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
-`make test` fails when a test fails or when signoff ends in FAIL or ERROR. `.ci/run` installs what
+`make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
+stays in as a known miss is named in `tests/misses` with its figure and pending row; `make check`
+prints it and does not fail on it, and fails when a listed test passes. `.ci/run` installs what
 it needs from Debian (tcl, tcllib, make, patch, rsync, git) and runs `make test`.
 
 On 2026-12-25 `make test` ran 136 bench runs in signoff, 48 in each primitive configuration and
