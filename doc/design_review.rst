@@ -529,4 +529,6 @@ gave the two findings below.
        0.23 and 0.245 um (``npc_staggered_row_L0p215``, ``_L0p23``, ``_L0p245``) pass drc, lvs and
        pex with their abutted arrays in ``make check-cases``. Built with the library before the
        fix, the same four cells and their arrays failed npc.1 in every cell and npc.2 at
-       0.215 um.
+       0.215 um. After the fix a sweep of the one-row case from L 0.15 to 0.30 um in 5 nm steps,
+       NMOS with ring ``ptap`` and PMOS with ring ``none``, passed drc in all 124 cells and
+       arrays (``signoff run --only drc`` on 2026-12-25, outside CI).
