@@ -26,8 +26,10 @@ First review
      - signoff ``spec`` rows ``slew_slower_edge``, ``supply_mid_code`` and ``gbw_spread`` of
        ``signoff/rfca_ota.toml``. On the schematic, in the signoff run of 2026-12-25 after the
        drawn diffusion, ``supply_mid_code`` is met at 269.6 uA (ss_125) and ``gbw_spread`` at
-       3.74 % (ff_m40); the slew bench is not built yet and the
-       figures after extraction wait for the layout (pending ``rfca_ota:spec:*`` rows).
+       3.74 % (ff_m40). With the slew bench and the floor codes from the simulated I_D8 (signoff
+       run of 2026-12-25) ``slew_slower_edge`` is met at 29.02 V/us (fs) and ``gbw_spread`` at
+       13.91 % (ff_m40, code 7). The figures after extraction wait for the layout (pending
+       ``rfca_ota:spec:*`` rows).
    * - R2
      - high
      - Calibration that picks the least code for GBW alone lets the tail fall near 60 uA at
@@ -36,18 +38,19 @@ First review
        ``size.tcl`` solves fixed part, unit, target, spread and mid-code current together.
      - Replaced by T5. ``size.tcl`` picks each corner's code with the tail floor and checks it
        (test ``size-budget-floor``), and ``calibrate.tcl`` picks no code under the floor code
-       (test ``calibrate-pick-floor``); at ff_m40 it picks code 5, the floor code, with a tail of
-       91.25 uA in the signoff run after the drawn diffusion. ``slew_slower_edge`` at ff_m40
-       waits for the slew bench (pending ``rfca_ota:spec:slew_slower_edge``).
+       (test ``calibrate-pick-floor``). With the floor from the simulated I_D8 (U1) it picks
+       code 7 at ff_m40, the floor code, with a tail of 108.75 uA, and the slew bench gives
+       29.94 V/us there (signoff run of 2026-12-25 with the slew bench).
    * - R3
      - high
      - Equation (14) predicts SR-/SR+ = 5, but with M2 and M2a at I_D11 / 2 each the ratio is
        (k+1)/(k-1) = 2 at k = 3.
      - ``size.tcl`` predicts SR- with (k+1)/4; the comparison report gives 5, 2 and the measured
        ratio; the hand check holds the CMFB control node at its DC value.
-     - Replaced by T4. ``size.tcl`` prints SR- by (k+1)/4 and by equation (14) at every corner.
-       The slew hand check and the comparisons report are not built yet (pending
-       ``delta:hand_checks``, ``delta:comparisons``).
+     - Replaced by T4. ``size.tcl`` prints SR- by (k+1)/4 and by equation (14) at every corner,
+       and the slew bench prints the measured SR- beside both bounds: SR-/SR+ is 1.97 to 2.32 at
+       the five corners (signoff run of 2026-12-25 with the slew bench). The comparisons report
+       is not written yet (pending ``delta:comparisons``).
    * - R4
      - high
      - Running the 16-code calibration in every OTA bench costs over 100 core-minutes for the OTA
@@ -190,8 +193,8 @@ plan.
      - The loop and CMFB benches run at 0 V and 0.35 V, the ends that ``size.tcl`` states, at
        every corner and sample, and the calibration picks the code by the worse end and prints
        the worse figure of the two (tests ``loop-input-ends``, ``calibrate-report-worse-end`` and
-       ``calibrate-worst-both-orders``). The slew bench is not built yet (pending
-       ``delta:input_range``).
+       ``calibrate-worst-both-orders``). The slew bench runs at both ends too and takes the
+       least slope over both ends and both edges.
    * - S3
      - A schematic study of the RFCA outside the project found that a CMFB of two plain
        differential pairs has about 0.14 V of linear range either way, so the output common mode
@@ -212,9 +215,10 @@ plan.
        0.15 dB at four corners and 1.20 dB at ss_125, where the output common mode sits 37 mV
        under VCM, so the 1 dB is not met there (listed miss ``cmfb-gain-cost``, pending
        ``delta:cmfb_gain_cost``); the sensing holds within 5 mV and the loop keeps 15.9 dB at full
-       swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large step waits for the
-       slew bench (pending ``delta:cmfb_step``), and the figures after extraction for the
-       layout.
+       swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large
+       step is the slew bench's ``cm_excursion_mv``: 136.8 to 197.4 mV at the five corners
+       (signoff run of 2026-12-25 with the slew bench), over the stretch row's 100 mV (pending
+       ``delta:rfca_ota_stretch``). The figures after extraction wait for the layout.
 
 Review of the OTA part
 ----------------------
@@ -286,7 +290,12 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        or fails by where it measures.
      - SR+ is checked by hand against I_D8 / (CL + C_out) within 5 %, and SR- is reported between
        the (k+1)/4 and (3k+1)/4 bounds with the measured M4 current.
-     - Not built yet: pending rows ``delta:hand_checks`` and ``delta:comparisons``.
+     - ``tests/slew.test`` holds the rising output's slope over the first 3 ns of the edge at tt
+       to I_D8 / (CL + C_out) from the same netlist within 10 %, as V1 moved the check (26.13
+       against 24.09 V/us in its run of 2026-12-25), and fails on the falling output's slope and
+       on a doubled current. The slew bench prints SR- beside both bounds (65.68 to 74.18 V/us
+       against 54.4 and 135.9 V/us at code 7). SR- with the measured M4 current and the
+       comparisons report are not built yet (pending ``delta:comparisons``).
    * - T5
      - low
      - A fixed tail part of at least 80 uA with the T2 correction puts the code-8 current over
@@ -300,8 +309,9 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        ``size-budget-idd``). ``calibrate.tcl`` takes the floor code from ``sizes.tcl`` and picks
        the least code from it up whose GBW reaches 55 MHz (tests ``calibrate-pick-floor`` and
        ``calibrate-floor``). On the schematic ``supply_mid_code`` is met at 269.6 uA (ss_125) in
-       the signoff run after the drawn diffusion;
-       ``slew_slower_edge`` waits for the slew bench (pending ``rfca_ota:spec:*``).
+       the signoff run after the drawn diffusion. U1 replaced the floor code by one a corner from
+       the simulated I_D8, and ``slew_slower_edge`` is met at every corner, least 29.02 V/us at fs
+       (signoff run of 2026-12-25 with the slew bench).
 
 Review by random dicts
 ----------------------
@@ -421,10 +431,17 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        I_D8 / (CL + C_out) is 18.5 V/us on the schematic.
      - The floor comes from the simulated I_D8 at each corner and an output load that includes
        the extracted cells, and ``size.tcl`` states the floor code at each corner.
-     - Half built. The output load of ``size.tcl`` now holds the group cells' junctions and a
-       wiring allowance of 60 fF a side (U2), which raised the floor from 87.15 to 90.30 uA.
-       The floor from the simulated I_D8 and the slew bench are not built yet (pending
-       ``delta:tail_floor``, ``rfca_ota:spec:slew_slower_edge`` and ``delta:hand_checks``).
+     - The output load of ``size.tcl`` holds the group cells' junctions and a wiring allowance of
+       60 fF a side (U2). ``size.tcl`` runs an operating point of the sized core at every code
+       and corner, takes the lesser of I_D7 and I_D8 (0.88 of I_D11 / 2 at ff_m40 to 0.93 at
+       ss_125) and states each corner's floor code, the least whose I_D8 / (CL + C_out) reaches
+       21 V/us: 6 at tt, ss_125, sf and fs and 7 at ff_m40 (tests ``size-slew-floor``,
+       ``size-output-current``, ``size-output-floors``). ``calibrate.tcl``, the CMFB bench and
+       the slew bench search from their corner's floor (tests ``calibrate-floor*``), so ff_m40
+       moved from code 5 to 7. The slew bench gives at least 29.02 V/us (fs) and 29.94 V/us at
+       ff_m40; ``tests/slew.test`` holds the first slope at tt to I_D8 / (CL + C_out) within
+       10 % (26.13 against 24.09 V/us). After extraction the row waits for the layout (pending
+       ``rfca_ota:spec:slew_slower_edge``).
    * - U2
      - medium
      - The primitives' SPICE gave no ``ad``, ``as``, ``pd`` or ``ps``, so the schematic held no
@@ -474,7 +491,11 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
      - The slew of an edge is the average slope over the window in which the differential output
        moves from 10 % to 90 % of its step; the bench also prints the peak slope, each output's
        own slope, the settling and the common-mode excursion (stretch row ``cm_excursion``).
-     - Not built yet: the slew bench (pending ``rfca_ota:spec:slew_slower_edge``,
+     - The slew bench measures each edge over that window and prints the rest
+       (``tests/slew_measure.test`` holds the window and slope code to made-up waveforms). In the
+       signoff run of 2026-12-25 with the slew bench the row's figure is 29.02 to 37.60 V/us, each
+       output's own slope 9.19 to 15.49 V/us, the peak slope up to 101.4 V/us and the common-mode
+       excursion 136.8 to 197.4 mV, over the stretch row's 100 mV (pending
        ``delta:rfca_ota_stretch``).
    * - V2
      - medium

@@ -81,9 +81,21 @@ yet, and 10 fF a node is our estimate for it. ``tests/wiring.test`` extracts the
 every CI run and fails when an allowance falls under the cells' wiring plus the routing, or stands
 more than 5 fF above it, so the allowance follows the cells when the sizes change. The CMFB's
 sinks MFA and MTA load A with their gates and are counted there. The CMFB's followers on the
-outputs are not counted. The tail floor is the tail
+outputs are not counted. The search's tail floor is the tail
 whose SR+ = I_D11 / (2 (CL + C_out + C_in)) is 20 V/us plus 5 %, and every corner's code meets it
 (finding T5).
+
+The floor that the calibration uses comes from the simulated output current (finding U1). M4's
+drain sits near 0.3 V while its diode sits near 0.7 V, so the folding mirror gives less than k
+and the top sources carry less than half the tail. For the sized design the script runs an
+operating point of the core (built from the group cells' fingers, with ideal bias and a stiff
+ideal common-mode loop) at every code and corner, and takes the lesser of I_D7 and I_D8. A
+corner's floor code is the least whose I_D8 / (CL + C_out) reaches 20 V/us plus 5 %, with C_out
+the model's output capacitance including the wiring allowance, and every corner's code must reach
+its floor. ``sizes.tcl`` states the floor codes (``floor_codes``) and the current and SR+ at each
+corner's code, and ``calibrate.tcl``, the CMFB bench and the slew bench search from the floor of
+their own corner. A corner that ``sizes.tcl`` does not state, such as a crossing, takes the
+greatest floor.
 
 The script refuses a design that misses any of these budgets, and says which and by how much.
 
@@ -108,6 +120,24 @@ ff_m40  5    91.25   55.93   77.21   73.81   69.52   21.69  45.62   114.06  2.52
 sf      8    117.50  56.27   74.15   70.60   70.21   27.88  58.75   146.88  2.62   13.00
 fs      8    117.50  56.26   74.11   70.52   69.82   27.90  58.75   146.88  2.61   12.04
 ======= ==== ======= ======= ======= ======= ====== ======= ======= ======= ====== ======
+
+With the floor from the simulated output current (``make sizes`` on 2026-12-25, same sizes), the
+floor codes are 6 at tt, ss_125, sf and fs and 7 at ff_m40, so ff_m40 moves from code 5 to code 7.
+The simulated I_D8 is 0.88 (ff_m40) to 0.93 (ss_125) of I_D11 / 2:
+
+======= ===== ====== ======= ======= ======= ======= ========
+corner  floor code   I_D11   I_D8    C_out   SR+     GBW
+        code         (uA)    (uA)    (fF)    (V/us)  (MHz)
+======= ===== ====== ======= ======= ======= ======= ========
+tt      6     8      117.50  53.74   106.8   25.51   56.28
+ss_125  6     13     161.25  74.89   110.3   35.49   56.50
+ff_m40  7     7      108.75  47.82   103.4   22.73   62.28
+sf      6     8      117.50  54.17   107.3   25.71   56.27
+fs      6     8      117.50  53.25   106.0   25.28   56.26
+======= ===== ====== ======= ======= ======= ======= ========
+
+Here SR+ is I_D8 / (CL + C_out) at the corner's code. The predicted GBW spread rises to 10.7 %
+(ff_m40 against tt), and the predicted phase margin at ff_m40 to 69.75 degrees.
 
 The output load grew from 33.6 fF to 108.3 fF a side at tt, so the tail floor rose from 87.15 to
 90.30 uA (still code 5), ss/125 C needs code 13 (was 12), which is the last code the reserve of
@@ -285,7 +315,7 @@ keep their node set.
 ``calibrate.tcl`` reads one line for each code and input end and takes each code's GBW at the
 worse end. It picks the least code whose GBW reaches 55 MHz, the row's 50 MHz and a guard of
 10 % for extraction and for the benches that find the code again by search, and that is not
-below the floor code 5 that ``size.tcl`` states (finding T5). ``size.tcl`` sized the trim for the
+below the floor code that ``size.tcl`` states for its corner (findings T5 and U1). ``size.tcl`` sized the trim for the
 same 55 MHz. When no code reaches it, the script prints ``trim_code = -1`` and ``gbw_mhz = 0``,
 and ``gbw_spread_pct`` is left out, so that both rows fail. ``gbw_monotonic`` is 1 when GBW rises
 strictly with the code at each input end.
@@ -299,8 +329,8 @@ single-code runs. The search is valid because signoff's own tt run shows the swe
 the same netlist. At tt and in the mismatch samples, which run at tt, the reference is the run
 itself, so the spread is 0. The CMFB bench finds its code by the same search at its own corner.
 
-In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 after the drawn-diffusion resizing (by
-``make signoff``), on the schematic:
+In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 with the slew bench and the floor codes
+from the simulated I_D8 (by ``make signoff-rfca_ota``), on the schematic:
 
 ======= ==== ========= ======== ========= ========= ===========
 corner  code tail      GBW      spread    monoton.  supply at
@@ -308,16 +338,27 @@ corner  code tail      GBW      spread    monoton.  supply at
 ======= ==== ========= ======== ========= ========= ===========
 tt      7    108.75    56.93    0         1         263.5
 ss_125  11   143.75    55.85    1.89      1         269.6
-ff_m40  5    91.25     59.06    3.74      1         257.7
+ff_m40  7    108.75    64.85    13.91     1         257.7
 sf      7    108.75    56.83    0.17      1         263.9
 fs      7    108.75    56.70    0.41      1         262.7
 ======= ==== ========= ======== ========= ========= ===========
 
+The floor of ff_m40 moved its code from 5 to 7, and its spread from 3.74 % to 13.91 %. The other
+corners kept their codes, and their figures are those of the run after the drawn-diffusion
+resizing (by ``make signoff``), which gave at ff_m40:
+
+======= ==== ========= ======== ========= ========= ===========
+corner  code tail      GBW      spread    monoton.  supply at
+             (uA)      (MHz)    (%)                 code 8 (uA)
+======= ==== ========= ======== ========= ========= ===========
+ff_m40  5    91.25     59.06    3.74      1         257.7
+======= ==== ========= ======== ========= ========= ===========
+
 The tail is the plan's, 47.5 uA plus 8.75 uA a code. Over the 30 samples at tt the calibration
 picked code 7 in 25 samples, code 6 in four and code 8 in one, and GBW rose strictly in every
-sample. The plan of ``size.tcl`` predicted codes 8, 13, 5, 8 and 8; the calibration picks one
+sample. The plan of ``size.tcl`` predicted codes 8, 13, 7, 8 and 8; the calibration picks one
 code lower at tt, sf and fs and two lower at ss_125, where the simulated GBW at code 7 (code 11 at
-ss_125) already reaches 55 MHz.
+ss_125) already reaches 55 MHz, and the floor code 7 at ff_m40.
 
 The earlier run of 2026-12-25, before the drawn diffusion, with the bench's node-set start (by
 ``make signoff-rfca_ota``), gave:
@@ -396,8 +437,9 @@ reserve remain there. With the nets of G0 and G3 exchanged at the trim array (th
 Simulated figures
 -----------------
 
-From the run after the drawn diffusion, on the schematic at each corner's calibrated code, the
-worse of both input ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at
+From the run with the slew bench (ff_m40) and the run after the drawn diffusion (the other
+corners, whose codes did not move), on the schematic at each corner's calibrated code, the worse
+of both input ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at
 code 8 and is in the table of the calibration above.
 
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
@@ -407,10 +449,13 @@ corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
 tt      7    76.40   56.93   70.72  246.1   139.8    51.33   3.71    76.33
 ss_125  11   68.15   55.85   71.25  322.2   160.7    41.10   3.07    78.39
-ff_m40  5    79.02   59.06   70.04  206.3   106.8    54.44   4.02    75.98
+ff_m40  7    78.01   64.85   70.40  240.6   88.8     53.53   4.42    75.68
 sf      7    76.52   56.83   70.91  246.4   85.6     51.76   3.80    76.17
 fs      7    76.01   56.70   70.54  245.3   186.5    49.82   3.28    77.68
 ======= ==== ======= ======= ====== ======= ======== ======= ======= ======
+
+At code 5, before its floor moved it, ff_m40 gave 79.02 dB, 59.06 MHz, 70.04 degrees, 206.3 uA,
+106.8 mV and a CMFB loop of 54.44 dB, 4.02 MHz and 75.98 degrees (run after the drawn diffusion).
 
 The earlier run before the drawn diffusion gave:
 
@@ -479,6 +524,55 @@ higher because it leaves out the poles at CMS, the followers and the cascode nod
 signoff run after the drawn diffusion the bench gave 51.33 dB, 3.712 MHz and 76.33 degrees at tt,
 code 7.
 
+Slew
+----
+
+The slew bench (``benches/slew/slew_tb.sch``, run by ``benches/slew/slew.tcl``) closes the loop
+as the loop bench does, with CL of 2 pF on each output, and steps the differential output from
+-0.5 V to 0.5 V at 20 ns and back at 320 ns, with 1 ns edges, at both ends of the input
+common-mode range (0 V and 0.35 V). It finds the calibrated code of its corner by the same search
+as the CMFB bench and writes both outputs every 0.05 ns. The slew of an output on an edge is its
+average slope over the window in which the differential output moves from 10 % to 90 % of its
+step (finding V1). ``sr_pos_vus`` is the least rising slope over both edges and both ends,
+``sr_neg_vus`` the least falling one, and ``sr_min_vus``, which the row reads, the lesser of the
+two. The bench also prints the common-mode excursion (the largest move of (OUTP + OUTN) / 2 from
+VCM), each output's peak slope and its own 10 % to 90 % slope, the settling to 1 % of the step of
+each output and of the difference, and the bounds of SR- for an even split of the tail and for
+all of it in M2a, (k + 1) I_D11 / (4 CL) and (3k + 1) I_D11 / (4 CL).
+
+In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 with the slew bench (by ``make
+signoff-rfca_ota``), on the schematic:
+
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ======= ============
+corner  code SR+    SR-    SR-/   CM     peak    own    output differ. SR- bounds
+             (V/us) (V/us) SR+    excur. slope   slope  settle settle  (V/us)
+                                  (mV)   (V/us)  (V/us) (ns)   (ns)
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
+tt      7    29.70  66.29  2.23   161.0  87.01   12.60  79.6   17.1    54.4, 135.9
+ss_125  11   37.60  74.18  1.97   189.5  101.4   12.86  93.9   14.5    71.9, 179.7
+ff_m40  7    29.94  67.55  2.26   136.8  84.98   15.49  62.6   16.7    54.4, 135.9
+sf      7    29.79  65.68  2.20   145.0  83.93   13.20  75.8   17.1    54.4, 135.9
+fs      7    29.02  67.37  2.32   197.4  90.28   9.19   104.1  17.1    54.4, 135.9
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
+
+The row (at least 20 V/us on the slower edge) is met at every corner, least at fs with 29.02 V/us.
+The stretch row ``cm_excursion`` (at most 100 mV) is missed at every corner, 136.8 to 197.4 mV,
+so the common mode moves more than the plan allows while the rising output is slower than the
+falling one. The ratio SR-/SR+ is 1.97 to 2.32, near the 2 of an even split and far from the 5 of
+equation (14). Each output's own 10 % to 90 % slope (9.19 to 15.49 V/us) follows the common
+mode's recovery and lies under the row, as finding V1 found. A bench run took 47 to 54 s.
+
+``tests/slew.test`` holds the rising slope to a hand calculation at tt (finding T4). It runs the
+bench as signoff does, then takes I_D8 from an operating point of the same netlist at the same
+code before the edge (the sum over the PMOS cascode cell's B fingers) and the output's own
+capacitance from an AC run at 100 MHz with both outputs held and CL left out. The rising output's
+slope over the first 3 ns after the difference passes 10 % of its step must be I_D8 / (CL + C_out)
+within 10 %, and the row's window slope must lie between that slope and the peak. In its run on
+2026-12-25 at code 7, I_D8 was 49.55 uA and C_out 56.6 fF, so I_D8 / (CL + C_out) is 24.09 V/us;
+the first 3 ns gave 26.13 V/us (8.5 % above), the window 30.16 V/us and the peak 35.63 V/us at the
+0 V end. The falling output's first slope and a doubled current each fail the same check.
+``tests/slew_measure.test`` holds the window and slope code to made-up waveforms.
+
 Common-mode range and gain cost
 -------------------------------
 
@@ -515,8 +609,8 @@ What is left open
   the folding mirror at another drain voltage than MD's. The error pair takes it up at a gain of
   about 40 dB.
 * The common-mode loop gain falls at full swing, to 16.1 dB at ss_125 with the outputs 0.8 V
-  apart in the same earlier run, where the output devices near their triode edge. The slew bench
-  will show how far the common mode moves in a large step (pending ``delta:cmfb_step``).
+  apart in the same earlier run, where the output devices near their triode edge. In a large
+  step the common mode moves 136.8 to 197.4 mV (slew bench), over the 100 mV stretch row.
 * The gain cost is 1.20 dB at ss_125 (code 8) after the drawn diffusion, over the 1 dB of the
   plan (0.98 dB in the earlier run), and the range, cost and full-swing checks are run at code 8
   only, not at each corner's calibrated code.

@@ -207,12 +207,50 @@ test calibrate-target "the calibration aims at the GBW target that size.tcl size
     expr {abs([calibrate::target_mhz] - [dict get $plan target_mhz]) < 0.005}
 } -result 1
 
-test calibrate-floor "the floor code is the least whose tail reaches size.tcl's floor" -body {
-    set code [calibrate::floor_code]
-    set tail [expr {[dict get $plan fixed_ua] + $code * [dict get $plan unit_ua]}]
-    set below [expr {$tail - [dict get $plan unit_ua]}]
-    list $code [expr {$tail >= [dict get $plan floor_ua]}] [expr {$below < [dict get $plan floor_ua]}]
-} -result {5 1 1}
+test calibrate-floor "each corner takes the floor code that sizes.tcl states for it, a sample its corner's" -body {
+    set floors [dict get $plan floor_codes]
+    list [expr {[lmap corner {tt ss_125 ff_m40 sf fs} {calibrate::floor_code $corner}] eq
+        [lmap corner {tt ss_125 ff_m40 sf fs} {dict get $floors $corner}]}] \
+        [expr {[calibrate::floor_code tt_sample_12] == [dict get $floors tt]}]
+} -result {1 1}
+
+test calibrate-floor-crossing "a corner that sizes.tcl does not state takes the greatest floor code" -body {
+    expr {[calibrate::floor_code ss_27_low] == [tcl::mathfunc::max {*}[dict values [dict get $plan floor_codes]]]}
+} -result 1
+
+# The plan read from a copy of sizes.tcl with its floor codes changed.
+proc floor_with {floors corner} {
+    set copy [file join $::work sizes_copy]
+    file mkdir $copy
+    set text [read_text [file join $::root blocks rfca_ota sizes.tcl]]
+    regsub {floor_codes \{[^\}]*\}} $text "floor_codes {$floors}" text
+    write_text [file join $copy sizes.tcl] $text
+    set saved $::calibrate::here
+    set ::calibrate::here $copy
+    set code [catch {calibrate::floor_code $corner} result]
+    set ::calibrate::here $saved
+    return -code $code $result
+}
+
+test calibrate-floor-order "the greatest floor is found with unequal codes in both orders" -body {
+    list [floor_with {tt 6 ss_125 9} ss_27_low] [floor_with {tt 9 ss_125 6} ss_27_low]
+} -result {9 9}
+
+test calibrate-floor-garbled "a floor code that is no code fails" -body {
+    floor_with {tt 6 ss_125 x} tt
+} -returnCodes error -result {sizes.tcl: floor code 'x' of ss_125 is no code}
+
+test calibrate-floor-missing "a plan without floor codes fails" -body {
+    floor_with {} tt
+} -returnCodes error -result {sizes.tcl states no floor_codes}
+
+test calibrate-corner-unset "a bench run without SIGNOFF_CORNER fails" -body {
+    set saved [array get ::env SIGNOFF_CORNER]
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    set code [catch {calibrate::corner} result]
+    array set ::env $saved
+    list $code $result
+} -result {1 {SIGNOFF_CORNER is not set}}
 
 test calibrate-deck-codes "the bench without its line of codes fails" -body {
     set path [file join $work no_codes.spice]
@@ -238,7 +276,7 @@ test calibrate-set-code-missing "a deck without the source of TRIM2 fails" -body
 write_text [file join $work header_ff_m40.spice] [header_of ff_m40]
 set run [file join $work ff_m40]
 file mkdir $run
-set status [catch {exec env SIGNOFF_HEADER=[file join $work header_ff_m40.spice] SIGNOFF_NETLIST=$netlist \
+set status [catch {exec env SIGNOFF_CORNER=ff_m40 SIGNOFF_HEADER=[file join $work header_ff_m40.spice] SIGNOFF_NETLIST=$netlist \
     SIGNOFF_DIR=$run [info nameofexecutable] [file join $root blocks rfca_ota calibrate.tcl] 2>@1} output]
 set figures [read_figures $output]
 set sweep [calibrate::parse_points [read_text [file join $run loop_sweep.log]]]
@@ -251,7 +289,7 @@ test calibrate-run "the bench at ff_m40 prints every figure of its rows" -body {
 test calibrate-run-code "at ff_m40 the code is the floor code or the least reaching the target" -body {
     set code [dict get $figures trim_code]
     set gbw [calibrate::worst $sweep $calibrate::codes gbw_mhz min]
-    expr {$code == [calibrate::pick $gbw [calibrate::target_mhz] [calibrate::floor_code]] && $code >= 0}
+    expr {$code == [calibrate::pick $gbw [calibrate::target_mhz] [calibrate::floor_code ff_m40]] && $code >= 0}
 } -result 1
 
 # Each code adds one trim unit to both halves of the tail, a 2 x 8.75 uA step in VDD current.
@@ -301,7 +339,7 @@ test calibrate-open-gbw "at ff_m40 the GBW printed at the chosen code is the ope
 test calibrate-run-typical "the typical reference is the least code from the floor that reaches the target at tt" -body {
     regexp {typical reference: code (\d+) at (\S+) MHz} $output -> typical gbw
     set header [file join $run typical_header.spice]
-    set floor [calibrate::floor_code]
+    set floor [calibrate::floor_code tt]
     set below [expr {$typical > $floor ? [calibrate::gbw_at $run $header $netlist [expr {$typical - 1}]] : 0}]
     list [expr {$gbw >= [calibrate::target_mhz]}] [expr {$below < [calibrate::target_mhz]}]
 } -result {1 1}
@@ -326,7 +364,7 @@ test calibrate-no-netlist "the bench on a netlist without rfca_ota exits non-zer
     write_text [file join $work empty.spice] "* no cell\n"
     set folder [file join $work empty]
     file mkdir $folder
-    set code [catch {exec env SIGNOFF_HEADER=[file join $work header_ff_m40.spice] \
+    set code [catch {exec env SIGNOFF_CORNER=ff_m40 SIGNOFF_HEADER=[file join $work header_ff_m40.spice] \
         SIGNOFF_NETLIST=[file join $work empty.spice] SIGNOFF_DIR=$folder \
         [info nameofexecutable] [file join $root blocks rfca_ota calibrate.tcl] 2>@1} message]
     list $code [string match "*calibrate: ngspice*" $message]

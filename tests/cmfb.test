@@ -46,7 +46,7 @@ test cmfb-bench-missing-netlist "the bench fails when its netlist is missing" -b
 
 # THE BENCH AT TT, AND A SECOND SIMULATION AND A HAND CALCULATION OF ITS FIGURES
 write_text [file join $work header.spice] "[::delta::kit::model_section tt]\n.param vdd=1.8\n.temp 27\n"
-set bench_code [catch {exec env SIGNOFF_HEADER=[file join $work header.spice] SIGNOFF_NETLIST=$netlist \
+set bench_code [catch {exec env SIGNOFF_CORNER=tt SIGNOFF_HEADER=[file join $work header.spice] SIGNOFF_NETLIST=$netlist \
     SIGNOFF_DIR=$work [info nameofexecutable] [file join $root benches cmfb cmfb.tcl] 2>@1} bench_output]
 set bench [read_figures $bench_output]
 set split [file join $work rfca_ota_cm.spice]
@@ -58,7 +58,7 @@ test cmfb-bench-runs "the bench prints its three figures, its code and its wall 
 test cmfb-bench-code "the bench ran with its trim pins at the code it printed" -body {
     set ran [read_text [file join $work cmfb_deck.spice]]
     set code [dict get $bench trim_code]
-    expr {$code >= [calibrate::floor_code] && [calibrate::set_code $ran $code] eq $ran}
+    expr {$code >= [calibrate::floor_code tt] && [calibrate::set_code $ran $code] eq $ran}
 } -result 1
 
 # The second simulations below run at the bench's code.

@@ -20,6 +20,7 @@ proc bench_netlist {config} {
 set netlist [read_text [bench_netlist [file join $root signoff rfca_ota.toml]]]
 set loop [read_text [file join $root benches loop loop_tb.spice]]
 set cmfb [read_text [file join $root benches cmfb cmfb_tb.spice]]
+set slew [read_text [file join $root benches slew slew_tb.spice]]
 
 # BENCHES
 test nodeset-loop "every node set of the loop bench is a net of rfca_ota or of the bench" -body {
@@ -30,12 +31,17 @@ test nodeset-cmfb "every node set of the CMFB bench is a net of the split rfca_o
     ::nodeset::problems $cmfb [split_cmc $netlist] xdut rfca_ota_cm
 } -result {}
 
-test nodeset-counts "the benches set 19 and 20 nodes, CMS among them" -body {
-    list [llength [::nodeset::names $loop]] [llength [::nodeset::names $cmfb]] \
-        [expr {"xdut.cms" in [::nodeset::names $loop] && "xdut.cms" in [::nodeset::names $cmfb]}]
-} -result {19 20 1}
+test nodeset-slew "every node set of the slew bench is a net of rfca_ota or of the bench" -body {
+    ::nodeset::problems $slew $netlist xdut rfca_ota
+} -result {}
 
-test nodeset-every-bench "the loop and CMFB benches are the only benches with a node set" -body {
+test nodeset-counts "the benches set 19, 20 and 19 nodes, CMS among them" -body {
+    list [llength [::nodeset::names $loop]] [llength [::nodeset::names $cmfb]] [llength [::nodeset::names $slew]] \
+        [expr {"xdut.cms" in [::nodeset::names $loop] && "xdut.cms" in [::nodeset::names $cmfb]
+            && "xdut.cms" in [::nodeset::names $slew]}]
+} -result {19 20 19 1}
+
+test nodeset-every-bench "the loop, CMFB and slew benches are the only benches with a node set" -body {
     set found {}
     foreach path [lsort [glob -directory [file join $root benches] */*.spice]] {
         if {[llength [::nodeset::names [read_text $path]]]} {
@@ -43,15 +49,16 @@ test nodeset-every-bench "the loop and CMFB benches are the only benches with a 
         }
     }
     set found
-} -result {cmfb_tb.spice loop_tb.spice}
+} -result {cmfb_tb.spice loop_tb.spice slew_tb.spice}
 
 # A RENAMED OR MISSING NET
-test nodeset-renamed "CMS renamed in a copy of the netlist is found in both benches" -body {
+test nodeset-renamed "CMS renamed in a copy of the netlist is found in every bench" -body {
     regsub -all {\mCMS\M} $netlist CMS_RENAMED renamed
     write_text [file join $work renamed.spice] $renamed
     list [::nodeset::problems $loop $renamed xdut rfca_ota] \
-        [::nodeset::problems $cmfb [split_cmc $renamed] xdut rfca_ota_cm]
-} -result {{{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota_cm}}}
+        [::nodeset::problems $cmfb [split_cmc $renamed] xdut rfca_ota_cm] \
+        [::nodeset::problems $slew $renamed xdut rfca_ota]
+} -result {{{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota_cm}} {{xdut.cms: no net cms in subcircuit rfca_ota}}}
 
 test nodeset-port "a node set on a port of the block, named inside it, is found" -body {
     ::nodeset::problems ".nodeset v(xdut.outp)=0.9\nxdut INP OUTP rfca_ota\n" $netlist xdut rfca_ota

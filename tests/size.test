@@ -5,6 +5,7 @@ source [file join $root blocks rfca_ota sizes.tcl]
 set work [scratch size]
 file mkdir $work
 set rho [dict get $plan rho]
+set ::size::floor_codes [dict get $plan floor_codes]
 set codes [dict get $plan codes]
 set result [::size::evaluate $design $rho $codes [dict get $::size::targets vcm_in_low]]
 set checks [::size::checks $design $result]
@@ -184,6 +185,37 @@ test size-junction-larger "the larger junction of X and Y is the folding node's,
     set larger [::gmid::junction_ff sky130A nfet_01v8 tt [dict get $p nodes x] 3 10 5]
     list [expr {[lindex $out 0] eq [lindex $out 1]}] [within [lindex $out 0] $larger 1e-4]
 } -result {1 1}
+
+# SLEW FLOOR FROM THE OUTPUT CURRENT
+# 2 pF and 100 fF at 21 V/us (20 V/us and 5 %) need 44.1 uA.
+test size-slew-floor "the floor is the least code whose current slews the load at 21 V/us, 0.01 uA either side" -body {
+    set need [expr {21e6 * 2.1e-12 * 1e6}]
+    list [::size::slew_floor [list 40 [expr {$need - 0.01}] [expr {$need + 0.01}] 60] 2.1e-12] \
+        [::size::slew_floor [list 40 [expr {$need + 0.01}] 60] 2.1e-12]
+} -result {2 1}
+
+test size-slew-floor-none "a load that no code slews has no floor" -body {
+    ::size::slew_floor {10 20 30} 2.1e-12
+} -result -1
+
+test size-output-current "the sized core's simulated I_D8 at tt is under half the tail and within 15 % of it at every code" -body {
+    set currents [::size::output_currents $design tt $work]
+    set problems {}
+    set code 0
+    foreach current $currents {
+        set half [expr {([dict get $design fixed_ua] + $code * [dict get $design unit_ua]) / 2.0}]
+        if {$current >= $half || $current < 0.85 * $half} {
+            lappend problems "code $code: $current uA against $half uA"
+        }
+        incr code
+    }
+    list [llength $currents] $problems
+} -result {16 {}}
+
+test size-output-floors "sizes.tcl's floor codes are the ones that the sized core's currents give" -body {
+    set floors [::size::output_floors $design $result $work]
+    dict map {corner entry} $floors {expr {[dict get $entry floor_code] == [dict get $plan floor_codes $corner]}}
+} -result {tt 1 ss_125 1 ff_m40 1 sf 1 fs 1}
 
 # PREDICTIONS AGAINST SIMULATION AT TT
 # Each device of sizes.tcl's operating list, finger by finger, with its drain and source at the

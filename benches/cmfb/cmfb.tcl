@@ -81,7 +81,7 @@ proc main {} {
 
     # The search is valid because the loop bench shows GBW monotonic at the same corner.
     set evaluate [list ::calibrate::gbw_at $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    lassign [::calibrate::search $evaluate [::calibrate::target_mhz] [::calibrate::floor_code]] code gbw calls
+    lassign [::calibrate::search $evaluate [::calibrate::target_mhz] [::calibrate::floor_code [::calibrate::corner]]] code gbw calls
     if {$code < 0} {
         error "no trim code reaches [::calibrate::target_mhz] MHz, so the CMFB has no code to run at"
     }

@@ -35,8 +35,8 @@ proc ::calibrate::target_mhz {} {
     return [expr {$gbw_min_mhz * (1 + $guard)}]
 }
 
-# The code of the tail floor that size.tcl states in sizes.tcl.
-proc ::calibrate::floor_code {} {
+# The plan that size.tcl states in sizes.tcl.
+proc ::calibrate::plan {} {
     variable here
     set child [interp create]
     set failed [catch {$child eval [list source [file join $here sizes.tcl]]; $child eval {set plan}} plan]
@@ -44,10 +44,37 @@ proc ::calibrate::floor_code {} {
     if {$failed} {
         error "sizes.tcl: $plan"
     }
-    if {![dict exists $plan floor_code]} {
-        error "sizes.tcl states no floor_code"
+    return $plan
+}
+
+# The floor code of a corner that size.tcl states in sizes.tcl, the least whose simulated I_D8
+# slews the output at the target. A mismatch sample takes its corner's floor, and a corner that
+# sizes.tcl does not state (a crossing) the greatest of all.
+proc ::calibrate::floor_code {corner} {
+    set plan [plan]
+    if {![dict exists $plan floor_codes] || [dict size [dict get $plan floor_codes]] == 0} {
+        error "sizes.tcl states no floor_codes"
     }
-    return [dict get $plan floor_code]
+    set floors [dict get $plan floor_codes]
+    dict for {name code} $floors {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "sizes.tcl: floor code '$code' of $name is no code"
+        }
+    }
+    regsub {_sample_\d+$} $corner {} corner
+    if {[dict exists $floors $corner]} {
+        return [dict get $floors $corner]
+    }
+    return [tcl::mathfunc::max {*}[dict values $floors]]
+}
+
+# The corner that signoff runs a bench at.
+proc ::calibrate::corner {} {
+    global env
+    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+        error "SIGNOFF_CORNER is not set"
+    }
+    return $env(SIGNOFF_CORNER)
 }
 
 # TABLE OF POINTS
@@ -340,7 +367,7 @@ proc ::calibrate::main {} {
     }
     set work $env(SIGNOFF_DIR)
     set target [target_mhz]
-    set floor [floor_code]
+    set floor [floor_code [corner]]
     puts [format "calibration target %.2f MHz (the row's %.0f MHz and a %.0f %% guard), tail floor at code %d" \
         $target $::calibrate::gbw_min_mhz [expr {100 * $::calibrate::guard}] $floor]
 
@@ -363,7 +390,8 @@ proc ::calibrate::main {} {
     } else {
         set path [file join $work typical_header.spice]
         write_text $path $header
-        set reference [search [list ::calibrate::gbw_at $work $path $env(SIGNOFF_NETLIST)] $target $floor]
+        set reference [search [list ::calibrate::gbw_at $work $path $env(SIGNOFF_NETLIST)] $target \
+            [floor_code [dict get $typical name]]]
         puts "typical reference: code [lindex $reference 0] at [lindex $reference 1] MHz, found in [lindex $reference 2] runs"
     }
     if {$code < 0 || [lindex $reference 0] < 0} {

@@ -10,6 +10,10 @@ namespace eval ::size {
     variable here [file dirname [file normalize [info script]]]
     variable diffusions [dict create]
 
+    # The least code at each corner whose simulated I_D8 slews the output at the target, once
+    # measured on the sized design.
+    variable floor_codes {tt 0 ss_125 0 ff_m40 0 sf 0 fs 0}
+
     # Corner names of the specification, with the table's process and the temperature.
     variable corners {
         tt     {process tt temp 27}
@@ -784,7 +788,9 @@ proc ::size::at_code {design corner code vcm_in rho} {
     set p [point $design $corner $code $vcm_in]
     set small [small_signal $design $p $rho]
     set floor [floor_ua [expr {[dict get $targets cl_pf] * 1e-12 + [dict get $small cout_f] + [dict get $small cin_f]}]]
-    set meets [expr {[dict get $small gbw_mhz] >= [gbw_target] && [dict get $p i11_ua] >= $floor}]
+    variable floor_codes
+    set meets [expr {[dict get $small gbw_mhz] >= [gbw_target] && [dict get $p i11_ua] >= $floor
+        && $code >= [dict get $floor_codes $corner]}]
     return [list $meets $p $small]
 }
 
@@ -1008,7 +1014,33 @@ proc ::size::core_deck {design corner code kind} {
             lappend lines "Cwire$net $net 0 [dict get $targets wiring_ff $node]f"
         }
     }
-    if {$kind eq "gm"} {
+    if {$kind eq "id8"} {
+        # The outputs' common mode held by a stiff ideal loop, the tail stepped through every code
+        set terms [dict create A {} B {}]
+        foreach line $lines {
+            if {[regexp {^Xxpcas_([AB])(\d+) } $line -> letter number]} {
+                dict lappend terms $letter "@m.xxpcas_[string tolower $letter]$number.msky130_fd_pr__pfet_01v8\[id\]"
+            }
+        }
+        if {[llength [dict get $terms A]] == 0 || [llength [dict get $terms B]] == 0} {
+            error "core_deck: no finger of the PMOS cascodes"
+        }
+        set start {}
+        foreach {net node} {X x Y x A a AA a T t CN c CP c} {
+            lappend start "v($net)=[format %.4f [dict get $nodes $node]]"
+        }
+        lappend lines "Bcm VG 0 V = [format %.6g $vg] + 1000*((v(outp) + v(outn))/2 - $out)" \
+            ".nodeset [join $start] v(OUTP)=$out v(OUTN)=$out v(VG)=[format %.4f $vg]" \
+            .control {set num_threads=1}
+        for {set step 0} {$step < 16} {incr step} {
+            set tail [expr {[dict get $design fixed_ua] + $step * [dict get $design unit_ua]}]
+            lappend lines "alter itail dc = [format %.6g $tail]u" op \
+                "let id7 = 1e6*abs([join [dict get $terms A] +])" \
+                "let id8 = 1e6*abs([join [dict get $terms B] +])" \
+                "echo output_current code $step id7_ua \$&id7 id8_ua \$&id8"
+        }
+        lappend lines .endc .end
+    } elseif {$kind eq "gm"} {
         lappend lines "Vg VG 0 [format %.6g $vg]" "Voutp OUTP 0 $out" "Voutn OUTN 0 $out" \
             .control {set num_threads=1} {ac lin 1 100k 100k} \
             {let gm_us = 1e6*real(i(voutp) - i(voutn))} {print gm_us} .endc .end
@@ -1022,6 +1054,30 @@ proc ::size::core_deck {design corner code kind} {
             {let crossover_mhz = crossover_hz/1e6} {print crossover_mhz} .endc .end
     }
     return [join $lines \n]\n
+}
+
+# Runs a deck with ngspice in the work folder and returns its output. A failed run or an error
+# line is an error.
+proc ::size::simulate_text {work name text} {
+    if {[auto_execok ngspice] eq ""} {
+        error "simulate: ngspice is not on PATH"
+    }
+    file mkdir $work
+    set path [file join $work $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set old [pwd]
+    cd $work
+    set code [catch {exec ngspice -b $path 2>@1} output]
+    cd $old
+    if {$code} {
+        error "simulate $name: ngspice failed (see $path)"
+    }
+    if {[regexp -nocase -line {^.*\m(error|failed)\M.*$} $output line]} {
+        error "simulate $name: $line"
+    }
+    return $output
 }
 
 # Runs a deck with ngspice in the work folder and returns its "name = number" figures. A
@@ -1075,6 +1131,54 @@ proc ::size::gm_ratio {design codes work} {
         }
     }
     return $rho
+}
+
+# OUTPUT CURRENT
+# The lesser of I_D7 and I_D8 (uA) at every code, from operating points of the sized core at one
+# corner, as a list from code 0.
+proc ::size::output_currents {design corner work} {
+    set output [simulate_text $work id8_$corner [core_deck $design $corner 8 id8]]
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![regexp -line "^output_current code $code id7_ua (\\S+) id8_ua (\\S+)\\s*\$" $output -> id7 id8]} {
+            error "output_currents: no current at code $code at $corner"
+        }
+        if {![string is double -strict $id7] || ![string is double -strict $id8] || min($id7, $id8) <= 0} {
+            error "output_currents: '$id7' and '$id8' at code $code at $corner are no currents"
+        }
+        lappend currents [expr {min($id7, $id8)}]
+    }
+    return $currents
+}
+
+# The least code whose output current slews CL and the output's own capacitance at the target
+# plus the margin, from a list of currents (uA) from code 0; -1 when no code does.
+proc ::size::slew_floor {currents load_f} {
+    variable targets
+    set need [expr {[dict get $targets slew_vus] * (1 + [dict get $targets slew_margin])}]
+    set code 0
+    foreach current $currents {
+        if {$current * 1e-6 / $load_f / 1e6 >= $need} {
+            return $code
+        }
+        incr code
+    }
+    return -1
+}
+
+# Every corner's output currents, the share of I_D11 / 2 at the chosen code and the floor code.
+proc ::size::output_floors {design result work} {
+    variable targets
+    set out [dict create]
+    dict for {corner entry} $result {
+        set currents [output_currents $design $corner $work]
+        set code [dict get $entry code]
+        set load [expr {[dict get $targets cl_pf] * 1e-12 + [dict get $entry small cout_f]}]
+        dict set out $corner [dict create currents $currents \
+            share [expr {[lindex $currents $code] / ([dict get $entry point i11_ua] / 2.0)}] \
+            floor_code [slew_floor $currents $load]]
+    }
+    return $out
 }
 
 # INPUT COMMON MODE
@@ -1190,8 +1294,7 @@ proc ::size::sizes_text {design plan rho result} {
     lassign [cmfb_devices $design] cmfb_list cmfb_current
     lappend devices {*}$cmfb_list
 
-    set floor [floor_ua [load_of $result]]
-    set floor_code [expr {max(0, int(ceil(($floor - $fixed_ua) / $unit_ua - 1e-9)))}]
+    variable floors
     set codes [dict map {corner entry} $result {dict get $entry code}]
     set predicted [dict map {corner entry} $result {
         dict create code [dict get $entry code] i11_ua [dict get $entry point i11_ua] \
@@ -1203,6 +1306,9 @@ proc ::size::sizes_text {design plan rho result} {
             pm_deg [format %.2f [dict get $entry small pm_deg]] \
             cout_ff [format %.1f [expr {1e15 * [dict get $entry small cout_f]}]] \
             cin_ff [format %.1f [expr {1e15 * [dict get $entry small cin_f]}]] \
+            id8_ua [format %.2f [lindex [dict get $floors $corner currents] [dict get $entry code]]] \
+            sr_pos_vus [format %.2f [expr {[lindex [dict get $floors $corner currents] [dict get $entry code]] * 1e-12 / \
+                ([dict get $targets cl_pf] * 1e-12 + [dict get $entry small cout_f])}]] \
             nodes [dict map {n v} [dict get $entry point nodes] {format %.4f $v}]
     }]
     set p [dict get $result tt point]
@@ -1217,7 +1323,7 @@ proc ::size::sizes_text {design plan rho result} {
             gds_us [format %.5f [expr {1e6 * [dict get $d gds]}]] vdsat [format %.4f [dict get $d vdsat]]]
     }
     set plan_out [dict create ibias_ua $ibias_ua finger_ua $finger_ua fixed_fingers $n_f unit_fingers $n_u \
-        fixed_ua $fixed_ua unit_ua $unit_ua floor_ua [format %.2f $floor] floor_code $floor_code \
+        fixed_ua $fixed_ua unit_ua $unit_ua floor_codes $::size::floor_codes \
         target_mhz [format %.2f [gbw_target]] vcm_out [dict get $targets vcm_out] \
         vcm_in [stated_range $result] cmfb_allowance_ua [dict get $targets cmfb_ua] \
         cmfb_ua [format %.2f $cmfb_current] \
@@ -1271,15 +1377,22 @@ proc ::size::main {argv} {
         set rho [gm_ratio [dict get $best design] $codes $work]
         dict with best {}
         set result [evaluate $design $rho [dict get $plan codes] [dict get $targets vcm_in_low]]
+
+        # Every corner's floor code from the simulated I_D8, which the codes must reach
+        set floors [output_floors $design $result $work]
+        set ::size::floors $floors
+        set ::size::floor_codes [dict map {corner entry} $floors {dict get $entry floor_code}]
+        set result [evaluate $design $rho [dict get $plan codes] [dict get $targets vcm_in_low]]
         set checks [checks $design $result]
+        lappend checks [check corners_without_floor [llength [lmap c [dict values $::size::floor_codes] \
+            {expr {$c < 0 ? 1 : [continue]}}]] 0 max]
         if {[llength [failed $checks]] == 0} break
     }
     puts "choice: $choice"
     puts [report $design $plan $rho $result]
     puts "input common mode: [join [stated_range $result] { to }] V"
-    set floor [floor_ua [load_of $result]]
-    puts [format "tail floor: %.2f uA, code %d" $floor \
-        [expr {max(0, int(ceil(($floor - [dict get $design fixed_ua]) / [dict get $design unit_ua] - 1e-9)))}]]
+    puts "floor codes from the simulated I_D8: $::size::floor_codes"
+    puts "I_D8 / (I_D11 / 2) at the codes where it was simulated: [dict map {corner entry} $::size::floors {format %.4f [dict get $entry share]}]"
     foreach c $checks {
         puts [format "%-24s %10.3f %-3s %8.3f %s" [lindex $c 0] [lindex $c 1] [lindex $c 3] [lindex $c 2] \
             [expr {[lindex $c 4] ? "met" : "NOT MET"}]]

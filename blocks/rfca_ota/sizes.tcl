@@ -42,13 +42,13 @@ set sizes {
     MWN {device nfet_01v8 W 1 L 0.15 fingers 1 finger_W 1 role {trim switch, bit gate to IBIAS while TRIMi is high; one a bit}}
     MWP {device pfet_01v8 W 1 L 0.15 fingers 1 finger_W 1 role {trim switch, bit gate to VDD while TRIMi is low; one a bit}}
 }
-set plan {ibias_ua 10 finger_ua 1.25 fixed_fingers 38 unit_fingers 7 fixed_ua 47.5 unit_ua 8.75 floor_ua 90.30 floor_code 5 target_mhz 55.00 vcm_out 0.9 vcm_in {0.00 0.35} cmfb_allowance_ua 30 cmfb_ua 27.57 idd_mid_ua 280.0 codes {tt 8 ss_125 13 ff_m40 5 sf 8 fs 8} rho {tt 0.8975 ss_125 0.8824 ff_m40 0.8975 sf 0.8975 fs 0.8975}}
+set plan {ibias_ua 10 finger_ua 1.25 fixed_fingers 38 unit_fingers 7 fixed_ua 47.5 unit_ua 8.75 floor_codes {tt 6 ss_125 6 ff_m40 7 sf 6 fs 6} target_mhz 55.00 vcm_out 0.9 vcm_in {0.00 0.35} cmfb_allowance_ua 30 cmfb_ua 27.57 idd_mid_ua 280.0 codes {tt 8 ss_125 13 ff_m40 7 sf 8 fs 8} rho {tt 0.8975 ss_125 0.8824 ff_m40 0.8975 sf 0.8975 fs 0.8975}}
 set predicted {
-    tt {code 8 i11_ua 117.5 gbw_mhz 56.28 gbw_eq12_mhz 60.17 gbw_open_mhz 57.24 gain_db 74.12 gain_code15_db 70.57 pm_deg 70.01 cout_ff 106.8 cin_ff 40.4 nodes {t 1.3040 x 0.3471 a 0.6960 c 1.4832 vcn 1.1328 vcp 0.3333}}
-    ss_125 {code 13 i11_ua 161.25 gbw_mhz 56.50 gbw_eq12_mhz 60.04 gbw_open_mhz 57.45 gain_db 67.76 gain_code15_db 66.79 pm_deg 70.76 cout_ff 110.3 cin_ff 39.7 nodes {t 1.2326 x 0.4208 a 0.6983 c 1.4501 vcn 1.2235 vcp 0.4058}}
-    ff_m40 {code 5 i11_ua 91.25 gbw_mhz 55.93 gbw_eq12_mhz 60.07 gbw_open_mhz 56.89 gain_db 77.21 gain_code15_db 73.81 pm_deg 69.52 cout_ff 103.4 cin_ff 41.2 nodes {t 1.3524 x 0.2911 a 0.6973 c 1.5138 vcn 1.0661 vcp 0.2955}}
-    sf {code 8 i11_ua 117.5 gbw_mhz 56.27 gbw_eq12_mhz 60.13 gbw_open_mhz 57.23 gain_db 74.15 gain_code15_db 70.60 pm_deg 70.21 cout_ff 107.3 cin_ff 40.4 nodes {t 1.3545 x 0.3475 a 0.6671 c 1.4878 vcn 1.1031 vcp 0.2921}}
-    fs {code 8 i11_ua 117.5 gbw_mhz 56.26 gbw_eq12_mhz 60.18 gbw_open_mhz 57.22 gain_db 74.11 gain_code15_db 70.52 pm_deg 69.82 cout_ff 106.0 cin_ff 40.5 nodes {t 1.2538 x 0.3476 a 0.7251 c 1.4776 vcn 1.1636 vcp 0.3737}}
+    tt {code 8 i11_ua 117.5 gbw_mhz 56.28 gbw_eq12_mhz 60.17 gbw_open_mhz 57.24 gain_db 74.12 gain_code15_db 70.57 pm_deg 70.01 cout_ff 106.8 cin_ff 40.4 id8_ua 53.74 sr_pos_vus 25.51 nodes {t 1.3040 x 0.3471 a 0.6960 c 1.4832 vcn 1.1328 vcp 0.3333}}
+    ss_125 {code 13 i11_ua 161.25 gbw_mhz 56.50 gbw_eq12_mhz 60.04 gbw_open_mhz 57.45 gain_db 67.76 gain_code15_db 66.79 pm_deg 70.76 cout_ff 110.3 cin_ff 39.7 id8_ua 74.89 sr_pos_vus 35.49 nodes {t 1.2326 x 0.4208 a 0.6983 c 1.4501 vcn 1.2235 vcp 0.4058}}
+    ff_m40 {code 7 i11_ua 108.75 gbw_mhz 62.28 gbw_eq12_mhz 66.79 gbw_open_mhz 63.37 gain_db 76.54 gain_code15_db 73.81 pm_deg 69.75 cout_ff 103.4 cin_ff 41.5 id8_ua 47.82 sr_pos_vus 22.73 nodes {t 1.3696 x 0.2830 a 0.7072 c 1.5213 vcn 1.0661 vcp 0.2955}}
+    sf {code 8 i11_ua 117.5 gbw_mhz 56.27 gbw_eq12_mhz 60.13 gbw_open_mhz 57.23 gain_db 74.15 gain_code15_db 70.60 pm_deg 70.21 cout_ff 107.3 cin_ff 40.4 id8_ua 54.17 sr_pos_vus 25.71 nodes {t 1.3545 x 0.3475 a 0.6671 c 1.4878 vcn 1.1031 vcp 0.2921}}
+    fs {code 8 i11_ua 117.5 gbw_mhz 56.26 gbw_eq12_mhz 60.18 gbw_open_mhz 57.22 gain_db 74.11 gain_code15_db 70.52 pm_deg 69.82 cout_ff 106.0 cin_ff 40.5 id8_ua 53.25 sr_pos_vus 25.28 nodes {t 1.2538 x 0.3476 a 0.7251 c 1.4776 vcn 1.1636 vcp 0.3737}}
 }
 set operating {
     M1 {vgs 1.2040 vds 0.9569 vsb 0.0000 id_ua 29.3750 gm_us 228.022 gds_us 2.44209 vdsat 0.2300}

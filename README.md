@@ -249,27 +249,31 @@ out of it. All of these are committed, and neither `make tables`, `make sizes` n
 schematic` runs in CI; `make ota` builds the netlist in CI. The sizing counts the junction of the
 group cells' drawn diffusion and a wiring allowance of 45, 50 and 60 fF at the diode node, the
 folding node and each output. The run of `make sizes` on 2026-12-25 with them gives a tail of
-47.5 uA plus 8.75 uA a trim code, codes 5 (ff/-40 C) to 13 (ss/125 C), a predicted GBW of 55.9
-to 56.5 MHz and 280 uA at code 8, of which the CMFB draws 27.57 uA.
+47.5 uA plus 8.75 uA a trim code, codes 7 (ff/-40 C, where the floor from the simulated output
+current lifts it) to 13 (ss/125 C), a predicted GBW of 56.3 to 62.3 MHz and 280 uA at code 8, of
+which the CMFB draws 27.57 uA.
 
 The OTA has no layout yet, so `signoff/rfca_ota.toml` holds its rows to the schematic. Its benches
-are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback) and `cmfb`
+are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback), `cmfb`
 (the common-mode loop broken at the CMFB's control node by `benches/cmfb/cmfb.tcl` on a copy of
-the netlist), both at both ends of the input common-mode range, 0 V and 0.35 V. The loop bench's
-deck sweeps the 16 trim codes in one ngspice session, and `blocks/rfca_ota/calibrate.tcl`, which
-signoff runs as the bench, picks the least code from the floor code 5 up whose GBW reaches
-55 MHz (the row's 50 MHz and a 10 % guard), checks that GBW rises strictly with the code, and
-prints the loop's figures at that code, the current at code 8 and the spread against tt. The
-CMFB bench finds the same code by a binary search.
+the netlist) and `slew` (a 1 V differential step and back with 1 ns edges, measured by
+`benches/slew/slew.tcl`), all at both ends of the input common-mode range, 0 V and 0.35 V. The
+loop bench's deck sweeps the 16 trim codes in one ngspice session, and
+`blocks/rfca_ota/calibrate.tcl`, which signoff runs as the bench, picks the least code from its
+corner's floor code up whose GBW reaches 55 MHz (the row's 50 MHz and a 10 % guard), checks that
+GBW rises strictly with the code, and prints the loop's figures at that code, the current at
+code 8 and the spread against tt. The floor codes come from the simulated output current
+(`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
+binary search.
 
-In `signoff run signoff/rfca_ota.toml` of 2026-12-25 after the drawn-diffusion resizing (by
-`make signoff`) the calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-25 with the slew bench and the floor codes (by
+`make signoff-rfca_ota`) the calibration picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
 | tt | 7 | 56.93 MHz | 0 % | 76.40 dB | 70.72 deg | 263.5 uA |
 | ss_125 | 11 | 55.85 MHz | 1.89 % | 68.15 dB | 71.25 deg | 269.6 uA |
-| ff_m40 | 5 | 59.06 MHz | 3.74 % | 79.02 dB | 70.04 deg | 257.7 uA |
+| ff_m40 | 7 | 64.85 MHz | 13.91 % | 78.01 dB | 70.40 deg | 257.7 uA |
 | sf | 7 | 56.83 MHz | 0.17 % | 76.52 dB | 70.91 deg | 263.9 uA |
 | fs | 7 | 56.70 MHz | 0.41 % | 76.01 dB | 70.54 deg | 262.7 uA |
 
@@ -277,12 +281,12 @@ GBW rose strictly with the code at every corner, in every one of 30 mismatch sam
 at both input ends; GBW by code at each corner is in `doc/rfca_ota.rst`. Over the samples, each
 at its own code (7 in 25 samples, 6 in four, 8 in one), the least gain was 75.98 dB, the least
 GBW 55.07 MHz and the least phase margin 70.47 degrees; the CMFB's least phase margin was
-75.98 degrees (ff_m40), all in the same run. The schematic meets every row that these benches
-judge. In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
+75.68 degrees (ff_m40), and the least slew rate of the slower edge 29.02 V/us (fs), all in the
+same run. The schematic meets every binding row that these benches judge; the stretch row
+`cm_excursion` is missed (136.8 to 197.4 mV against 100 mV). In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
 planted fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic)
-failed `gbw_monotonic` at every corner. The rows after extraction and the slew row stand in
-`signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
-`tests/size.test`, `tests/loop.test`, `tests/calibrate.test` and `tests/cmfb.test` hold the
+failed `gbw_monotonic` at every corner. The rows after extraction stand in `signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
+`tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test` and `tests/slew.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
 `tests/convergence.test` runs the loop bench at a crossing of the specification's ranges that
 once voided it.
