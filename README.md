@@ -42,8 +42,10 @@ faults' reruns and the simulations of the Tcl tests. Each OTA loop run sweeps th
 at both input ends, and away from tt searches the typical code in up to four more runs; each
 CMFB run searches its code first. `make test` took 624 s on this machine (eight cores), and
 `.ci/run` on a clean clone of commit fe59fc8 held to two cores took 1276 s in all, of which the
-OTA's spec check took 718 s and its faults 179 s; CI must end within 60 minutes on two cores
-(finding R4).
+OTA's spec check took 718 s and its faults 179 s. With the slew bench (five more runs of about
+50 s, each with its own code search), `.ci/run` on a clean clone of commit 5753e54 held to two
+cores took 922 s in all, of which the OTA's spec check took 460 s and its faults 83 s. CI must
+end within 60 minutes on two cores (finding R4).
 
 A build writes every view of a cell into `build/KIT/`: `CELL.mag`, `CELL.gds`, `CELL.spice`,
 `CELL.sym`, and `CELL_abut.mag`, `.gds` and `.spice` for the abutted array. Layouts stay in
