@@ -64,8 +64,9 @@ First review
        ``calibrate-search-agrees``, ``calibrate-run-typical``, ``cmfb-bench-code``). In signoff's run
        of ``rfca_ota`` by ``make test`` on 2026-12-25 a loop run took 28.7 s to 70.5 s and a CMFB
        run 17.4 s to 26.9 s, eight at a time, 40 runs in all; ``make test`` took 624 s.
-       The README records the count of runs and the time of ``make test``. The slew bench and
-       the others are not built yet (pending ``delta:benches``).
+       The README records the count of runs and the time of ``make test``. The slew bench finds
+       its code by the same search; ``.ci/run`` with it took 922 s on two cores (commit 5753e54).
+       The range, match and noise benches are not built yet (pending ``delta:benches``).
    * - R5
      - high
      - Benches written as CACE templates hold ``CACE{...}`` variables that signoff's ngspice runs
@@ -74,8 +75,9 @@ First review
        script derives the CACE templates.
      - The pair bench is built this way: ``make benches`` netlists ``pair_tb.sch`` into the plain
        deck that signoff ``spec`` runs, and test ``pair-deck-regenerated`` holds the committed
-       deck to a fresh netlist. The OTA's ``loop`` and ``cmfb`` benches are built the same way;
-       the ``cmfb`` bench runs its deck from ``benches/cmfb/cmfb.tcl`` on a copy of the netlist.
+       deck to a fresh netlist. The OTA's ``loop``, ``cmfb`` and ``slew`` benches are built the
+       same way; the ``cmfb`` bench runs its deck from ``benches/cmfb/cmfb.tcl`` on a copy of the
+       netlist, and the ``slew`` bench from ``benches/slew/slew.tcl``.
        The other OTA benches and the CACE templates are not built yet (pending
        ``delta:benches``, ``delta:cace``).
    * - R6

@@ -250,12 +250,12 @@ M9, M10 and MD; the unity-gain frequency is held near 4 MHz, about a sixth of th
 Benches
 -------
 
-Both benches are xschem testbenches netlisted to plain decks (``make benches``), run by signoff
+The three benches are xschem testbenches netlisted to plain decks (``make benches``), run by signoff
 on the schematic netlist at the five corners and, for the loop bench, over 30 mismatch samples at
 tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
 difference to the inputs around their own common mode, so the input common mode is set apart from
 the outputs'. Each bench runs at both ends of the stated input range, 0 V and 0.35 V, and prints
-the worse figure of the two (finding S2). Both run at the trim code that the calibration picks at
+the worse figure of the two (finding S2). All run at the trim code that the calibration picks at
 the same corner and sample.
 
 * ``loop`` breaks both feedback paths with Tian's probe, balanced: a voltage injection and a
@@ -268,10 +268,13 @@ the same corner and sample.
 * ``cmfb`` (``benches/cmfb/cmfb.tcl``) copies the netlist with the gates of M9 and M10 moved from
   CMC to a net of their own, CMG, and breaks the common-mode loop between CMC and CMG with Tian's
   probe. It prints ``trim_code``, ``dc_gain_db``, ``ugf_mhz`` and ``pm_deg``.
+* ``slew`` (``benches/slew/slew.tcl``) steps the differential output by 1 V and back and measures
+  each edge from the written waveforms (section Slew below).
 
-Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``). In the run below, with eight runs
-at a time on this machine, a loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40
-runs in all.
+Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``, ``slew_wall_s``). In the run by
+``make test`` of 2026-12-25 before the slew bench, with eight runs at a time on this machine, a
+loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40 runs in all. In the run with
+the slew bench, six at a time, a slew run took 47 to 54 s.
 
 Calibration
 -----------
