@@ -274,7 +274,7 @@ the same corner and sample.
 Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``, ``slew_wall_s``). In the run by
 ``make test`` of 2026-12-25 before the slew bench, with eight runs at a time on this machine, a
 loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40 runs in all. In the run with
-the slew bench, six at a time, a slew run took 47 to 54 s.
+the slew bench, held to six cores, a slew run took 47 to 54 s.
 
 Calibration
 -----------
