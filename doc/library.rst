@@ -14,11 +14,12 @@ Dict
 ============ ==================================================================================
 key          meaning
 ============ ==================================================================================
-primitive    ``pair`` (a pair or a quad), ``mirror``, ``array``, ``cascode`` or ``ring``; the
-             MiM array will add its own name
+primitive    ``pair`` (a pair or a quad), ``mirror``, ``array``, ``cascode``, ``bank`` or
+             ``ring``; the MiM array will add its own name
 kit          ``sky130A`` or ``ihp-sg13g2``
 device       ``nfet_01v8`` or ``pfet_01v8`` on sky130A, ``sg13_lv_nmos`` or ``sg13_lv_pmos`` on
-             ihp-sg13g2 (``cap_mim_m3_1`` and ``cap_cmim`` are the kits' third devices)
+             ihp-sg13g2 (``cap_mim_m3_1`` and ``cap_cmim`` are the kits' third devices); a
+             bank also takes ``pfet_01v8_lvt`` on sky130A
 W            total width of one device in um, as in the kit's schematic symbols
 L            channel length in um
 fingers      fingers of one device; the finger width W / fingers must lie on the 5 nm grid
@@ -30,6 +31,8 @@ ring         ``ptap`` for NMOS, ``ntap`` for PMOS, or ``none`` (tap bars above a
 ratio        mirror only: output fingers over input fingers, a whole number of 1 or more
 form         mirror only: ``plain`` or ``cascoded``
 bits         array only: bits of the binary-weighted array, 1 to 6
+devices      bank only: a dict from each letter of the pattern to ``{gate NET source NET drain
+             NET}``
 ============ ==================================================================================
 
 Every row of the pattern is repeated until each device has its fingers, so ``ABBA`` with 4
@@ -65,6 +68,44 @@ have their sources and drains apart, as the cascodes of a differential branch do
 diffusion breaks wherever the pattern changes device and the pattern has no parity rule. Its
 ports are ``DA DB SA SB G B``.
 
+A bank takes the pair's keys plus ``devices``, which names every letter of the pattern by its
+gate, source and drain nets. It holds any number of devices of one type and size, so W, L and
+fingers describe each of them, and every device must have the same finger count. We use it for
+bias generators and current sources whose devices share a few nets in no fixed way, such as a
+diode ``A`` (gate and drain ``G``) with the sinks ``B`` and ``C`` on the same gate:
+
+.. code-block:: tcl
+
+    devices {
+        A {gate G source S drain G}
+        B {gate G source S drain DB}
+        C {gate G source S drain DC}
+    }
+
+Each device must have exactly the keys gate, source and drain, every letter of the pattern must
+have a device and every device a letter in the pattern. A net is a SPICE name (a letter, then
+letters, digits or ``_``). ``B`` is refused in any case, because it is the body, and so are two
+names that differ only in case and two devices on the same three nets. The ports are the gate
+nets in letter order, then each device's source and drain in letter order, every net once, then
+``B`` (``G S DB DC B`` above). The rows are drawn as in the cascode pair. Each finger turns to
+share a strip with its left neighbour where it can, the diffusion breaks wherever two neighbours
+share no net, and the pattern has no parity rule. All letters form one matched group.
+
+The kit table lists, apart from the devices of every primitive, a ``bank_devices`` dict of
+devices that only a bank takes. On sky130A it holds ``pfet_01v8_lvt`` (minimum L 0.35 um,
+minimum finger width 0.42 um, body ``ntap``), which the followers of the OTA's CMFB use, and on
+ihp-sg13g2 it is empty. The other primitives refuse these devices with the key ``device``. An
+lvt device is drawn with the same rows, but its gates and dummies are painted on Magic's
+``pfetlvt``, which the entry's ``gate`` key names and which adds the LVTN implant, and Magic
+extracts it as ``sky130_fd_pr__pfet_01v8_lvt``.
+
+The catalogue holds ``nmos_bank_bias`` (the diode and two sinks above, ``CCBBAAAABBCC``) and
+``pmos_bank_tail`` (a diode and three sources on one gate, ``AABBCCDD/DDCCBBAA``) in both kits,
+and ``pmos_bank_lvt`` on sky130A: three lvt devices on the gates ``GA`` to ``GC`` with their own
+sources and a common drain ``D``, in ``ABCCBA``, which breaks after the first and before the last
+finger. All of them and their arrays pass drc, lvs and pex (``signoff run --only drc,lvs,pex`` of
+``build/bank/bank_sky130.toml`` and ``build/bank/bank_sg13g2.toml`` on 2026-12-25).
+
 A standalone guard ring takes the keys ``primitive ring kit ring width height``: a ``ptap`` or
 ``ntap`` band around an empty box of the given inner size, at least three contacts long on
 each side. Its only port is ``B``. Each error names the key, the value and the rule, and the build exits 1.
@@ -88,6 +129,7 @@ mirror, cascoded      ``A`` and ``B`` with drains ``XA`` and ``XB``; cascodes ``
 array                 bit ``0`` to ``5``: gate ``G0`` to ``G5``, source ``S``, drain ``D``
 cascode               ``A``: gate ``G``, source ``SA``, drain ``DA``; ``B``: gate ``G``,
                       source ``SB``, drain ``DB``
+bank                  every letter of the pattern, with the nets that ``devices`` gives it
 ===================== ========================================================================
 
 Fingers share one diffusion, and each finger turns so that the strip it shares with its left
@@ -168,8 +210,11 @@ A net whose lines the rows do not join themselves gets a met2 bus beside the row
 one row every net, and in one row a net with both a strap and a track, such as ``IN`` of a plain
 mirror. Nets with lines above a row get a bus on the left, nets with lines below it a bus on the
 right, and ``S`` both. The buses sit over the dummy fingers and, where there are many, beyond
-the row ends, and the ring moves out to keep its clearance from the track ends. Rows are spaced
-so that facing risers of neighbouring rows keep the met2 spacing. Inner nets such as ``XA`` and
+the row ends, and the ring moves out to keep its clearance from the track ends. A bus that
+joins a gate strap to the track next to it is lengthened about its middle to the high layer's
+minimum area (0.144 um2 on ihp-sg13g2, M3.d). A side of a row whose only line is a gate strap,
+as a bank can have, keeps the ring's clearance from its local pads, which reach past the strap.
+Rows are spaced so that facing risers of neighbouring rows keep the met2 spacing. Inner nets such as ``XA`` and
 ``XB`` are labelled on their tracks but are no ports, so that an extraction names them.
 
 A ring is a closed tap band with contacts on li and met1 along every side, labelled ``B``. The
@@ -177,7 +222,7 @@ cell's abutment box lies on the ring's outer edge, and an ``ntap`` ring sits in 
 covers the whole cell. The contacts sit half a cut spacing in from both edges of the band, so two
 rings abutted side by side keep the licon and mcon spacing. Every port is labelled on met1 in the
 cell, in the order of the ports (``DA DB GA GB S B`` for a pair, ``IN OUT S B`` or ``IN OUT VC S
-B`` for a mirror).
+B`` for a mirror, the bank's nets as above).
 
 With ring ``none`` the cell has no ring, but its body is still tied inside the cell, so that it
 passes LVS and latch-up rules on its own: a tap bar of the body's kind runs above and below the
@@ -221,10 +266,12 @@ Symbols
 -------
 
 The xschem symbol is a primitive symbol with the format ``@name @pinlist @symname``, so xschem
-writes a call to the cell's subcircuit and never an empty subcircuit of its own. Gates, ``IN``
-and ``VC`` are on the left, drains and ``OUT`` on the right, ``S`` on top and ``B`` at the
-bottom, and the pins follow the port order. A test netlists a schematic of every symbol and compares each call with the ``.subckt``
-line.
+writes a call to the cell's subcircuit and never an empty subcircuit of its own. Pins are placed
+by name: gates (``G`` and names that begin with it), ``IN`` and ``VC`` on the left, ``S`` on top,
+``B`` at the bottom and every other net, drains and ``OUT`` among them, on the right. The pins
+follow the port order. The catalogue banks name their gate nets ``G`` or ``GA`` to ``GC`` so that
+the gates sit on the left. A test netlists a schematic of every symbol and compares each call
+with the ``.subckt`` line.
 
 Own checks
 ----------
@@ -256,13 +303,15 @@ which must be at least the stated inner size, and by the contacts on each side o
 
 An extracted device is told by its gate and its two diffusion nets, which name its letter in the
 dict, so the two devices of a mirror, which share their gate, are told apart by their drains. The
-matched groups are all devices of a pair, quad or array, and in a mirror the input and output (``A`` and
-``B``) and, in the cascoded form, the two cascodes (``C`` and ``D``). A message names a device by
-its gate net, or by its drain where other devices share the gate.
+matched groups are all devices of a pair, quad, array or bank, and in a mirror the input and
+output (``A`` and ``B``) and, in the cascoded form, the two cascodes (``C`` and ``D``). A message
+names a device by its gate net, or by its drain where other devices share the gate.
 
 The centroid test applies where the dict's rows put the devices of every group on one centroid,
 breaks counted as finger slots (``ABBA``, ``AABBBBAA``, ``ABBA/BAAB``, the quad, ``BBBAABBB``).
-A cascode pair is one group of ``A`` and ``B``.
+A cascode pair is one group of ``A`` and ``B``, and a bank one group of all its letters, so the
+test judges a bank whose pattern puts every device on one centroid (``CCBBAAAABBCC``, or
+``ABCCBA`` where the breaks fall symmetrically) and prints n/a for any other.
 For any other pattern, such as ``AB``, it prints that the pattern states no common centroid and
 judges nothing.
 
@@ -278,7 +327,9 @@ Kit tables
 ``tcl/delta/kits/KIT.tcl`` holds every layer name and rule value of a kit. Each rule is one
 ``rule`` line with its value and its name in the kit's rule deck, so that a validation error can
 name the rule it applies. No other file holds a kit number, and no primitive tests a kit's
-name. The routing is written for a stack of five roles, which each kit maps to its own layers:
+name. A device entry may name its gate layer with a ``gate`` key, a role of the table's
+``layers``, and without it the gates are drawn on ``nfet`` or ``pfet`` by the device's polarity.
+The routing is written for a stack of five roles, which each kit maps to its own layers:
 
 ======== =============== ================
 role     sky130A         ihp-sg13g2

@@ -129,6 +129,52 @@ foreach path [lsort [glob [file join $root catalogue * *.tcl]]] {
         continue
     }
 
+    if {[dict get $spec primitive] eq "bank"} {
+        set devices [dict get $spec devices]
+        set nets {}
+        foreach letter [dict keys $devices] {
+            lappend nets [dict get $devices $letter gate]
+        }
+        foreach letter [dict keys $devices] {
+            lappend nets [dict get $devices $letter source] [dict get $devices $letter drain]
+        }
+        set want {}
+        foreach net $nets {
+            if {$net ni $want} {
+                lappend want $net
+            }
+        }
+        test emit-ports-$cell "$cell ports: gates, then sources and drains, in letter order, then B" -body {
+            set ports
+        } -result [concat $want B]
+
+        test emit-width-$cell "$cell each device adds up to W on its own gate, source and drain" -body {
+            set terminals [dict create]
+            set widths [dict create]
+            foreach line [split $text \n] {
+                if {[regexp {^X([A-Z])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+B\s+\S+\s+w=([0-9.]+)u?\s} $line -> letter drain gate source w]} {
+                    dict lappend terminals $letter [list $gate {*}[lsort [list $drain $source]]]
+                    dict set widths $letter [expr {([dict exists $widths $letter] ? [dict get $widths $letter] : 0) + $w}]
+                }
+            }
+            lmap letter [dict keys $devices] {
+                set nets [dict get $devices $letter]
+                set stated [list [dict get $nets gate] {*}[lsort [list [dict get $nets drain] [dict get $nets source]]]]
+                set found [lsort -unique [dict get $terminals $letter]]
+                expr {$found eq [list $stated] && abs([dict get $widths $letter] - [dict get $spec W]) < 1e-9 ? 1 : "$letter $found"}
+            }
+        } -result [lrepeat [dict size $devices] 1]
+
+        test emit-dummies-$cell "$cell one dummy instance a dummy finger, at both ends of every row" -body {
+            dict get $gates B count
+        } -result [expr {2 * [dict get $spec dummies] * [llength [dict get $spec rows]]}]
+
+        test emit-no-m-$cell "$cell no m= on any instance" -body {
+            regexp -nocase {\sm=} $text
+        } -result 0
+        continue
+    }
+
     set quad [string match *C* [dict get $spec pattern]]
     test emit-ports-$cell "$cell ports in the plan's order" -body {
         set ports
@@ -171,6 +217,35 @@ test emit-symbol-pins "symbol pins follow the port order" -body {
     set text [::delta::emit::symbol cell {DA DB GA GB S B}]
     regexp -all -inline {name=(\S+) dir=inout} $text
 } -result {{name=DA dir=inout} DA {name=DB dir=inout} DB {name=GA dir=inout} GA {name=GB dir=inout} GB {name=S dir=inout} S {name=B dir=inout} B}
+
+# CCBBAAAABBCC from a source strip: every finger prints drain, gate and source, and the diode A
+# has its drain on its gate G.
+test emit-bank-instances "the sky130A bias bank lists its ports and every finger, the diode on G" -body {
+    set path [file join $root catalogue sky130A nmos_bank_bias.tcl]
+    set text [::delta::emit::spice nmos_bank_bias [::delta::spec::validate [::delta::spec::read_file $path]] $path]
+    set lines [lmap line [split $text \n] {expr {[string match X* $line] ? [lrange $line 0 5] : [continue]}}]
+    list [lindex [regexp -inline -line {^\.subckt (.*)$} $text] 1] $lines
+} -result [list {nmos_bank_bias G S DB DC B} [lrange {
+    {XDUM1 S B B B sky130_fd_pr__nfet_01v8} {XC1 DC G S B sky130_fd_pr__nfet_01v8}
+    {XC2 DC G S B sky130_fd_pr__nfet_01v8} {XB1 DB G S B sky130_fd_pr__nfet_01v8}
+    {XB2 DB G S B sky130_fd_pr__nfet_01v8} {XA1 G G S B sky130_fd_pr__nfet_01v8}
+    {XA2 G G S B sky130_fd_pr__nfet_01v8} {XA3 G G S B sky130_fd_pr__nfet_01v8}
+    {XA4 G G S B sky130_fd_pr__nfet_01v8} {XB3 DB G S B sky130_fd_pr__nfet_01v8}
+    {XB4 DB G S B sky130_fd_pr__nfet_01v8} {XC3 DC G S B sky130_fd_pr__nfet_01v8}
+    {XC4 DC G S B sky130_fd_pr__nfet_01v8} {XDUM2 S B B B sky130_fd_pr__nfet_01v8}} 0 end]]
+
+test emit-bank-lvt-model "the lvt bank names sky130_fd_pr__pfet_01v8_lvt on every finger, dummies included" -body {
+    set path [file join $root catalogue sky130A pmos_bank_lvt.tcl]
+    set text [::delta::emit::spice pmos_bank_lvt [::delta::spec::validate [::delta::spec::read_file $path]] $path]
+    lsort -unique [lmap line [split $text \n] {expr {[string match X* $line] ? [lindex $line 5] : [continue]}}]
+} -result sky130_fd_pr__pfet_01v8_lvt
+
+test emit-symbol-sides "gates go left, S on top, B at the bottom, and every other net right" -body {
+    set text [::delta::emit::symbol cell {G NB S OB DC B}]
+    lmap {- x y name} [regexp -all -inline -line {^B 5 (\S+) (\S+) \S+ \S+ \{name=(\S+) } $text] {
+        list $name [expr {round($x + 2.5)}] [expr {round($y + 2.5)}]
+    }
+} -result {{G -60 -27} {NB 60 -27} {S 0 -60} {OB 60 -1} {DC 60 25} {B 0 60}}
 
 test emit-write-atomic "a failed write leaves no file" -body {
     set out [scratch emit-atomic]

@@ -63,6 +63,84 @@ test spec-pass-ring-none "a pair without a ring validates in both kits" -body {
     }
 } -result {none none}
 
+# BANKS
+# AB/BA: A's drain X is B's source, so each row runs S X OUT or OUT X S without a break; the
+# gates G and VC come first in the ports, then S, X and OUT as the letters give them.
+test spec-pass-bank-stack "a bank of two stacked devices validates with its rows, no break and its ports" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_stack.tcl]]]
+    list [lmap row [dict get $spec rows] {join $row ""}] [dict get $spec breaks] \
+        [::delta::bank::ports $spec] [dict get $spec groups] \
+        [dict get [::delta::row::nets [lindex [dict get $spec rows] 0] [dict get $spec devices] 1] strips]
+} -result {{AB BA} {} {G VC S X OUT B} {{A B}} {B S X OUT B}}
+
+# CBAABC from a drain: DC S DB, then DB meets A (S, G), a break; S G S DB, then DB meets C, a
+# second break. Starting from a source needs three.
+test spec-pass-bank-breaks "a bank breaks its diffusion wherever neighbours share no net" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_breaks.tcl]]]
+    list [lmap row [dict get $spec rows] {join $row ""}] [dict get $spec breaks] [::delta::bank::ports $spec]
+} -result {CBAABC {2 5} {G S DB DC B}}
+
+test spec-pass-bank-catalogue "the catalogue banks validate in both kits" -body {
+    lmap path [lsort [glob [file join $root catalogue * *_bank_*.tcl]]] {
+        set spec [::delta::spec::validate [::delta::spec::read_file $path]]
+        list [file rootname [file tail $path]] [dict get $spec breaks] [::delta::check::common_centroid $spec]
+    }
+} -result {{nmos_bank_bias {} 1} {pmos_bank_tail {} 1} {nmos_bank_bias {} 1} {pmos_bank_lvt {1 5} 1} {pmos_bank_tail {} 1}}
+
+test spec-pass-bank-lvt "pfet_01v8_lvt at its least L and width is a bank's device, drawn on pfetlvt" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_lvt_min.tcl]]]
+    set layers [lsort -unique [lmap shape [dict get [::delta::bank::layout $spec] shapes] {
+        expr {[string match *fet* [lindex $shape 0]] ? [lindex $shape 0] : [continue]}
+    }]]
+    list [dict get $spec device] [dict get $spec finger_W] $layers
+} -result {pfet_01v8_lvt 0.420 pfetlvt}
+
+test spec-pass-bank-ihp "a bank at the least finger and L of ihp-sg13g2 validates" -body {
+    dict get [::delta::spec::validate [::delta::spec::read_file [file join $cases ihp-sg13g2 bank_good_min.tcl]]] finger_W
+} -result 0.330
+
+test spec-bank-only "pfet_01v8_lvt is in no kit's device list of the other primitives" -body {
+    list [::delta::kit::bank_only sky130A pfet_01v8_lvt] [::delta::kit::bank_only sky130A pfet_01v8] \
+        [dict exists [::delta::kit::get sky130A] devices pfet_01v8_lvt] \
+        [dict size [dict get [::delta::kit::get ihp-sg13g2] bank_devices]]
+} -result {1 0 0 0}
+
+# Local rectangles that face each other across x or y and stand closer than the spacing, as
+# {gap rect rect}; rectangles that touch or meet only at a corner are left out.
+proc local_too_close {layout space} {
+    set rects [lmap shape [dict get $layout shapes] {expr {[lindex $shape 0] eq "local" ? [lrange $shape 1 end] : [continue]}}]
+    set close {}
+    foreach a $rects {
+        lassign $a ax0 ay0 ax1 ay1
+        foreach b $rects {
+            lassign $b bx0 by0 bx1 by1
+            if {$bx0 < $ax1 && $ax0 < $bx1 && $by0 >= $ay1 && $by0 - $ay1 > 0 && $by0 - $ay1 < $space} {
+                lappend close [list [expr {$by0 - $ay1}] $a $b]
+            }
+            if {$by0 < $ay1 && $ay0 < $by1 && $bx0 >= $ax1 && $bx0 - $ax1 > 0 && $bx0 - $ax1 < $space} {
+                lappend close [list [expr {$bx0 - $ax1}] $a $b]
+            }
+        }
+    }
+    return $close
+}
+
+# GB's strap is the only line below the row, and its pads reach past it towards the ring.
+test spec-bank-strap-side "a row side with only a gate strap keeps the local spacing to the ring" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_strap_side.tcl]]]
+    local_too_close [::delta::bank::layout $spec] [dict get [::delta::kit::rules sky130A] local_space]
+} -result {}
+
+# G's strap and its track are neighbours below the row, so its bus is short.
+test spec-bank-short-bus "a bus between a strap and the next track meets the high layer's area (M3.d)" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases ihp-sg13g2 bank_short_bus.tcl]]]
+    set least [dict get [::delta::kit::rules ihp-sg13g2] high_area]
+    lmap shape [dict get [::delta::bank::layout $spec] shapes] {
+        lassign $shape role x0 y0 x1 y1
+        expr {$role eq "high" && ($x1 - $x0) * ($y1 - $y0) < $least ? $shape : [continue]}
+    }
+} -result {}
+
 # THE SECOND KIT AND THE RING PRIMITIVE
 foreach case {good_min ring_good_min} {
     test spec-pass-ihp-$case "ihp-sg13g2 $case validates" -body {
@@ -105,6 +183,29 @@ set bad {
     sky130A    latchup_cascode_past {key W: value '54.01': the diffusion of a 27.005 um finger lies up to 14.915 um from a tap contact, past the latch-up distance 14.915 um of sky130A (LU.2, LU.3)}
     ihp-sg13g2 latchup_cascode_past {key W: value '73.83': the diffusion of a 36.915 um finger lies up to 20 um from a tap contact, past the latch-up distance 20 um of ihp-sg13g2 (LU.a)}
     sky130A    ring_with_device    {key device: value 'nfet_01v8': not a key of primitive ring}
+    sky130A    bank_letter_missing {key pattern: value 'ABCCBA': letter C has no entry in devices}
+    sky130A    bank_device_unused  {key devices: value 'C {gate G source S drain DC}': device C does not appear in the pattern ABBA}
+    sky130A    bank_device_no_drain {key devices: value 'A {gate G source S}': device A must have exactly the keys gate, source and drain}
+    sky130A    bank_device_extra_key {key devices: value 'B {gate G source S drain DB body S}': device B must have exactly the keys gate, source and drain}
+    sky130A    bank_net_digit      {key devices: value 'A {gate 1G source S drain 1G}': gate net '1G' of device A is no SPICE name}
+    sky130A    bank_net_dash       {key devices: value 'B {gate G source S drain D-B}': drain net 'D-B' of device B is no SPICE name}
+    sky130A    bank_net_body       {key devices: value 'A {gate G source B drain G}': source net 'B' of device A is the body B}
+    sky130A    bank_net_body_lower {key devices: value 'B {gate G source S drain b}': drain net 'b' of device B is the body B}
+    sky130A    bank_net_case       {key devices: value 'B {gate G source s drain DB}': source net 's' of device B differs from net 'S' only in case}
+    sky130A    bank_not_dict       {key devices: value 'A {gate G source S drain G} B': must be a dict of device letters}
+    sky130A    bank_device_twice   {key devices: value 'A {gate G source S drain G} B {gate G source S drain DB} A {gate G source S drain DC}': device A given twice}
+    sky130A    bank_letter_lower   {key devices: value 'b {gate G source S drain DC}': device b must be named by one capital letter}
+    sky130A    bank_same_nets      {key devices: value 'B {gate G source D drain S}': device B has the nets of device A}
+    sky130A    bank_unequal_counts {key pattern: value 'ABB': devices have unequal finger counts}
+    sky130A    bank_no_devices     {key devices: value '': missing; primitive bank needs it}
+    sky130A    bank_nokit_fet      {key device: value 'nokit_fet': not a device of kit sky130A}
+    sky130A    bank_narrow_finger  {key W: value '0.83': finger width W / fingers = 0.415 um is below the minimum 0.42 um of nfet_01v8}
+    sky130A    bank_lvt_short_L    {key L: value '0.345': below the minimum 0.35 um of pfet_01v8_lvt}
+    sky130A    bank_lvt_ptap       {key ring: value 'ptap': pfet_01v8_lvt sits in a body tapped by ntap}
+    sky130A    pair_lvt            {key device: value 'pfet_01v8_lvt': only a bank takes this device on sky130A, not primitive pair}
+    sky130A    pair_devices_key    {key devices: value 'A {gate GA source S drain DA} B {gate GB source S drain DB}': not a key of primitive pair}
+    ihp-sg13g2 bank_lvt            {key device: value 'pfet_01v8_lvt': not a device of kit ihp-sg13g2}
+    ihp-sg13g2 bank_narrow_finger  {key W: value '0.64': finger width W / fingers = 0.32 um is below 0.33 um}
 }
 # TAP STRIPS BETWEEN ROWS
 proc case_spec {kit case} {

@@ -21,11 +21,11 @@ proc ::delta::emit::spice {cell spec source} {
     return [join $lines \n]\n
 }
 
-# xschem symbol with the pins in port order: gates and inputs (IN, VC) left, drains and OUT
-# right, S on top, B at the bottom.
+# xschem symbol with the pins in port order: gates and inputs (IN, VC) left, S on top, B at the
+# bottom, and drains, OUT and every other net right.
 proc ::delta::emit::symbol {cell ports} {
     set left [lsearch -all -inline -regexp $ports {^(G.*|IN|VC)$}]
-    set right [lsearch -all -inline -regexp $ports {^(D.*|OUT|S[A-Z])$}]
+    set right [lsearch -all -inline -not -regexp $ports {^(G.*|IN|VC|S|B)$}]
     set step [expr {80 / (2 * max(1, [llength $left], [llength $right]))}]
     set places [dict create S {0 -60 t} B {0 60 b}]
     foreach {pins x side} [list $left -60 r $right 60 l] {

@@ -48,9 +48,14 @@ proc ::delta::fingers::plan {devices sequence} {
 
 # One row at y = 0 .. W with its pads, straps, risers and track rows. Returns the shapes and
 # the low-layer lines as {net side y0 y1}, whose x span is set by the caller.
-proc ::delta::fingers::unit {rules polarity row plan W L} {
+proc ::delta::fingers::unit {rules polarity row plan W L {gate ""}} {
     set strips [dict get $row strips]
     set shapes [::delta::row::draw $rules $polarity $row $W $L]
+    if {$gate ne ""} {
+        set shapes [lmap shape $shapes {
+            expr {[lindex $shape 0] eq "${polarity}fet" ? [lreplace $shape 0 0 $gate] : $shape}
+        }]
+    }
     set common [dict get $plan common]
     set above {}
     set below {}
@@ -124,12 +129,17 @@ proc ::delta::fingers::unit {rules polarity row plan W L} {
         }
         lappend placed [list $net $side $y0 $y1]
     }
+    # A side whose only line is a gate strap has its local pads reach past the strap, so the
+    # extent takes in the local shapes as well.
     set extent {}
     foreach {side pick end} {bottom min 2 top max 3} {
         set ys [lmap line $placed {expr {[lindex $line 1] eq $side ? [lindex $line $end] : [continue]}}]
         if {[llength $ys] == 0} {
             set ys [lmap shape $shapes {lindex $shape [expr {$end == 2 ? 2 : 4}]}]
         }
+        lappend ys {*}[lmap shape $shapes {
+            expr {[lindex $shape 0] eq "local" ? [lindex $shape [expr {$end == 2 ? 2 : 4}]] : [continue]}
+        }]
         lappend extent [tcl::mathfunc::$pick {*}$ys]
     }
     set diffusion [lmap shape $shapes {expr {[lindex $shape 0] eq "${polarity}diff" ? [lindex $shape 3] : [continue]}}]
@@ -224,6 +234,7 @@ proc ::delta::fingers::draw {spec ports taps} {
     set rules [::delta::kit::rules $kit]
     set device [::delta::kit::device $kit [dict get $spec device]]
     set polarity [dict get $device polarity]
+    set gate [expr {[dict exists $device gate] ? [dict get $device gate] : ""}]
     set W [::delta::grid::units [dict get $spec finger_W] W]
     set L [::delta::grid::units [dict get $spec L] L]
     set dummies [dict get $spec dummies]
@@ -236,7 +247,7 @@ proc ::delta::fingers::draw {spec ports taps} {
     foreach sequence [dict get $spec rows] row [rows $spec] {
         set plan [plan $devices $sequence]
         lappend plans $plan
-        lappend units [unit $rules $polarity $row $plan $W $L]
+        lappend units [unit $rules $polarity $row $plan $W $L $gate]
     }
     # Risers overhang their track's via, so rows keep the high spacing between facing risers.
     set overhang [expr {$high_via_enc_long - $via_border}]
@@ -270,7 +281,8 @@ proc ::delta::fingers::draw {spec ports taps} {
     # LINES AND BUSES
     lassign [::delta::route::span $rules $W $L $first $last] span_x0 span_x1
     lassign [buses $plans $lines] left right
-    set bus_pitch [expr {$via + 2 * $via_border + $high_space}]
+    set bus_width [expr {$via + 2 * $via_border}]
+    set bus_pitch [expr {$bus_width + $high_space}]
     set reach [expr {$via / 2 + $low_via_enc_long}]
     set centre_first [::delta::row::strip_centre $rules $W $L $first]
     set centre_last [::delta::row::strip_centre $rules $W $L $last]
@@ -296,14 +308,20 @@ proc ::delta::fingers::draw {spec ports taps} {
         set index 1
         foreach net $nets {
             set crossing [dict get $rects $net]
-            set y0 [tcl::mathfunc::min {*}[lmap r $crossing {lindex $r 2}]]
-            set y1 [tcl::mathfunc::max {*}[lmap r $crossing {lindex $r 4}]]
+            set y0 [expr {[tcl::mathfunc::min {*}[lmap r $crossing {lindex $r 2}]] - $overhang}]
+            set y1 [expr {[tcl::mathfunc::max {*}[lmap r $crossing {lindex $r 4}]] + $overhang}]
+            # A bus between a strap and the track next to it can stay under the high layer's
+            # minimum area (M3.d on ihp-sg13g2), so it is lengthened about its middle.
+            set short [expr {($high_area + $bus_width - 1) / $bus_width - ($y1 - $y0)}]
+            if {$short > 0} {
+                set y0 [expr {$y0 - ($short + 1) / 2}]
+                set y1 [expr {$y1 + ($short + 1) / 2}]
+            }
             set x [expr {$centre + $sign * $index * $bus_pitch}]
             set landed [lmap r $crossing {
                 expr {[lindex $r 1] <= $x - $reach && [lindex $r 3] >= $x + $reach ? $r : [continue]}
             }]
-            lappend shapes {*}[::delta::route::bus $rules $x [expr {$y0 - $overhang}] \
-                [expr {$y1 + $overhang}] $landed]
+            lappend shapes {*}[::delta::route::bus $rules $x $y0 $y1 $landed]
             incr index
         }
     }

@@ -32,12 +32,19 @@ proc ::delta::kit::get {name} {
     return $table
 }
 
+# A device of the kit, its own or one that only a bank takes; validation keeps the latter to
+# banks.
 proc ::delta::kit::device {kit name} {
-    set devices [dict get [get $kit] devices]
+    set table [get $kit]
+    set devices [dict merge [dict get $table devices] [dict get $table bank_devices]]
     if {![dict exists $devices $name]} {
         error "key device: value '$name': not a device of kit $kit (devices: [join [dict keys $devices] {, }])"
     }
     return [dict get $devices $name]
+}
+
+proc ::delta::kit::bank_only {kit name} {
+    return [dict exists [get $kit] bank_devices $name]
 }
 
 # Rule values of a kit in internal units; areas (rules named *_area, in um2) in square units.

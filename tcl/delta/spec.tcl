@@ -4,12 +4,15 @@ namespace eval ::delta::spec {
         mirror {primitive kit device W L fingers pattern dummies ring ratio form}
         array {primitive kit device W L fingers pattern dummies ring bits}
         cascode {primitive kit device W L fingers pattern dummies ring}
+        bank {primitive kit device W L fingers pattern dummies ring devices}
         ring {primitive kit ring width height}
     }
     variable rings {ptap ntap none}
 }
 
+# A value given over several lines, such as the devices of a bank, is shown on one.
 proc ::delta::spec::fail {key value rule} {
+    set value [regsub -all {\s+} [string trim $value] " "]
     return -code error -errorcode {DELTA SPEC} "key $key: value '$value': $rule"
 }
 
@@ -106,6 +109,9 @@ proc ::delta::spec::validate_mos {spec} {
     set info [::delta::kit::device [dict get $spec kit] [dict get $spec device]]
     if {[dict get $info class] ne "mos"} {
         fail device [dict get $spec device] "primitive [dict get $spec primitive] needs a MOS device"
+    }
+    if {[dict get $spec primitive] ne "bank" && [::delta::kit::bank_only [dict get $spec kit] [dict get $spec device]]} {
+        fail device [dict get $spec device] "only a bank takes this device on [dict get $spec kit], not primitive [dict get $spec primitive]"
     }
     dict with spec {}
 
@@ -271,6 +277,91 @@ proc ::delta::spec::validate_array {spec} {
     dict set spec groups [list $letters]
     check_latchup $spec
     return $spec
+}
+
+# Rows of equal fingers of one device type and size, each letter a device with its own gate,
+# source and drain nets. The diffusion breaks wherever two neighbours share no net, so the
+# pattern has no parity rule.
+proc ::delta::spec::validate_bank {spec} {
+    set finger_W [validate_mos $spec]
+    dict with spec {}
+    set devices [bank_devices $devices]
+    lassign [pattern_counts $pattern] texts counts
+    set letters [lsort [dict keys $counts]]
+    foreach letter $letters {
+        if {![dict exists $devices $letter]} {
+            fail pattern $pattern "letter $letter has no entry in devices"
+        }
+    }
+    dict for {letter nets} $devices {
+        if {$letter ni $letters} {
+            fail devices [list $letter $nets] "device $letter does not appear in the pattern $pattern"
+        }
+    }
+    set per [equal_counts $pattern $counts]
+    set rows [pattern_rows $pattern $texts $fingers $per 0]
+    dict set spec finger_W $finger_W
+    dict set spec letters $letters
+    dict set spec rows $rows
+    dict set spec devices $devices
+    dict set spec breaks [breaks $rows $devices]
+    dict set spec groups [list $letters]
+
+    check_latchup $spec
+    return $spec
+}
+
+# The devices of a bank, in letter order, each as {gate NET source NET drain NET}.
+proc ::delta::spec::bank_devices {value} {
+    if {[catch {dict size $value} size] || $size == 0} {
+        fail devices $value "must be a dict of device letters, each to {gate NET source NET drain NET}"
+    }
+    if {2 * $size != [llength $value]} {
+        set seen {}
+        foreach {letter -} $value {
+            if {$letter in $seen} {
+                fail devices $value "device $letter given twice"
+            }
+            lappend seen $letter
+        }
+    }
+    set devices [dict create]
+    set names [dict create]
+    foreach letter [lsort [dict keys $value]] {
+        set entry [dict get $value $letter]
+        set shown [list $letter $entry]
+        if {![regexp {^[A-Z]$} $letter]} {
+            fail devices $shown "device $letter must be named by one capital letter, as in the pattern"
+        }
+        if {[catch {dict size $entry} size] || 2 * $size != [llength $entry] || \
+                [lsort [dict keys $entry]] ne {drain gate source}} {
+            fail devices $shown "device $letter must have exactly the keys gate, source and drain"
+        }
+        foreach end {gate source drain} {
+            set net [dict get $entry $end]
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                fail devices $shown "$end net '$net' of device $letter is no SPICE name (a letter, then letters, digits or _)"
+            }
+            if {[string equal -nocase $net B]} {
+                fail devices $shown "$end net '$net' of device $letter is the body B, which the bank ties to its ring"
+            }
+            set key [string tolower $net]
+            if {[dict exists $names $key] && [dict get $names $key] ne $net} {
+                fail devices $shown "$end net '$net' of device $letter differs from net '[dict get $names $key]' only in case, and SPICE reads them as one net"
+            }
+            dict set names $key $net
+        }
+        set nets [list gate [dict get $entry gate] source [dict get $entry source] drain [dict get $entry drain]]
+        dict for {other known} $devices {
+            if {[dict get $known gate] eq [dict get $nets gate] && \
+                    [lsort [list [dict get $known source] [dict get $known drain]]] eq \
+                    [lsort [list [dict get $nets source] [dict get $nets drain]]]} {
+                fail devices $shown "device $letter has the nets of device $other, so the two are one device"
+            }
+        }
+        dict set devices $letter $nets
+    }
+    return $devices
 }
 
 # Device fingers before which every row is broken: wherever one row needs it, until no row

@@ -18,6 +18,7 @@ dict set table devices sg13_lv_pmos {
 dict set table devices cap_cmim {
     class mim model cap_cmim
 }
+dict set table bank_devices {}
 
 # MAGIC LAYERS
 # The routing stack: contacts land on Metal1 (local), Via1 (cut) joins it to Metal2 (low), and
@@ -69,6 +70,7 @@ rule low_via_enc_long     0.05    M2.c1
 rule high_via_enc         0.005   M3.c
 rule high_via_enc_long    0.05    M3.c1
 rule high_space           0.21    M3.b
+rule high_area            0.144   M3.d        ;# in um2
 rule local_huge           10      M1.f        ;# Metal1 wider than this keeps local_space_huge
 rule local_space_huge     0.6     M1.f
 rule low_huge             10      M2.f

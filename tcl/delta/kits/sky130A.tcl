@@ -18,12 +18,20 @@ dict set table devices cap_mim_m3_1 {
     class mim model sky130_fd_pr__cap_mim_m3_1
 }
 
+# Devices that only a bank takes. The lvt PMOS draws its gates on Magic's pfetlvt, which puts
+# the LVTN implant over them.
+dict set table bank_devices pfet_01v8_lvt {
+    class mos polarity p model sky130_fd_pr__pfet_01v8_lvt Wmin 0.42 Lmin 0.35 Lmax 100 body ntap
+    gate pfetlvt
+}
+
 # MAGIC LAYERS
 # The routing stack: contacts land on li (local), mcon (cut) joins it to met1 (low), and via1
 # joins met1 to met2 (high).
 dict set table layers {
     ndiff ndiff  nfet nfet  ndcont ndc
     pdiff pdiff  pfet pfet  pdcont pdc
+    pfetlvt pfetlvt
     ptap psd  ptapcont psc
     ntap nsd  ntapcont nsc
     well nwell
@@ -68,6 +76,7 @@ rule low_via_enc_long     0.085   via.5a
 rule high_via_enc         0.055   m2.4
 rule high_via_enc_long    0.085   m2.5
 rule high_space           0.14    m2.2
+rule high_area            0.0676  m2.6        ;# in um2
 rule low_huge             3       m1.3b       ;# met1 wider than this keeps low_space_huge; li has none
 rule low_space_huge       0.28    m1.3b
 rule high_huge            3       m2.3b
@@ -85,7 +94,7 @@ dict set table rules ring_clearance 0.2
 
 # TYPES AS MAGIC SAVES THEM
 # The own checks read a flattened .mag; these are its type names and the planes they join.
-dict set table saved channel {nmos pmos}
+dict set table saved channel {nmos pmos pmoslvt}
 dict set table saved ptap {psubdiff psubdiffcont}
 dict set table saved ntap {nsubdiff nsubdiffcont}
 dict set table saved ptapcont psubdiffcont

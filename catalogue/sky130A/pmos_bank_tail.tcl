@@ -1,0 +1,15 @@
+primitive bank
+kit sky130A
+device pfet_01v8
+W 4
+L 1
+fingers 4
+pattern AABBCCDD/DDCCBBAA
+dummies 1
+ring ntap
+devices {
+    A {gate G source S drain G}
+    B {gate G source S drain DB}
+    C {gate G source S drain DC}
+    D {gate G source S drain DD}
+}

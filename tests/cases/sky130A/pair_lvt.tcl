@@ -1,0 +1,9 @@
+primitive pair
+kit sky130A
+device pfet_01v8_lvt
+W 2
+L 0.35
+fingers 2
+pattern ABBA
+dummies 1
+ring ntap
