@@ -69,8 +69,10 @@ diffusion breaks wherever the pattern changes device and the pattern has no pari
 ports are ``DA DB SA SB G B``.
 
 A bank takes the pair's keys plus ``devices``, which names every letter of the pattern by its
-gate, source and drain nets. It holds any number of devices of one type and size, so W, L and
-fingers describe each of them, and every device must have the same finger count. We use it for
+gate, source and drain nets. It holds any number of devices of one type and finger size. W, L and
+fingers describe device ``A``, and every other device takes as many fingers as the pattern gives
+it against ``A`` (``ABB`` with 2 fingers gives ``A`` two fingers and ``B`` four), so a bank can
+hold a tail family whose sources differ in finger count. We use it for
 bias generators and current sources whose devices share a few nets in no fixed way, such as a
 diode ``A`` (gate and drain ``G``) with the sinks ``B`` and ``C`` on the same gate:
 

@@ -80,6 +80,17 @@ test spec-pass-bank-breaks "a bank breaks its diffusion wherever neighbours shar
     list [lmap row [dict get $spec rows] {join $row ""}] [dict get $spec breaks] [::delta::bank::ports $spec]
 } -result {CBAABC {2 5} {G S DB DC B}}
 
+# ABB with fingers 2: W and fingers give A two fingers of 2 um, and B takes twice A's share.
+test spec-pass-bank-ratio "a bank holds devices of unequal finger counts, A's set by W and fingers" -body {
+    set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_unequal_counts.tcl]]]
+    set fingers [dict create]
+    foreach line [::delta::bank::instances $spec] {
+        regexp {^X([A-Z]+)\d+ } $line -> name
+        dict incr fingers $name
+    }
+    list [lmap row [dict get $spec rows] {join $row ""}] [dict get $spec finger_W] $fingers
+} -result {ABBABB 2.000 {DUM 2 A 2 B 4}}
+
 test spec-pass-bank-catalogue "the catalogue banks validate in both kits" -body {
     lmap path [lsort [glob [file join $root catalogue * *_bank_*.tcl]]] {
         set spec [::delta::spec::validate [::delta::spec::read_file $path]]
@@ -196,7 +207,7 @@ set bad {
     sky130A    bank_device_twice   {key devices: value 'A {gate G source S drain G} B {gate G source S drain DB} A {gate G source S drain DC}': device A given twice}
     sky130A    bank_letter_lower   {key devices: value 'b {gate G source S drain DC}': device b must be named by one capital letter}
     sky130A    bank_same_nets      {key devices: value 'B {gate G source D drain S}': device B has the nets of device A}
-    sky130A    bank_unequal_counts {key pattern: value 'ABB': devices have unequal finger counts}
+    sky130A    bank_ratio_fingers  {key fingers: value '3': pattern AAB holds 2 fingers a device per repeat, and 3 is no multiple of 2}
     sky130A    bank_no_devices     {key devices: value '': missing; primitive bank needs it}
     sky130A    bank_nokit_fet      {key device: value 'nokit_fet': not a device of kit sky130A}
     sky130A    bank_narrow_finger  {key W: value '0.83': finger width W / fingers = 0.415 um is below the minimum 0.42 um of nfet_01v8}

@@ -298,7 +298,9 @@ proc ::delta::spec::validate_bank {spec} {
             fail devices [list $letter $nets] "device $letter does not appear in the pattern $pattern"
         }
     }
-    set per [equal_counts $pattern $counts]
+    # W and fingers give device A, the first letter; the pattern gives every other device its
+    # share, so a bank holds devices of unequal finger counts, as a tail family does.
+    set per [dict get $counts [lindex $letters 0]]
     set rows [pattern_rows $pattern $texts $fingers $per 0]
     dict set spec finger_W $finger_W
     dict set spec letters $letters
