@@ -105,8 +105,12 @@ The catalogue holds ``nmos_bank_bias`` (the diode and two sinks above, ``CCBBAAA
 ``pmos_bank_tail`` (a diode and three sources on one gate, ``AABBCCDD/DDCCBBAA``) in both kits,
 and ``pmos_bank_lvt`` on sky130A: three lvt devices on the gates ``GA`` to ``GC`` with their own
 sources and a common drain ``D``, in ``ABCCBA``, which breaks after the first and before the last
-finger. All of them and their arrays pass drc, lvs and pex (``signoff run --only drc,lvs,pex`` of
-``build/bank/bank_sky130.toml`` and ``build/bank/bank_sg13g2.toml`` on 2026-12-25).
+finger. ``pmos_bank_family`` on sky130A holds a tail family of unequal counts: a diode ``A`` and
+the sources ``B`` and ``C`` on one gate, with 4, 8 and 4 fingers of 1.89 um by 1 um in
+``BCCBBAAB/BAABBCCB``, so every change of device falls on ``S`` and all three share one centroid.
+All of them and their arrays pass drc, lvs and pex (``signoff run --only drc,lvs,pex`` of
+``build/bank/bank_sky130.toml``, ``build/bank/family.toml`` and ``build/bank/bank_sg13g2.toml`` on
+2026-12-25), and signoff's prims configurations list them.
 
 A standalone guard ring takes the keys ``primitive ring kit ring width height``: a ``ptap`` or
 ``ntap`` band around an empty box of the given inner size, at least three contacts long on

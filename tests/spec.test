@@ -96,7 +96,7 @@ test spec-pass-bank-catalogue "the catalogue banks validate in both kits" -body 
         set spec [::delta::spec::validate [::delta::spec::read_file $path]]
         list [file rootname [file tail $path]] [dict get $spec breaks] [::delta::check::common_centroid $spec]
     }
-} -result {{nmos_bank_bias {} 1} {pmos_bank_tail {} 1} {nmos_bank_bias {} 1} {pmos_bank_lvt {1 5} 1} {pmos_bank_tail {} 1}}
+} -result {{nmos_bank_bias {} 1} {pmos_bank_tail {} 1} {nmos_bank_bias {} 1} {pmos_bank_family {} 1} {pmos_bank_lvt {1 5} 1} {pmos_bank_tail {} 1}}
 
 test spec-pass-bank-lvt "pfet_01v8_lvt at its least L and width is a bank's device, drawn on pfetlvt" -body {
     set spec [::delta::spec::validate [::delta::spec::read_file [file join $cases sky130A bank_lvt_min.tcl]]]
