@@ -148,7 +148,15 @@ foreach path [lsort [glob [file join $root catalogue * *.tcl]]] {
             set ports
         } -result [concat $want B]
 
-        test emit-width-$cell "$cell each device adds up to W on its own gate, source and drain" -body {
+        test emit-width-$cell "$cell each device adds up to its share of W on its own gate, source and drain" -body {
+            # W gives device A; every other device has its count in the rows against A's.
+            set counts [dict create]
+            foreach sequence [dict get $spec rows] {
+                foreach letter $sequence {
+                    dict incr counts $letter
+                }
+            }
+            set first [lindex [lsort [dict keys $counts]] 0]
             set terminals [dict create]
             set widths [dict create]
             foreach line [split $text \n] {
@@ -161,7 +169,8 @@ foreach path [lsort [glob [file join $root catalogue * *.tcl]]] {
                 set nets [dict get $devices $letter]
                 set stated [list [dict get $nets gate] {*}[lsort [list [dict get $nets drain] [dict get $nets source]]]]
                 set found [lsort -unique [dict get $terminals $letter]]
-                expr {$found eq [list $stated] && abs([dict get $widths $letter] - [dict get $spec W]) < 1e-9 ? 1 : "$letter $found"}
+                set share [expr {[dict get $spec W] * [dict get $counts $letter] / double([dict get $counts $first])}]
+                expr {$found eq [list $stated] && abs([dict get $widths $letter] - $share) < 1e-9 ? 1 : "$letter $found"}
             }
         } -result [lrepeat [dict size $devices] 1]
 
