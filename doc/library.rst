@@ -14,8 +14,8 @@ Dict
 ============ ==================================================================================
 key          meaning
 ============ ==================================================================================
-primitive    ``pair`` (a pair or a quad), ``mirror``, ``array``, ``cascode``, ``bank`` or
-             ``ring``; the MiM array will add its own name
+primitive    ``pair`` (a pair or a quad), ``mirror``, ``array``, ``cascode``, ``bank``,
+             ``ring`` or ``resistor``; the MiM array will add its own name
 kit          ``sky130A`` or ``ihp-sg13g2``
 device       ``nfet_01v8`` or ``pfet_01v8`` on sky130A, ``sg13_lv_nmos`` or ``sg13_lv_pmos`` on
              ihp-sg13g2 (``cap_mim_m3_1`` and ``cap_cmim`` are the kits' third devices); a
@@ -33,6 +33,7 @@ form         mirror only: ``plain`` or ``cascoded``
 bits         array only: bits of the binary-weighted array, 1 to 6
 devices      bank only: a dict from each letter of the pattern to ``{gate NET source NET drain
              NET}``
+segments     resistor only: series segments of each resistor, 1 or more
 ============ ==================================================================================
 
 Every row of the pattern is repeated until each device has its fingers, so ``ABBA`` with 4
@@ -115,6 +116,66 @@ All of them and their arrays pass drc, lvs and pex (``signoff run --only drc,lvs
 A standalone guard ring takes the keys ``primitive ring kit ring width height``: a ``ptap`` or
 ``ntap`` band around an empty box of the given inner size, at least three contacts long on
 each side. Its only port is ``B``. Each error names the key, the value and the rule, and the build exits 1.
+
+Resistors
+---------
+
+A resistor cell holds two matched resistors ``A`` and ``B`` of the sky130A device
+``res_xhigh_po_0p35`` in one row of series segments, with a dummy segment at each end, inside a
+``ptap`` ring. It takes the keys ``primitive kit device W L segments pattern ring``. L is the
+length of one resistor and W must be the device's 0.35 um. The pattern is one row of ``A`` and
+``B``, as many of each, repeated until each resistor has its segments, so ``ABBA`` with 4
+segments draws ``ABBAABBA`` and puts both resistors on one centroid. Any other kit or device is
+refused with the key ``device``.
+
+=========== ===================================================================
+port        net
+=========== ===================================================================
+``PA MA``   the ends of ``A``, from its first segment to its last
+``PB MB``   the ends of ``B``
+``B``       the ring, which also holds both dummies at both ends
+=========== ===================================================================
+
+Every segment is drawn by the kit's own Magic generator (``sky130::sky130_fd_pr__res_xhigh_po_0p35_draw``
+with the kit's defaults and no guard ring), one call a segment. The generator always draws at the
+origin, so each segment is moved to its place before the next is drawn. The segments stand
+0.48 um apart, and the ring keeps 0.48 um from the heads, as the generator's own guard ring does.
+The chain of each resistor is joined head to head, alternately over the top and the bottom, by a
+met2 track with a via on each head's met1. No other device is drawn. Magic extracts every segment
+as one ``sky130_fd_pr__res_xhigh_po_0p35`` with its own ``l`` and no ``w``, top head first, and
+the netlist lists them the same way, dummies included (``XD1 B B B``). Note that signoff's LVS
+combines series segments and compares no resistor length, so it passes a netlist with the wrong
+``l``. ``tests/resistor.test`` therefore extracts the cell and holds every segment's ``l`` to the
+netlist's.
+
+The library chooses the segment length. In the kit's model every segment carries two heads of
+188.2 / (W - 0.056 - 0.0672 x (0.69 - W) + 1.41) ohm and a body of 2000 x (l - 0.0592) / (W -
+0.056 - 0.0672 x (0.69 - W)) ohm, which at W 0.35 um is 111.95 ohm a head and 7375.9 ohm/um. The
+segment length is solved so that the segments in series equal one device of length L, then
+rounded to 0.01 um, which keeps half a body on the 5 nm grid. Because the body loses 0.0592 um of
+its length per segment and the two heads add only the equivalent of 0.030 um, each segment is
+drawn slightly longer than L / segments. A segment below the generator's 0.5 um, or a count whose
+rounding leaves the pair more than 1 % from one device, is refused with the key ``segments``
+(146 segments of L 70 um are accepted, 147 are refused at 1.02 %).
+
+``res_xhigh_pair`` holds the OTA's RP and RN (0.35 um x 70 um each) as 4 segments of 17.52 um in
+``ABBA``. By the model the chain is 516055 ohm against 516103 ohm for one device (-0.009 %). An
+ngspice operating point at tt with 0.1 V across each (test ``resistor-ngspice`` of
+``tests/resistor.test``, 2026-12-25) gave 516040 ohm for each resistor against 516103 ohm, or
+-0.012 %. The cell and its array pass drc and lvs (``signoff run build/res/res.toml --only
+drc,lvs`` on 2026-12-25), and so does the case ``resistor_abab`` (3 segments of 10.02 um in
+``AB``, each resistor ending on a top head).
+
+The abutted array is of little use for a resistor, because a block places one pair, but it is
+built as for every cell and passes drc and lvs. It showed that Magic derives the URPM implant,
+a layer grown with bloat-all, only the first time a cell is written to GDS in a session, so the
+array's copy of the cell had none and extracted as ``res_generic_po``. The draw script therefore
+reads the saved cell back before it writes the array.
+
+The own dummies, ring and centroid tests read MOS fingers and print n/a for a resistor cell.
+Its dummy segments and its ring are held to ``B`` by signoff lvs, and the cell also passes pex
+(``signoff run build/res/res_full.toml --only drc,lvs,pex`` on 2026-12-25) and is listed in
+``signoff/prims_sky130.toml``.
 
 Rows
 ----

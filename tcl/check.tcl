@@ -25,6 +25,10 @@ set kit [dict get $spec kit]
 if {$work eq ""} {
     set work [file join build check $kit $kind $cell]
 }
+if {[dict get $spec primitive] eq "resistor"} {
+    puts "$kind test n/a $cell: the own tests read MOS fingers, and a resistor has none; signoff lvs holds its dummy segments and its ring to B"
+    exit 0
+}
 if {$kind ne "ring" && ![dict exists $spec rows]} {
     puts "$kind test n/a $cell: primitive [dict get $spec primitive] has no rows of fingers"
     exit 0

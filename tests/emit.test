@@ -37,6 +37,14 @@ foreach path [lsort [glob [file join $root catalogue * *.tcl]]] {
     set cell [file tail [file dirname $path]]/[file rootname [file tail $path]]
     set spec [::delta::spec::validate [::delta::spec::read_file $path]]
     set text [::delta::emit::spice [file rootname [file tail $path]] $spec $path]
+    if {[dict get $spec primitive] eq "resistor"} {
+        test emit-resistor-$cell "$cell has its ports, two dummies on B and every segment the chosen length" -body {
+            regexp -line {^\.subckt \S+ (.*)$} $text -> ports
+            list $ports [regexp -all -line {^XD\d+ B B B } $text] \
+                [lsort -unique [regexp -all -inline -line {l=\S+$} $text]]
+        } -result [list {PA MA PB MB B} 2 [list l=[::delta::grid::show [dict get $spec segment_L]]]]
+        continue
+    }
     lassign [read_subckt $text] ports gates drains
 
     if {[dict get $spec primitive] eq "ring"} {

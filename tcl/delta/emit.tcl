@@ -69,6 +69,9 @@ proc ::delta::emit::label_rects {layout} {
 # Paints a layout dict into the open Magic cell. Runs inside Magic only.
 proc ::delta::emit::magic_cell {kit layout} {
     set layers [dict get [::delta::kit::get $kit] layers]
+    if {[dict exists $layout generator]} {
+        generated $layout
+    }
     ::magic::units internal
     ::magic::snap internal
     foreach shape [dict get $layout shapes] {
@@ -97,6 +100,25 @@ proc ::delta::emit::magic_cell {kit layout} {
         ::magic::label $net c [dict get $layers $role]
     }
     ::magic::property FIXED_BBOX [join [dict get $layout box] " "]
+}
+
+# Devices drawn by the kit's own generator, one call a device. The generator always draws at the
+# origin, so each device is drawn there and moved to its place before the next one is drawn; the
+# places must keep clear of the origin's footprint.
+proc ::delta::emit::generated {layout} {
+    lassign [dict get $layout generator] name params
+    set params [dict merge [${name}_defaults] $params]
+    lassign [dict get $layout footprint] x0 y0 x1 y1
+    foreach place [dict get $layout segments] {
+        lassign $place x y
+        ${name}_draw $params
+        ::magic::units internal
+        ::magic::snap internal
+        ::magic::box values $x0 $y0 $x1 $y1
+        ::magic::select area
+        ::magic::move to [expr {$x0 + $x}] [expr {$y0 + $y}]
+        ::magic::select clear
+    }
 }
 
 # ABUTTED ARRAY

@@ -6,6 +6,7 @@ namespace eval ::delta::spec {
         cascode {primitive kit device W L fingers pattern dummies ring}
         bank {primitive kit device W L fingers pattern dummies ring devices}
         ring {primitive kit ring width height}
+        resistor {primitive kit device W L segments pattern ring}
     }
     variable rings {ptap ntap none}
 }
@@ -438,4 +439,55 @@ proc ::delta::spec::pattern_rows {pattern texts fingers per {alternate 1}} {
         lappend rows $sequence
     }
     return $rows
+}
+
+# Two matched resistors A and B of series segments in one row, interleaved by the pattern, with a
+# dummy segment at each end. L is the length of one resistor, and the library chooses the segment
+# length that gives the same resistance with every segment's two heads counted.
+proc ::delta::spec::validate_resistor {spec} {
+    dict with spec {}
+    set info [::delta::kit::device $kit $device]
+    if {[dict get $info class] ne "resistor"} {
+        fail device $device "primitive resistor needs a resistor device of kit $kit"
+    }
+    length W $W
+    if {abs($W - [dict get $info W]) > 1e-9} {
+        fail W $W "$device is drawn [dict get $info W] um wide only"
+    }
+    length L $L
+    positive_integer segments $segments
+    if {$ring ne [dict get $info body]} {
+        fail ring $ring "$device sits in a body tapped by [dict get $info body]"
+    }
+
+    lassign [pattern_counts $pattern] texts counts
+    set letters [lsort [dict keys $counts]]
+    if {[llength $texts] != 1} {
+        fail pattern $pattern "must be one row"
+    }
+    if {$letters ne {A B}} {
+        fail pattern $pattern "resistors must be A and B (found [join $letters {, }])"
+    }
+    set per [equal_counts $pattern $counts]
+    if {$segments % $per != 0} {
+        fail segments $segments "pattern $pattern holds $per segments a resistor per repeat, and $segments is no multiple of $per"
+    }
+    set sequence [lindex [pattern_rows $pattern $texts $segments $per 0] 0]
+
+    set segment_L [::delta::resistor::segment_length $kit $device $L $segments]
+    set Lmin [dict get $info Lmin]
+    if {$segment_L < $Lmin - 1e-9} {
+        fail segments $segments "segments of [::delta::grid::show $segment_L] um are below the minimum $Lmin um of $device"
+    }
+    set whole [::delta::resistor::resistance $kit $device $L 1]
+    set drawn [::delta::resistor::resistance $kit $device $segment_L $segments]
+    if {abs($drawn / $whole - 1) > 0.01} {
+        fail segments $segments "$segments segments of [::delta::grid::show $segment_L] um come to [format %.0f $drawn] ohm against [format %.0f $whole] ohm for one device of $L um, more than 1 % apart"
+    }
+
+    dict set spec segment_L $segment_L
+    dict set spec letters $letters
+    dict set spec sequence $sequence
+    dict set spec links [::delta::resistor::links $sequence]
+    return $spec
 }

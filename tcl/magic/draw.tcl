@@ -17,6 +17,10 @@ if {[catch {
     save $cell
     gds write $cell.gds
 
+    # Magic derives a layer grown with bloat-all (the resistor implant URPM) only the first time
+    # a cell is written in a session, so the saved cell is read back before the array is written.
+    flush $cell
+
     load ${cell}_abut -silent
     ::delta::emit::magic_abut $kit $cell $layout
     save ${cell}_abut

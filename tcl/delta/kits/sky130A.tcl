@@ -18,6 +18,18 @@ dict set table devices cap_mim_m3_1 {
     class mim model sky130_fd_pr__cap_mim_m3_1
 }
 
+# The 2 kohm/sq poly resistor of W 0.35 um, drawn one segment at a time by the kit's own Magic
+# generator. The generator trims the body by 0.08 um at each end, puts a head of 2.16 um beyond it,
+# spaces bodies 0.48 um apart and keeps 0.48 um to the tap. The model's constants at tt set the
+# segment length: a body of sheet * (l - dl) / (W - dw - crowding) and two heads of
+# end / (W - dw - crowding + end_w), where crowding applies below 0.69 um.
+dict set table devices res_xhigh_po_0p35 {
+    class resistor model sky130_fd_pr__res_xhigh_po_0p35 W 0.35 Lmin 0.5 body ptap
+    generator sky130::sky130_fd_pr__res_xhigh_po_0p35
+    trim 0.08 head 2.16 spacing 0.48 tap_clearance 0.48 head_metal {0.125 0.025 2.13}
+    sheet 2000 end 188.2 end_w 1.41 dl 0.0592 dw 0.056 crowding {0.0672 0.69}
+}
+
 # Devices that only a bank takes. The lvt PMOS draws its gates on Magic's pfetlvt, which puts
 # the LVTN implant over them.
 dict set table bank_devices pfet_01v8_lvt {

@@ -1,0 +1,7 @@
+primitive resistor
+kit sky130A
+device res_xhigh_po_0p35
+W 0.35
+L 70
+segments 4
+ring ptap

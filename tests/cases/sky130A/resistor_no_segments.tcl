@@ -1,0 +1,8 @@
+primitive resistor
+kit sky130A
+device res_xhigh_po_0p35
+W 0.35
+L 70
+segments 0
+pattern ABBA
+ring ptap

@@ -1,0 +1,8 @@
+primitive resistor
+kit sky130A
+device res_xhigh_po_0p69
+W 0.69
+L 70
+segments 4
+pattern ABBA
+ring ptap
