@@ -25,11 +25,9 @@ set kit [dict get $spec kit]
 if {$work eq ""} {
     set work [file join build check $kit $kind $cell]
 }
-if {[dict get $spec primitive] eq "resistor"} {
-    puts "$kind test n/a $cell: the own tests read MOS fingers, and a resistor has none; signoff lvs holds its dummy segments and its ring to B"
-    exit 0
-}
-if {$kind ne "ring" && ![dict exists $spec rows]} {
+# The ring test reads a standalone ring as well; every other test, and the ring test of any other
+# cell, reads MOS fingers.
+if {![dict exists $spec rows] && ($kind ne "ring" || [dict get $spec primitive] ne "ring")} {
     puts "$kind test n/a $cell: primitive [dict get $spec primitive] has no rows of fingers"
     exit 0
 }

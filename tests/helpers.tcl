@@ -69,10 +69,13 @@ proc read_text {path} {
 # BENCH DECKS
 # Builds the cell from its catalogue entry and extracts it with signoff, both under the test's
 # folder, so that the build and signoff's own folders are left alone.
-proc extract_cell {cell folder {kit sky130A}} {
+# The cell is built from its catalogue dict, or from the dict at source when one is given.
+proc extract_cell {cell folder {kit sky130A} {source ""}} {
     set layout [file join $folder layout]
-    exec [info nameofexecutable] [file join $::root tcl build.tcl] \
-        [file join $::root catalogue $kit $cell.tcl] $layout 2>@1
+    if {$source eq ""} {
+        set source [file join $::root catalogue $kit $cell.tcl]
+    }
+    exec [info nameofexecutable] [file join $::root tcl build.tcl] $source $layout 2>@1
     set config [file join $folder extract.toml]
     write_text $config [join [list {kind = "analog"} "kit = \"[dict get {sky130A sky130 ihp-sg13g2 ihp-sg13g2} $kit]\"" \
         {[library]} "cells = \[\"$cell\"\]" "layout = \"$layout/{cell}.gds\"" \

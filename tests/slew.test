@@ -39,17 +39,10 @@ test slew-bench-no-netlist "the bench fails when its netlist is missing" -body {
 # I_D8 of the operating point before the rising edge, in the same netlist at the same code, and
 # the output's own capacitance from an AC run with both outputs held and CL left out.
 proc fingers_of {netlist cell letter} {
-    set names {}
-    set inside 0
-    foreach line [split [read_text $netlist] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$inside && [regexp "^X${letter}\\d+$" [lindex $words 0]]} {
-            lappend names [string tolower [lindex $words 0]]
-        }
+    lmap line [::delta::check::subckt_lines $netlist $cell] {
+        set name [lindex $line 0]
+        expr {[regexp "^X${letter}\\d+$" $name] ? [string tolower $name] : [continue]}
     }
-    return $names
 }
 set terms [lmap finger [fingers_of $netlist rfca_pcas B] {string cat "@m.xdut.xpcas.$finger.msky130_fd_pr__pfet_01v8\[id\]"}]
 
@@ -71,12 +64,9 @@ set expected [expr {$id8 * 1e-6 / (2e-12 + $cout * 1e-15) / 1e6}]
 # The rising edge at the 0 V input end, and the rising output's slope over the first 3 ns.
 set rows [::slew::read_wrdata [file join $run slew_0] {v(outp) v(outn)}]
 lassign [::slewbench::edges $rows 0.9] rising falling
-set from [expr {[lindex [lmap row $rows {expr {[lindex $row 0] <= 20e-9 ? $row : [continue]}}] end 1] - \
-    [lindex [lmap row $rows {expr {[lindex $row 0] <= 20e-9 ? $row : [continue]}}] end 2]}]
-set last [lindex [lmap row $rows {expr {[lindex $row 0] <= 320e-9 ? $row : [continue]}}] end]
-set to [expr {[lindex $last 1] - [lindex $last 2]}]
-set start [::slew::start_vus $rows 20e-9 $from $to outp 3]
-set start_falling [::slew::start_vus $rows 20e-9 $from $to outn 3]
+lassign [lindex [::slewbench::spans $rows] 0] edge_start - from to
+set start [::slew::start_vus $rows $edge_start $from $to outp 3]
+set start_falling [::slew::start_vus $rows $edge_start $from $to outn 3]
 puts [format "tt, code %d: I_D8 %.2f uA, C_out %.1f fF, I_D8 / (CL + C_out) %.2f V/us; start %.2f V/us,\
     window %.2f V/us, peak %.2f V/us; SR- %.2f V/us between %.2f and %.2f V/us" $code $id8 $cout $expected \
     $start [dict get $rising rise_vus] [dict get $rising outp peak_vus] [dict get $figures sr_neg_vus] \

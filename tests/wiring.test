@@ -7,25 +7,11 @@ set cells {rfca_quad rfca_fold rfca_ncas rfca_pcas}
 
 # EXTRACTION OF THE GROUP CELLS
 # The cells are built from the committed dicts, as make ota builds them, and extracted once.
-proc extract_groups {folder} {
-    set layout [file join $folder layout]
-    foreach cell $::cells {
-        exec [info nameofexecutable] [file join $::root tcl build.tcl] \
-            [file join $::root blocks rfca_ota sky130A $cell.tcl] $layout 2>@1
-    }
-    set config [file join $folder extract.toml]
-    write_text $config [join [list {kind = "analog"} {kit = "sky130"} {[library]} \
-        "cells = \[[join [lmap cell $::cells {string cat \" $cell \"}] {, }]\]" \
-        "layout = \"$layout/{cell}.gds\"" "schematic = \"$layout/{cell}.spice\"" ""] \n]
-    set out [dict create]
-    foreach cell $::cells {
-        exec signoff extract -j 1 --out [file join $folder signoff] --to [file join $folder extracted] \
-            $config $cell 2>@1
-        dict set out $cell [file join $folder extracted $cell.spice]
-    }
-    return $out
+set extracted [dict create]
+foreach cell $cells {
+    dict set extracted $cell [extract_cell $cell [file join $work cells $cell] sky130A \
+        [file join $root blocks rfca_ota sky130A $cell.tcl]]
 }
-set extracted [extract_groups [file join $work cells]]
 
 test wiring-allowance "the wiring allowance at A, B and the outputs covers the cells' extracted wiring and the routing, within its slack" -body {
     ::size::wiring_problems [::size::cell_wiring $extracted]

@@ -15,9 +15,10 @@ namespace eval ::slewbench {
     variable k 3
 }
 
-# The edges of one input end's waveform: rising, then falling, each from its own start to the
-# last row before the next edge.
-proc ::slewbench::edges {rows vcm} {
+# The spans of one input end's waveform: the rising edge, then the falling one, each from its own
+# start to the last row before the next edge, as {start rows from to} with the differential
+# output before and after it.
+proc ::slewbench::spans {rows} {
     variable rise_ns
     variable fall_ns
     set out {}
@@ -31,10 +32,16 @@ proc ::slewbench::edges {rows vcm} {
         lassign [lindex $before end] - vp vn
         set from [expr {$vp - $vn}]
         lassign [lindex $part end] - vp vn
-        set to [expr {$vp - $vn}]
-        lappend out [::slew::edge $part $start $from $to $vcm]
+        lappend out [list $start $part $from [expr {$vp - $vn}]]
     }
     return $out
+}
+
+proc ::slewbench::edges {rows vcm} {
+    return [lmap span [spans $rows] {
+        lassign $span start part from to
+        ::slew::edge $part $start $from $to $vcm
+    }]
 }
 
 # Bounds of SR- for the tail at a code: the tail split evenly between M2 and M2a, and all of it

@@ -205,6 +205,19 @@ proc ::size::point {design corner code vcm_in} {
     return $p
 }
 
+# GROUP CELLS
+# Every placed group of the design as {instance cell ports dict}, the dict as schematic.tcl types
+# it out of the same sizes.
+proc ::size::group_entries {design} {
+    variable kit
+    set groups [::rfca::groups [dict create {*}[device_list $design]]]
+    set out {}
+    foreach {instance cell ports} $::rfca::placed {
+        lappend out $instance $cell $ports [dict merge [dict create primitive {} kit $kit] [dict get $groups $cell]]
+    }
+    return $out
+}
+
 # DRAWN DIFFUSION
 # Area (um2), perimeter (um, gate edges included) and gate edge (um) of the drawn diffusion on
 # every net of one group cell: port -> {area perimeter gate}.
@@ -236,12 +249,9 @@ proc ::size::cell_diffusion {entry} {
 # the same sizes: net -> device -> {area perimeter gate}. Validating a group costs tens of ms,
 # so each group dict is read once.
 proc ::size::diffusion {design} {
-    variable kit
     variable diffusions
-    set groups [::rfca::groups [dict create {*}[device_list $design]]]
     set out [dict create]
-    foreach {instance cell ports} $::rfca::placed {
-        set entry [dict merge [dict create primitive {} kit $kit] [dict get $groups $cell]]
+    foreach {instance cell ports entry} [group_entries $design] {
         if {![dict exists $diffusions $entry]} {
             dict set diffusions $entry [cell_diffusion $entry]
         }
@@ -965,13 +975,10 @@ proc ::size::rounded {design} {
 # each named after its group instance, on the block's nets renamed by renames. The trim array is
 # left out, as the decks feed the tail from a current source.
 proc ::size::group_instances {design renames} {
-    variable kit
     variable emitted
-    set groups [::rfca::groups [dict create {*}[device_list $design]]]
     set lines {}
-    foreach {instance cell ports} $::rfca::placed {
+    foreach {instance cell ports entry} [group_entries $design] {
         if {$cell eq "rfca_trim"} continue
-        set entry [dict merge [dict create primitive {} kit $kit] [dict get $groups $cell]]
         if {![info exists emitted] || ![dict exists $emitted $entry]} {
             dict set emitted $entry [::delta::fingers::instances [::delta::spec::validate $entry]]
         }
@@ -1083,24 +1090,7 @@ proc ::size::simulate_text {work name text} {
 # Runs a deck with ngspice in the work folder and returns its "name = number" figures. A
 # failed run, an error line or no figure at all is an error.
 proc ::size::simulate {work name text} {
-    if {[auto_execok ngspice] eq ""} {
-        error "simulate: ngspice is not on PATH"
-    }
-    file mkdir $work
-    set path [file join $work $name.spice]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    set old [pwd]
-    cd $work
-    set code [catch {exec ngspice -b $path 2>@1} output]
-    cd $old
-    if {$code} {
-        error "simulate $name: ngspice failed (see $path)"
-    }
-    if {[regexp -nocase -line {^.*\m(error|failed)\M.*$} $output line]} {
-        error "simulate $name: $line"
-    }
+    set output [simulate_text $work $name $text]
     set values [dict create]
     foreach {- key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
         if {[string is double -strict $value]} {
@@ -1172,7 +1162,8 @@ proc ::size::output_floors {design result work} {
     set out [dict create]
     dict for {corner entry} $result {
         set currents [output_currents $design $corner $work]
-        set code [dict get $entry code]
+        # A corner without a code is judged at code 15, as evaluate does.
+        set code [expr {[dict get $entry code] < 0 ? 15 : [dict get $entry code]}]
         set load [expr {[dict get $targets cl_pf] * 1e-12 + [dict get $entry small cout_f]}]
         dict set out $corner [dict create currents $currents \
             share [expr {[lindex $currents $code] / ([dict get $entry point i11_ua] / 2.0)}] \

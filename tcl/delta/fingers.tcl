@@ -50,12 +50,7 @@ proc ::delta::fingers::plan {devices sequence} {
 # the low-layer lines as {net side y0 y1}, whose x span is set by the caller.
 proc ::delta::fingers::unit {rules polarity row plan W L {gate ""}} {
     set strips [dict get $row strips]
-    set shapes [::delta::row::draw $rules $polarity $row $W $L]
-    if {$gate ne ""} {
-        set shapes [lmap shape $shapes {
-            expr {[lindex $shape 0] eq "${polarity}fet" ? [lreplace $shape 0 0 $gate] : $shape}
-        }]
-    }
+    set shapes [::delta::row::draw $rules $polarity $row $W $L $gate]
     set common [dict get $plan common]
     set above {}
     set below {}

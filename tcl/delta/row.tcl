@@ -162,7 +162,10 @@ proc ::delta::row::centred {layer x width y0 y1} {
 }
 
 # Diffusion, gates and contact columns of one row; the row's diffusion spans y = 0 .. W.
-proc ::delta::row::draw {rules polarity row W L} {
+proc ::delta::row::draw {rules polarity row W L {gate ""}} {
+    if {$gate eq ""} {
+        set gate ${polarity}fet
+    }
     set sizes [sizes $rules]
     dict with rules {}
     set geometry [geometry $rules $W $L]
@@ -202,7 +205,7 @@ proc ::delta::row::draw {rules polarity row W L} {
         set x0 [expr {$index * $pitch + $strip}]
         if {[lindex $finger 0] ne "break"} {
             lappend shapes [rect poly $x0 [expr {-$poly_endcap}] [expr {$x0 + $L}] [expr {$W + $poly_endcap}]]
-            lappend shapes [rect ${polarity}fet $x0 0 [expr {$x0 + $L}] $W]
+            lappend shapes [rect $gate $x0 0 [expr {$x0 + $L}] $W]
         }
         incr index
     }
