@@ -12,8 +12,8 @@ CASE_CONFIGS := sky130 sg13g2
 OTA_DICTS := $(wildcard blocks/rfca_ota/sky130A/*.tcl)
 OTA_CELLS := $(patsubst blocks/%.tcl,build/%.mag,$(OTA_DICTS))
 
-.PHONY: all cells cases views signoff check check-cases check-dummies check-ring check-centroid test clean tables sizes \
-    schematic ota
+.PHONY: all cells cases views signoff check check-cases check-ota-cells check-dummies check-ring check-centroid test \
+    clean tables sizes schematic ota
 
 all: signoff
 
@@ -91,11 +91,21 @@ signoff-cases-%:
 	signoff run tests/cases/cells/cases_$*.toml --only drc,lvs,pex > build/signoff-cases_$*.txt 2>&1; \
 	    status=$$?; cat build/signoff-cases_$*.txt; exit $$status
 
-# The own layout checks on every catalogue cell and repair case as built.
-check-dummies check-ring check-centroid: check-%: cells cases
+# Every cell of the OTA must be clean in signoff's drc, lvs and pex, alone and abutted; the
+# block's rows are its own configuration's, so the run ends in SIGNOFF PARTIAL.
+check-ota-cells: ota
+	signoff run blocks/rfca_ota/cells.toml --only drc,lvs,pex > build/signoff-rfca_cells.txt 2>&1; \
+	    status=$$?; cat build/signoff-rfca_cells.txt; exit $$status
+
+# The own layout checks on every catalogue cell, repair case and OTA cell as built.
+check-dummies check-ring check-centroid: check-%: cells cases ota
 	@status=0; \
 	for cell in $(CELLS:build/%.mag=%); do \
 	    tclsh tcl/check.tcl $* catalogue/$$cell.tcl build/$$cell.mag || status=1; \
+	done; \
+	for cell in $(OTA_CELLS:build/rfca_ota/sky130A/%.mag=%); do \
+	    tclsh tcl/check.tcl $* blocks/rfca_ota/sky130A/$$cell.tcl build/rfca_ota/sky130A/$$cell.mag \
+	        build/check/rfca_ota/$$cell/$* || status=1; \
 	done; \
 	for cell in $(CASE_CELLS:build/cases/%.mag=%); do \
 	    tclsh tcl/check.tcl $* tests/cases/cells/$$cell.tcl build/cases/$$cell.mag \
@@ -105,7 +115,7 @@ check-dummies check-ring check-centroid: check-%: cells cases
 
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory check check-dummies check-ring check-centroid check-cases signoff; \
+	$(MAKE) --no-print-directory check check-dummies check-ring check-centroid check-cases check-ota-cells signoff; \
 	    status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	echo "make test wall time: $$(( $$(date +%s) - start )) s"; \

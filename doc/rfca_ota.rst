@@ -178,9 +178,9 @@ Schematic
 ---------
 
 ``blocks/rfca_ota/schematic.tcl`` (``make schematic``) types the schematic ``rfca_ota.sch``, its
-symbol and the dicts of the matched groups out of ``sizes.tcl``; all of them are committed and say
-that they are generated. ``make ota`` builds the groups with the library and netlists the
-schematic with xschem into ``build/rfca_ota/rfca_ota.spice``, the groups' subcircuits appended.
+symbol and the dicts of all its cells out of ``sizes.tcl``; all of them are committed and say
+that they are generated. ``make ota`` builds the cells with the library and netlists the
+schematic with xschem into ``build/rfca_ota/rfca_ota.spice``, the cells' subcircuits appended.
 Each matched group is an instance of a primitive, so its dummies are in the schematic as they
 will be in the layout:
 
@@ -200,9 +200,62 @@ sources and drains apart, so the diffusion breaks wherever the device changes. W
 the spacing of two diffusions, a break is two slots around an empty strip; the cascode pairs and
 cascoded mirrors of both kits can therefore be drawn at the kit's least L.
 
-The other devices are the kit's, with their fingers as parallel devices: the tail's fixed part
-M11 and the reference MREF, the bias cells, the CMFB and the trim switches. Every finger of the
-tail family (MREF, M11, the trim units, MPN, MPP and the followers' sources) is 1.89 um by 1 um.
+Every other device is in a cell of the library as well (``::rfca::others`` in ``groups.tcl``),
+so the block's subcircuit holds instances of cells only and its layout will be placement and
+routing. Most are banks, the primitive whose letters name devices by their nets:
+
+=============== ============= ============================================== ====================
+cell            primitive     devices (letter)                               pattern
+=============== ============= ============================================== ====================
+``rfca_tail``   bank, PMOS    M11 (A, 38), MREF (B, diode, 8), MPN (C, 4),   three rows of 21
+                              MPP (D, 4), MSP, MSN, MSR (E, F, G, 3 each)
+``rfca_nbias``  bank, NMOS    MNR (A, diode) and MNS (B), 2 fingers each     AB/BA
+``rfca_bn``     bank, NMOS    MBN, the VCN diode, 0.5 um by 4 um             A
+``rfca_bp``     bank, PMOS    MBP, the VCP diode, 3 um by 4 um               A
+``rfca_cmfix``  bank, NMOS    MFA (A, gate A) and MFB (B, gate AA)           AB
+``rfca_cmtail`` bank, NMOS    MTA (A, gate A) and MTB (B, gate AA)           AB
+``rfca_cmpair`` bank, NMOS    MEA (A, on CMS) and MEB (B, on SR)             AB
+``rfca_cmd``    bank, PMOS    MD, 4 fingers of M9's width and length         AAAA
+``rfca_cmdc``   bank, PMOS    MDC, MD's cascode                              AAAA
+``rfca_follow`` bank, lvt     one follower, 4 fingers of 5 um by 0.35 um;    AAAA
+                PMOS          three instances (MFP, MFN, MFR)
+``rfca_swn``    bank, NMOS    the four NMOS trim switches, one finger a bit  ABCD
+``rfca_swp``    bank, PMOS    the four PMOS trim switches, one finger a bit  ABCD
+``rfca_res``    resistor      RP (A) and RN (B), 4 segments of 17.52 um each ABBA
+=============== ============= ============================================== ====================
+
+Every finger of the tail family (MREF, M11, the trim units, MPN, MPP and the followers' sources)
+is 1.89 um by 1 um. The tail bank and the trim array stay two cells. The array primitive draws
+each bit's units about the array's centre, which a bank cannot state, and one bank of all 168
+fingers would be one long cell. The tail bank's letters are placed point-symmetrically about
+its centre: the even counts in pairs through it, E down the middle column, and F and G as
+triangles that are each other's mirror images. A single finger ends on its drain, though, so
+the finger engine breaks the diffusion after each one, and the breaks do not fall
+symmetrically in the three rows. The own centroid test therefore prints n/a for it. MREF and
+M11 set the tail current, and the trim calibration absorbs their ratio. The n-wells of the tail
+bank, the trim array, MD, MDC, MBP and the PMOS switches are on VDD, the quad's on T, and each
+follower's on its own source, because a bank ties every body to its B port and each follower
+instance takes its source as B.
+
+Two devices changed shape for their cells; ``size.tcl`` states each, and ``make sizes``
+changed no other size. MNR and MNS have 2 fingers of 0.59 um each, so that they can be crossed.
+The followers have 4 fingers of 5 um, at most the plan's 5 um a finger, in place of one 20 um
+finger. Two other changes were tried in loop and CMFB bench runs of 2026-12-25, and both were
+undone:
+
+* The CMFB's sinks and tails in one bank, each as fingers of 0.88 um (a fixed sink 3, a tail
+  2). The output common mode fell to 0.37 V at fs and code 7, because such narrow fingers do not
+  copy the 3.95 um fingers of the folding mirror's inputs. They are again one finger each, of
+  2.635 um and 1.755 um, in two banks.
+* The error pair as 2 fingers of 0.5 um a side, drawn ABBA. The common-mode loop's DC gain at
+  ss_125 fell from 41.1 dB to 39.9 dB, under the stretch row's 40 dB. The pair is again one
+  finger of 1 um a side.
+
+``blocks/rfca_ota/cells.toml`` lists every cell alone and abutted. ``make check-ota-cells`` runs
+signoff's drc, lvs and pex on them in CI, and the own dummies, ring and centroid tests read them
+as well. ``tests/ota_cells.test`` holds four things: the block's subcircuit holds nothing but
+these cells; every device outside the groups has its sizes' finger count, width and length in
+its cell; each follower's body is its source; and the cell list names every dict.
 
 Bias and trim
 -------------
@@ -440,6 +493,50 @@ reserve remain there. With the nets of G0 and G3 exchanged at the trim array (th
 Simulated figures
 -----------------
 
+The latest figures come from ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 on the schematic
+with every device in a library cell (by ``make signoff-rfca_ota``). They are at each corner's
+calibrated code, the worse of both input ends; the supply is at the calibrated code, and the
+tail is 47.5 uA plus 8.75 uA a code step:
+
+======= ==== ======= ======= ====== ======= ======== ======= ======= ====== ======= ========
+corner  code gain    GBW     PM     supply  margin   CMFB    CMFB    CMFB   spread  supply at
+             (dB)    (MHz)   (deg)  (uA)    (mV)     gain    ugf     PM     (%)     code 8
+                                                     (dB)    (MHz)   (deg)          (uA)
+======= ==== ======= ======= ====== ======= ======== ======= ======= ====== ======= ========
+tt      7    76.41   56.88   70.72  245.8   140.3    51.33   3.71    76.21  0       263.1
+ss_125  11   68.19   55.80   71.25  321.6   161.7    41.11   3.05    78.29  1.90    269.2
+ff_m40  7    78.01   64.78   70.40  240.2   89.3     53.53   4.41    75.59  13.90   257.3
+sf      7    76.53   56.78   70.91  246.1   86.1     51.77   3.80    76.05  0.17    263.5
+fs      7    75.99   56.64   70.53  244.9   185.9    49.57   3.19    77.84  0.42    262.2
+======= ==== ======= ======= ====== ======= ======== ======= ======= ====== ======= ========
+
+GBW rose strictly with the code at every corner and both input ends, and in all 30 mismatch
+samples at tt. Over those samples, each at its own code (7 in 18 samples, 6 in 12), the least gain
+was 75.31 dB (sample 23), the least GBW 55.01 MHz and the least phase margin 70.51 degrees (both
+sample 13, code 6). The slew bench in the same run:
+
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
+corner  code SR+    SR-    SR-/   CM     peak    own    output differ. SR- bounds
+             (V/us) (V/us) SR+    excur. slope   slope  settle settle  (V/us)
+                                  (mV)   (V/us)  (V/us) (ns)   (ns)
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
+tt      7    29.61  66.49  2.25   161.4  87.51   12.61  79.4   17.1    54.4, 135.9
+ss_125  11   37.50  74.34  1.98   190.5  101.9   12.76  94.4   14.5    71.9, 179.7
+ff_m40  7    29.86  67.70  2.27   137.2  85.44   15.53  62.4   16.7    54.4, 135.9
+sf      7    29.71  65.88  2.22   145.3  84.58   13.23  75.5   17.1    54.4, 135.9
+fs      7    28.87  67.60  2.34   200.4  90.67   8.75   108.8  17.1    54.4, 135.9
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
+
+Every binding row that these benches judge stays met on the new schematic. The codes did not
+move at any corner. Against the run with the slew bench, the least gain over the samples fell
+by 0.67 dB (75.98 to 75.31 dB), the least SR+ by 0.15 V/us (fs, 29.02 to 28.87 V/us), the
+least GBW by 0.05 MHz (ss_125, 55.85 to 55.80 MHz), and the common-mode excursion at fs rose
+by 3.0 mV. The stretch row ``cm_excursion`` is still missed, at 137.2 to
+200.4 mV. ``faults`` caught both planted faults in the same run.
+
+The tables below are from the earlier runs on the schematic whose bias, CMFB and switches were
+kit devices written straight into it.
+
 From the run with the slew bench (ff_m40) and the run after the drawn diffusion (the other
 corners, whose codes did not move), on the schematic at each corner's calibrated code, the worse
 of both input ends. The supply is at the calibrated code; the row ``supply_mid_code`` is at
@@ -602,6 +699,11 @@ In this run the full-swing deck starts without the outputs in its node set: from
 node set, which holds them together, and from a start 0.8 V apart, dynamic gmin stepping failed
 at ss_125 before ngspice found the point, and the tests void a run that prints a failure.
 
+On the schematic of library cells (``tests/cmfb.test`` in ``make check`` of 2026-12-25) the cost
+is -0.30 to 0.18 dB at four corners and 1.19 dB at ss_125, where the output common mode sits
+37 mV under VCM; the common-mode loop keeps 15.9 dB at full swing at ss_125, 24.4 dB at fs and
+32.2 to 48.0 dB elsewhere.
+
 What is left open
 -----------------
 
@@ -618,7 +720,9 @@ What is left open
   plan (0.98 dB in the earlier run), and the range, cost and full-swing checks are run at code 8
   only, not at each corner's calibrated code.
 * The CMFB's stretch gain falls to 41.10 dB at ss_125 at code 11 in the signoff run after the
-  drawn diffusion, 1.1 dB above its 40 dB row (41.52 dB in the earlier run).
+  drawn diffusion, 1.1 dB above its 40 dB row (41.52 dB in the earlier run), and to 41.11 dB in
+  the run on the schematic of library cells. Drawing the error pair as two fingers of 0.5 um a
+  side took it to 39.9 dB, so the pair stays one finger a side.
 * ``size.tcl``'s GBW at tt, code 8, is 56.28 MHz with the wiring allowance, 5.1 % under the loop
   bench's 59.28 MHz, because the schematic holds no wiring. ``loop-predicted-gbw`` therefore
   holds the bench to the same model with the allowance taken out, 58.42 MHz (1.5 % under).

@@ -103,12 +103,12 @@ set num_threads=1
 foreach vicm 0 0.35
   alter vcmi dc = $vicm
   op
-  let a = @m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[gm]/(@m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xmfp.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xmsp.msky130_fd_pr__pfet_01v8[gds])
-  let gma = @m.xdut.xmea.msky130_fd_pr__nfet_01v8[gm]
-  let gmb = @m.xdut.xmeb.msky130_fd_pr__nfet_01v8[gm]
-  let gmd = @m.xdut.xmd.msky130_fd_pr__pfet_01v8[gm]
+  let a = @m.xdut.xfp.xa1.msky130_fd_pr__pfet_01v8_lvt[gm]/(@m.xdut.xfp.xa1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xfp.xa1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xtail.xe1.msky130_fd_pr__pfet_01v8[gds]*3/4)
+  let gma = @m.xdut.xcmpair.xa1.msky130_fd_pr__nfet_01v8[gm]
+  let gmb = @m.xdut.xcmpair.xb1.msky130_fd_pr__nfet_01v8[gm]
+  let gmd = @m.xdut.xcmd.xa1.msky130_fd_pr__pfet_01v8[gm]*4
   let gm9 = @m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[gm]*18
-  let cgate = @m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[cgg]*36 + @m.xdut.xmd.msky130_fd_pr__pfet_01v8[cgg]
+  let cgate = @m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[cgg]*36 + @m.xdut.xcmd.xa1.msky130_fd_pr__pfet_01v8[cgg]*4
   let hand_ugf_mhz = a*gma*gmb/(gma + gmb)*gm9/gmd/(2*pi*2.044e-12)/1e6
   let hand_pole_mhz = gmd/(2*pi*cgate)/1e6
   let hand_pm_deg = 90 - 180/pi*atan(hand_ugf_mhz/hand_pole_mhz)
@@ -202,8 +202,8 @@ print open_gain_db
 .endc}
 set real_deck [open_loop_deck $loop_bench $open_control]
 set ideal_text [read_text $split]
-set ideal_text [edit_line $ideal_text {^(XMFP \S+) OUTP } {\1 VCM }]
-set ideal_text [edit_line $ideal_text {^(XMFN \S+) OUTN } {\1 VCM }]
+set ideal_text [edit_line $ideal_text {^xfp OUTP } {xfp VCM }]
+set ideal_text [edit_line $ideal_text {^xfn OUTN } {xfn VCM }]
 write_text [file join $work ideal.spice] $ideal_text
 set ideal_deck [edit_line $real_deck {^xdut (.*) rfca_ota$} \
     "xdut \\1 CMC CMG rfca_ota_cm\nBcm CMG 0 V = v(cmc) + 100*((v(outp) + v(outn))/2 - v(vcm))"]

@@ -110,7 +110,7 @@ foreach code $codes
     op
     let idd = -1e6*i(vdd) - 10
     let margin = vector(10)
-    let margin[0] = abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[0] = abs(@m.xdut.xtail.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.xa1.msky130_fd_pr__pfet_01v8[vdsat])
     let margin[1] = abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vdsat])
     let margin[2] = @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vdsat]
     let margin[3] = @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vdsat]

@@ -537,6 +537,9 @@ proc ::size::cmfb_devices {design} {
     lassign [fingers $W_p 2] n7 w7
     lassign [fingers $W_mirror 2] n3a w3a
     set share [expr {double($md_fingers) / $n9}]
+    # One finger each: in fingers of a third of a sink, 0.88 um wide, the narrow channel moved
+    # the sinks' current so far from the mirror's inputs that the output common mode fell to
+    # 0.37 V at fs and code 7 (a loop bench run of 2026-12-25).
     set w_fixed [finger_width [expr {$w3a * 0.75 * $share * $n3a}]]
     set w_tail [finger_width [expr {$w3a * 0.5 * $share * $n3a}]]
     set w_cascode [finger_width [expr {$w7 * double($n7) / $n9}]]
@@ -549,12 +552,17 @@ proc ::size::cmfb_devices {design} {
         MFA [list device nfet_01v8 W $w_fixed L $L_mirror fingers 1 finger_W $w_fixed role "fixed sink of CMC, gate A"] \
         MFB [list device nfet_01v8 W $w_fixed L $L_mirror fingers 1 finger_W $w_fixed role "fixed sink of CMC, gate AA"] \
         MTA [list device nfet_01v8 W $w_tail L $L_mirror fingers 1 finger_W $w_tail role "error pair tail, gate A"] \
-        MTB [list device nfet_01v8 W $w_tail L $L_mirror fingers 1 finger_W $w_tail role "error pair tail, gate AA"] \
-        MEA [list device nfet_01v8 W $pair_W L $pair_L fingers 1 finger_W $pair_W role "error pair, sensed side, drain VDD"] \
-        MEB [list device nfet_01v8 W $pair_W L $pair_L fingers 1 finger_W $pair_W role "error pair, VCM side, drain CMC"]]
+        MTB [list device nfet_01v8 W $w_tail L $L_mirror fingers 1 finger_W $w_tail role "error pair tail, gate AA"]]
+    # The error pair stays one finger a side: in two fingers of 0.5 um, drawn ABBA, the narrow
+    # channel cost the common-mode loop 1.1 dB of its gain at ss_125 (a CMFB bench run of
+    # 2026-12-25, 39.9 dB against 41.1 dB).
+    foreach {name role} {MEA "error pair, sensed side, drain VDD" MEB "error pair, VCM side, drain CMC"} {
+        lappend devices $name [list device nfet_01v8 W $pair_W L $pair_L fingers 1 finger_W $pair_W role $role]
+    }
+    lassign [fingers $follower_W 1] n_follower w_follower
     foreach {name node} {MFP OUTP MFN OUTN MFR VCM} {
-        lappend devices $name [list device pfet_01v8_lvt W $follower_W L $follower_L fingers 1 \
-            finger_W $follower_W role "follower of $node in its own n-well"]
+        lappend devices $name [list device pfet_01v8_lvt W [format %.3f [expr {$n_follower * $w_follower}]] \
+            L $follower_L fingers $n_follower finger_W $w_follower role "follower of $node in its own n-well"]
     }
     foreach {name node} {MSP OUTP MSN OUTN MSR VCM} {
         lappend devices $name [list device pfet_01v8 W [format %.3f [expr {$follower_fingers * $finger}]] \
@@ -1267,7 +1275,8 @@ proc ::size::device_list {design} {
             fingers $count finger_W $finger role "$role, tail family of $finger_ua uA a finger"]
     }
     set sink_W [width nfet_01v8 1 0.3 0 10 $bias_p_ua]
-    lassign [fingers $sink_W 1] count width
+    # Two fingers each, so that the reference and the sink can be drawn in a common centroid.
+    lassign [fingers $sink_W 2] count width
     foreach {name role} {MNR "NMOS reference diode" MNS "sink of the VCP diode"} {
         lappend devices $name [list device nfet_01v8 W [format %.3f [expr {$count * $width}]] L 1 \
             fingers $count finger_W $width role $role]

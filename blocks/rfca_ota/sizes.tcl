@@ -21,8 +21,8 @@ set sizes {
     MTRIM {device pfet_01v8 W 13.230 L 1 fingers 7 finger_W 1.890 role {trim unit; bit i has 2^i units, tail family of 1.25 uA a finger}}
     MPN {device pfet_01v8 W 7.560 L 1 fingers 4 finger_W 1.890 role {source of the VCN diode, tail family of 1.25 uA a finger}}
     MPP {device pfet_01v8 W 7.560 L 1 fingers 4 finger_W 1.890 role {source of the NMOS reference of the VCP sink, tail family of 1.25 uA a finger}}
-    MNR {device nfet_01v8 W 1.180 L 1 fingers 1 finger_W 1.180 role {NMOS reference diode}}
-    MNS {device nfet_01v8 W 1.180 L 1 fingers 1 finger_W 1.180 role {sink of the VCP diode}}
+    MNR {device nfet_01v8 W 1.180 L 1 fingers 2 finger_W 0.590 role {NMOS reference diode}}
+    MNS {device nfet_01v8 W 1.180 L 1 fingers 2 finger_W 0.590 role {sink of the VCP diode}}
     MD {device pfet_01v8 W 19.620 L 1 fingers 4 finger_W 4.905 role {CMFB diode, 4 fingers of M9, gate on CMC}}
     MDC {device pfet_01v8 W 22.320 L 0.7 fingers 4 finger_W 5.580 role {cascode of MD at the share of M7, gate VCP}}
     MFA {device nfet_01v8 W 2.635 L 1 fingers 1 finger_W 2.635 role {fixed sink of CMC, gate A}}
@@ -31,9 +31,9 @@ set sizes {
     MTB {device nfet_01v8 W 1.755 L 1 fingers 1 finger_W 1.755 role {error pair tail, gate AA}}
     MEA {device nfet_01v8 W 1 L 2 fingers 1 finger_W 1 role {error pair, sensed side, drain VDD}}
     MEB {device nfet_01v8 W 1 L 2 fingers 1 finger_W 1 role {error pair, VCM side, drain CMC}}
-    MFP {device pfet_01v8_lvt W 20 L 0.35 fingers 1 finger_W 20 role {follower of OUTP in its own n-well}}
-    MFN {device pfet_01v8_lvt W 20 L 0.35 fingers 1 finger_W 20 role {follower of OUTN in its own n-well}}
-    MFR {device pfet_01v8_lvt W 20 L 0.35 fingers 1 finger_W 20 role {follower of VCM in its own n-well}}
+    MFP {device pfet_01v8_lvt W 20.000 L 0.35 fingers 4 finger_W 5.000 role {follower of OUTP in its own n-well}}
+    MFN {device pfet_01v8_lvt W 20.000 L 0.35 fingers 4 finger_W 5.000 role {follower of OUTN in its own n-well}}
+    MFR {device pfet_01v8_lvt W 20.000 L 0.35 fingers 4 finger_W 5.000 role {follower of VCM in its own n-well}}
     MSP {device pfet_01v8 W 5.670 L 1 fingers 3 finger_W 1.890 role {source of the OUTP follower, tail family of 1.25 uA a finger}}
     MSN {device pfet_01v8 W 5.670 L 1 fingers 3 finger_W 1.890 role {source of the OUTN follower, tail family of 1.25 uA a finger}}
     MSR {device pfet_01v8 W 5.670 L 1 fingers 3 finger_W 1.890 role {source of the VCM follower, tail family of 1.25 uA a finger}}

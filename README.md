@@ -24,10 +24,11 @@ make test     # the Tcl tests, the build, the own layout checks, the repair case
 make views    # copies the built .spice and .sym into views/, where they are committed
 make benches  # netlists the xschem testbenches into the committed ngspice decks
 make check-cases  # builds the repair cases of tests/cases/cells and runs signoff's drc, lvs, pex on them
+make check-ota-cells  # builds the OTA's cells and runs signoff's drc, lvs, pex on each, alone and abutted
 make tables   # sweeps the kit's devices into the gm/Id tables of tables/sky130A (about 20 s)
 make sizes    # sizes the OTA into blocks/rfca_ota/sizes.tcl from the tables (several minutes)
-make schematic  # types the OTA's schematic, symbol and group dicts out of sizes.tcl (committed)
-make ota      # builds the OTA's groups and netlists its schematic into build/rfca_ota/rfca_ota.spice
+make schematic  # types the OTA's schematic, symbol and cell dicts out of sizes.tcl (committed)
+make ota      # builds the OTA's cells and netlists its schematic into build/rfca_ota/rfca_ota.spice
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
@@ -86,6 +87,7 @@ The project needs the `signoff` command of the machine. Only a run whose last li
 | `signoff/prims_sky130.toml` | every sky130A catalogue cell and its `_abut`, the planted faults; includes the locked `prims_sky130.limits.toml` |
 | `signoff/prims_sg13g2.toml` | every ihp-sg13g2 catalogue cell and its `_abut`; includes the locked `prims_sg13g2.limits.toml` |
 | `signoff/rfca_ota.toml` | the OTA, with no layout yet, so every row is held to its schematic (items `ROW/schematic`); the loop and CMFB benches and the planted fault `cascode_length`; includes the locked `rfca_ota.limits.toml` |
+| `blocks/rfca_ota/cells.toml` | every cell of the OTA (its matched groups, banks and resistor) and its `_abut`, run by `make check-ota-cells` with `--only drc,lvs,pex`; the block's rows are `rfca_ota.toml`'s, so the run ends in `SIGNOFF PARTIAL` |
 | `tests/cases/cells/cases_sky130.toml`, `cases_sg13g2.toml` | the repair cases of `tests/cases/cells/KIT/`, run by `make check-cases` with `--only drc,lvs,pex`; they are tests, not signed-off cells, and end in `SIGNOFF PARTIAL` |
 
 The locked specifications in `signoff/*.limits.toml` were copied once by hand from the project's
@@ -268,24 +270,25 @@ code 8 and the spread against tt. The floor codes come from the simulated output
 (`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
 binary search.
 
-In `signoff run signoff/rfca_ota.toml` of 2026-12-25 with the slew bench and the floor codes (by
-`make signoff-rfca_ota`) the calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-25 on the schematic with every device in a
+library cell (by `make signoff-rfca_ota`) the calibration picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
-| tt | 7 | 56.93 MHz | 0 % | 76.40 dB | 70.72 deg | 263.5 uA |
-| ss_125 | 11 | 55.85 MHz | 1.89 % | 68.15 dB | 71.25 deg | 269.6 uA |
-| ff_m40 | 7 | 64.85 MHz | 13.91 % | 78.01 dB | 70.40 deg | 257.7 uA |
-| sf | 7 | 56.83 MHz | 0.17 % | 76.52 dB | 70.91 deg | 263.9 uA |
-| fs | 7 | 56.70 MHz | 0.41 % | 76.01 dB | 70.54 deg | 262.7 uA |
+| tt | 7 | 56.88 MHz | 0 % | 76.41 dB | 70.72 deg | 263.1 uA |
+| ss_125 | 11 | 55.80 MHz | 1.90 % | 68.19 dB | 71.25 deg | 269.2 uA |
+| ff_m40 | 7 | 64.78 MHz | 13.90 % | 78.01 dB | 70.40 deg | 257.3 uA |
+| sf | 7 | 56.78 MHz | 0.17 % | 76.53 dB | 70.91 deg | 263.5 uA |
+| fs | 7 | 56.64 MHz | 0.42 % | 75.99 dB | 70.53 deg | 262.2 uA |
 
 GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
-at both input ends; GBW by code at each corner is in `doc/rfca_ota.rst`. Over the samples, each
-at its own code (7 in 25 samples, 6 in four, 8 in one), the least gain was 75.98 dB, the least
-GBW 55.07 MHz and the least phase margin 70.47 degrees; the CMFB's least phase margin was
-75.68 degrees (ff_m40), and the least slew rate of the slower edge 29.02 V/us (fs), all in the
+at both input ends; GBW by code at each corner (from an earlier run) is in `doc/rfca_ota.rst`.
+Over the samples, each at its own code (7 in 18 samples, 6 in 12), the least gain was 75.31 dB,
+the least GBW 55.01 MHz and the least phase margin 70.51 degrees; the CMFB's least phase margin
+was 75.59 degrees (ff_m40), and the least slew rate of the slower edge 28.87 V/us (fs), all in the
 same run. The schematic meets every binding row that these benches judge; the stretch row
-`cm_excursion` is missed (136.8 to 197.4 mV against 100 mV). In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
+`cm_excursion` is missed (137.2 to 200.4 mV against 100 mV). The same run's faults check caught
+both planted faults. In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
 planted fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic)
 failed `gbw_monotonic` at every corner. The rows after extraction stand in `signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test` and `tests/slew.test` hold the
