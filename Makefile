@@ -50,8 +50,12 @@ sizes:
 schematic:
 	tclsh blocks/rfca_ota/schematic.tcl
 
-# The OTA's netlist: xschem's subcircuit of the schematic, followed by its primitives' own.
-ota: build/rfca_ota/rfca_ota.spice
+# The OTA's netlist: xschem's subcircuit of the schematic, followed by its primitives' own; and
+# its layout, the same cells placed and routed.
+ota: build/rfca_ota/rfca_ota.spice build/rfca_ota/layout/rfca_ota.gds
+
+build/rfca_ota/layout/rfca_ota.gds: blocks/rfca_ota/layout.tcl blocks/rfca_ota/groups.tcl $(OTA_CELLS) $(LIBRARY)
+	tclsh blocks/rfca_ota/layout.tcl build/rfca_ota/sky130A build/rfca_ota/layout
 
 build/rfca_ota/sky130A/%.mag: blocks/rfca_ota/sky130A/%.tcl $(LIBRARY)
 	tclsh tcl/build.tcl $< $(@D)

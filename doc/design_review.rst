@@ -28,8 +28,8 @@ First review
        drawn diffusion, ``supply_mid_code`` is met at 269.6 uA (ss_125) and ``gbw_spread`` at
        3.74 % (ff_m40). With the slew bench and the floor codes from the simulated I_D8 (signoff
        run of 2026-12-25) ``slew_slower_edge`` is met at 29.02 V/us (fs) and ``gbw_spread`` at
-       13.91 % (ff_m40, code 7). The figures after extraction wait for the layout (pending
-       ``rfca_ota:spec:*`` rows).
+       13.91 % (ff_m40, code 7). In the signoff run of 2026-12-25 on the extracted layout they are met at 269.2 uA and
+       9.29 % (ff_m40, code 7), and ``slew_slower_edge`` at 28.9 V/us (ff_m40).
    * - R2
      - high
      - Calibration that picks the least code for GBW alone lets the tail fall near 60 uA at
@@ -91,8 +91,7 @@ First review
        W and the output to ratio times W. The recycling mirror is the catalogue cell
        ``nmos_mirror_x3`` in the plain form (``A`` and ``B`` only, no cascodes), and signoff
        ``lvs`` passes on it and on every catalogue pair in both kits. The OTA's schematic uses the
-       plain mirror ``rfca_fold`` twice. The ``rfca_ota`` LVS waits for its layout (pending
-       ``delta:rfca_ota_layout``).
+       plain mirror ``rfca_fold`` twice, and the ``rfca_ota`` layout passes signoff ``lvs``.
    * - R7
      - high
      - With the quad's n-well at VDD and the input common mode at 0.4 V, the tail has about 60 mV
@@ -115,8 +114,8 @@ First review
      - ``size.tcl`` picks the lengths of M3 to M10 by the gain at ss/125 C and code 15 from the
        gm/gds tables at 125 C (check ``gain_db``, test ``size-budget-gain``). ``dc_gain`` is met
        on the schematic at the calibrated codes, 68.15 dB at ss_125 (code 11) in the signoff run
-       after the drawn diffusion; after extraction it waits for the layout
-       (pending ``rfca_ota:spec:dc_gain``). The planted fault ``cascode_length`` (M5 to M8 at
+       after the drawn diffusion, and 67.60 dB at ss_125 (code 12) in the signoff run of 2026-12-25 on the extracted layout.
+       The planted fault ``cascode_length`` (M5 to M8 at
        0.15 um) is caught by ``dc_gain/schematic`` in signoff's ``faults`` check, at 57.22 to
        58.74 dB over the five corners at their calibrated codes in the earlier run before the
        drawn diffusion.
@@ -220,7 +219,7 @@ plan.
        swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large
        step is the slew bench's ``cm_excursion_mv``: 136.8 to 197.4 mV at the five corners
        (signoff run of 2026-12-25 with the slew bench), over the stretch row's 100 mV (pending
-       ``delta:rfca_ota_stretch``). The figures after extraction wait for the layout.
+       ``delta:rfca_ota_stretch``), and 126.9 to 190.4 mV in the signoff run of 2026-12-25 on the extracted layout.
 
 Review of the OTA part
 ----------------------
@@ -252,9 +251,8 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        and M5 at their predicted currents, M5 at its real source voltage, and holds gm, gds and
        Vdsat of ``.op`` to the tables within 10 %. On the schematic, the stretch row ``headroom``
        is met at 85.6 mV (sf, code 7) and ``dc_gain`` at 68.15 dB (ss_125, code 11) in the
-       signoff run after the drawn diffusion; after
-       extraction they wait for the layout (pending ``delta:rfca_ota_stretch``,
-       ``rfca_ota:spec:dc_gain``).
+       signoff run after the drawn diffusion, and at 76.5 mV (sf, code 8) and 67.60 dB
+       (ss_125, code 12) in the signoff run of 2026-12-25 on the extracted layout.
    * - T2
      - high
      - Equation (12) with ``.op`` gm predicts 53.9 MHz at tt and 45.9 MHz at ss/125 C against 50.5
@@ -271,8 +269,7 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        drawn diffusion the bench gives 59.28 MHz at code 8 against 58.42 MHz from the model
        without wiring (1.5 % under) and 56.28 MHz with it. At each corner's calibrated code the schematic
        meets ``gbw`` at 55.85 MHz or more in that run (ss_125, code 11, where ``size.tcl``
-       planned code 13); after extraction the row waits for the layout (pending
-       ``rfca_ota:spec:gbw``).
+       planned code 13), and at 55.23 MHz or more (ss_125, code 12) in the signoff run of 2026-12-25 on the extracted layout.
    * - T3
      - medium
      - Non-dominant poles at 3 times GBW allow 60.4 degrees, and 10 % more capacitance at nodes A
@@ -283,8 +280,8 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        with 10 % more capacitance at A, B and the outputs, and refuses a design under 65 degrees
        (check ``pm_deg``, test ``size-budget-pm``). On the schematic, in the signoff run after
        the drawn diffusion, the loop bench gives at least 70.04 degrees (ff_m40) and
-       70.47 degrees over 30 samples at tt; after extraction the row waits for the layout
-       (pending ``rfca_ota:spec:phase_margin``).
+       70.47 degrees over 30 samples at tt, and 67.60 degrees (ff_m40, code 7) and 67.72
+       degrees over the samples in the signoff run of 2026-12-25 on the extracted layout.
    * - T4
      - high
      - During slew M2a was found carrying 102 of 120 uA and M4 limited by the folding node, the
@@ -442,8 +439,8 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        the slew bench search from their corner's floor (tests ``calibrate-floor*``), so ff_m40
        moved from code 5 to 7. The slew bench gives at least 29.02 V/us (fs) and 29.94 V/us at
        ff_m40; ``tests/slew.test`` holds the first slope at tt to I_D8 / (CL + C_out) within
-       10 % (26.13 against 24.09 V/us). After extraction the row waits for the layout (pending
-       ``rfca_ota:spec:slew_slower_edge``).
+       10 % (26.13 against 24.09 V/us). In the signoff run of 2026-12-25 on the extracted layout the row is met at
+       28.9 V/us (ff_m40, code 7).
    * - U2
      - medium
      - The primitives' SPICE gave no ``ad``, ``as``, ``pd`` or ``ps``, so the schematic held no
@@ -458,8 +455,9 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        a wiring allowance of 45, 50 and 60 fF at A, B and each output; ``tests/wiring.test``
        holds the allowance to the extracted wiring of the group cells plus 10 fF of routing, and
        ``size-crossover`` holds the prediction to an AC run of the core built from the same
-       cells. After extraction of the block, ``gbw`` and ``phase_margin`` wait for the layout
-       (pending ``rfca_ota:spec:gbw``, ``rfca_ota:spec:phase_margin``).
+       cells. The extracted block holds more wiring than the allowance, 56.7 fF at A, 50.7 fF at
+       B and 74.1 fF at an output, yet ``gbw`` and ``phase_margin`` are met in the signoff run of 2026-12-25 on the extracted layout
+       at codes one step higher (pending ``delta:ota_wiring_allowance``).
    * - U3
      - high
      - Three benches of 30 samples for offset, CMRR and PSRR, each with its own code search, put
@@ -468,8 +466,8 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        both extraction modes.
      - The locked specification names ``match.vos_mv``, ``match.cmrr_db`` and
        ``match.psrr_db``, and the pending rows name the match bench. The bench is not built yet
-       (pending ``delta:benches``), and the timing of the extraction modes waits for the layout
-       (pending ``delta:rfca_ota_layout``). ``make test`` prints its wall time on every CI run.
+       (pending ``delta:benches``), and the loop bench is not yet timed on an ``"rc"``
+       extraction (pending ``delta:corners_extracted``). ``make test`` prints its wall time on every CI run.
    * - U4
      - high
      - Pointing the configuration at the layout before the benches and faults follow it breaks
@@ -477,14 +475,26 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        edits only the schematic.
      - The benches' device reads and both OTA faults move to the layout in the same landing as
        the layout.
-     - Not built yet: the layout (pending ``delta:rfca_ota_layout``).
+     - The loop bench names its margin devices by role (``%M11%`` and the rest), and
+       ``calibrate.tcl`` finds each by its model, gate net and the nets of its drain and source,
+       in the hierarchical schematic and in the flat extraction alike (tests ``layout-roles-*``).
+       The CMFB bench moves M9 and M10 off CMC by their nets in any case and with ``NET__n``
+       pieces (``layout-split-extracted`` on a real extraction, ``layout-piece``). Every node-set
+       net is labelled in the layout, and ``tests/nodeset.test`` reads the extraction.
+       ``ota_trim_swap`` now changes
+       the wiring that ``layout.tcl`` reads as well as the schematic. In the signoff run of
+       2026-12-25 on the extracted layout every bench ran, lvs matched, and ``faults`` caught both
+       planted faults.
    * - U5
      - medium
      - Every PMOS cell draws its n-well 0.18 um past its abutment box, so abutting a cell with
        its well on VDD to the input quad (well on T) shorts T to VDD.
      - ``place.tcl`` refuses to abut cells whose wells are on different nets and keeps the well
        spacing plus both overhangs between them.
-     - Not built yet: ``place.tcl`` (pending ``delta:place``).
+     - ``place.tcl`` refuses it (``well_problems``, and ``abut`` given a kit), and
+       ``layout.tcl`` stops on any pair. ``tests/place.test`` places two followers on different
+       well nets at the spacing plus both overhangs and one 5 nm step closer, side by side and
+       stacked, in both orders. The OTA's layout is clean in signoff drc and lvs.
    * - V1
      - high
      - The slew of each output was to be measured without a window. The common mode moves 145 to
@@ -535,10 +545,10 @@ gave the two findings below.
      - ``tests/nodeset.test`` reads every ``.nodeset`` line of every bench and holds each name to
        the inner nets of ``rfca_ota`` (loop bench) or of the split ``rfca_ota_cm`` (CMFB bench),
        or to the bench's own nets. It fails on CMS renamed in a copy of the netlist, on a name
-       that is a port of the block, on a net the bench lacks and on four garbled lines, and it
-       refuses a configuration that names a layout until it is pointed at the extracted netlist.
-       The labels on metal wait for the layout (pending ``delta:rfca_ota_layout``), and
-       ``tests/convergence.test`` on the extracted netlist with it.
+       that is a port of the block, on a net the bench lacks and on four garbled lines. Since the
+       configuration names the layout, the test reads the layout's extraction by ``signoff
+       extract`` (and fails when the layout cannot be extracted). The layout labels every net on
+       metal in the top cell. ``tests/convergence.test`` still runs on the schematic.
    * - W2
      - medium
      - A sky130A row of three or more letters with L from 0.215 to 0.245 um (``ABBDDCCA``, W

@@ -329,6 +329,35 @@ and ``x4``. The rings of neighbours touch, so ``B`` is one net, and every other 
 out once an instance with the instance's number (``DA_1`` to ``S_4``, then ``B``). Its netlist
 calls the cell four times and repeats no instance count.
 
+Blocks
+------
+
+A block places built cells and routes between their ports. ``place.tcl`` reads a cell's
+``.mag`` (its ``FIXED_BBOX``, port labels and n-well) and places it by the lower left corner of
+its abutment box, which must lie on the 5 nm grid, in one of Magic's orientations:
+
+=========== ===================================== ===================
+orientation meaning                               Magic ``getcell``
+=========== ===================================== ===================
+``N``       as drawn                              ``0``
+``FN``      mirrored about a vertical line        ``h``
+``FS``      upside down                           ``v``
+``S``       turned by 180 degrees                 ``180``
+=========== ===================================== ===================
+
+Every port of the cell needs a net at the instance, and the n-well is on the net of ``B``.
+``abut`` puts one instance against another's box on a given side. ``well_problems`` returns every
+pair of instances whose wells are on different nets and whose boxes stand closer than the kit's
+``well_space`` plus both overhangs, naming both cells and nets, and ``abut`` refuses such a pair
+when it is given the kit. ``port`` returns an instance's rectangles of a port on one layer.
+
+``wire.tcl`` draws on the kit table's ``block`` layers (met2 to met4 on sky130A, Metal3 to
+Metal5 on ihp-sg13g2): a straight wire between two points or port rectangles, at least the
+layer's least width; a via stack from one layer up to another, each via region at the kit's size
+with metal pads that cover it by the larger overlap on every side and hold the least area; and
+the mirror image of a list of shapes about a vertical axis. ``tests/place.test`` covers both
+files.
+
 Symbols
 -------
 

@@ -29,7 +29,7 @@ Sizing
 ``blocks/rfca_ota/size.tcl`` sizes the core from the gm/Id tables of ``tables/sky130A``
 (``make tables``), which ngspice sweeps of nfet_01v8 and pfet_01v8 give at L from 0.35 um to
 4 um, |Vds| of 0.3 to 1.1 V, Vsb of 0 to 0.4 V and the five corners. It writes
-``blocks/rfca_ota/sizes.tcl`` (``make sizes``), which the schematic and the layout will read.
+``blocks/rfca_ota/sizes.tcl`` (``make sizes``), which the schematic and the layout read.
 The script works in this order:
 
 * The tail is built from one PMOS finger family of 1.25 uA a finger at L 1 um: the reference
@@ -704,6 +704,98 @@ is -0.30 to 0.18 dB at four corners and 1.19 dB at ss_125, where the output comm
 37 mV under VCM; the common-mode loop keeps 15.9 dB at full swing at ss_125, 24.4 dB at fs and
 32.2 to 48.0 dB elsewhere.
 
+Layout
+------
+
+``blocks/rfca_ota/layout.tcl`` (run by ``make ota`` after the cells) places the 22 instances of
+the 19 cells and routes every net of the schematic, and Magic writes
+``build/rfca_ota/layout/rfca_ota.gds``. The picture below is drawn from that GDS by
+``doc/layout_png.py`` with KLayout's Python module.
+
+.. image:: rfca_ota_layout.png
+
+The cells stand in six rows, each centred on the block's vertical axis, with 4 um between cells
+and 3.2 um between rows:
+
+==== ===================================================================
+row  cells, left to right
+==== ===================================================================
+1    ``xfolda``, ``xncas``, ``xfoldb`` (mirrored)
+2    ``xbn``, ``xcmfix``, ``xcmpair``, ``xres``, ``xcmtail``, ``xnbias``
+3    ``xcmd``, ``xfp``, ``xfr``, ``xquad``, ``xfn``, ``xcmdc``, ``xbp``
+4    ``xswn``, ``xtail``, ``xtrim``, ``xswp``
+5    ``xpcas``
+6    ``xsrc``
+==== ===================================================================
+
+``tcl/delta/place.tcl`` places each cell by the lower left corner of its abutment box in one of
+Magic's four orientations. It refuses any pair whose n-wells are on different nets and whose boxes
+stand closer than the kit's well spacing (1.27 um on sky130A, 1.8 um on ihp-sg13g2) plus both
+overhangs (finding U5). ``tcl/delta/wire.tcl`` draws straight wires, via stacks and mirror images
+from the kit table's block layers. ``tests/place.test`` holds both.
+
+Every port of a cell is a met1 bus, and the router reaches it from above. An access is a via2
+stack on one of the bus's own via1 sites, a new via1 and via2 where the bus has room clear of the
+cell's met2, or, for the followers' gate buses, a met2 exit through the ring to one side. From the
+access a met3 wire runs vertically to the net's met4 trunk. Every gap between rows carries a VDD
+and a VSS trunk 1 um wide, joined by met3 columns at both ends of the block. A signal has one
+trunk, at the first height from the middle of its ports outwards that takes every port. Every
+shape keeps the layer's spacing from other nets, and within a net it either touches or keeps the
+spacing, so that no notch is left. Nets that find no trunk move to the front of the order and the
+routing starts again (one restart in the current build). Each net is labelled on its trunk, so
+the extraction keeps the schematic's names and every node-set net of the benches exists there.
+
+The differential nets are not routed as mirror images, because the groups put the two sides'
+ports on different bus rows and the router takes each net alone (pending
+``delta:ota_mirror_routes``).
+
+The layout is 93.5 um by 134.3 um (``rfca_ota.area_um2`` 13937 um2, the stretch row's limit
+being 20000 um2). It is clean in signoff drc and lvs, pins and device sizes included.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/rfca_ota.toml`` points at the layout, so signoff extracts it (parasitics ``"c"``) and
+runs every bench on the flat extraction. The loop bench names its margin devices by role
+(``%M11%`` and the rest), and ``calibrate.tcl`` finds each by its model, gate net and the nets of
+its drain and source (finding U4). The CMFB bench moves M9 and M10 off CMC by their nets. The
+figures come from ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 on the extracted layout
+(by ``make signoff-rfca_ota``), beside those of the run on the schematic of library cells:
+
+======= ============ ============ ============ ============ ============ ============
+corner  code         gain (dB)    GBW (MHz)    PM (deg)     CMFB PM      SR+ (V/us)
+        sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.
+======= ============ ============ ============ ============ ============ ============
+tt      7 / 8        76.41/75.91  56.88/56.94  70.72/68.00  76.21/72.36  29.61/30.49
+ss_125  11 / 12      68.19/67.60  55.80/55.23  71.25/68.50  78.29/75.21  37.50/37.43
+ff_m40  7 / 7        78.01/78.01  64.78/62.23  70.40/67.60  75.59/71.81  29.86/28.90
+sf      7 / 8        76.53/76.00  56.78/56.80  70.91/68.19  76.05/72.22  29.71/30.50
+fs      7 / 8        75.99/75.47  56.64/56.68  70.53/67.82  77.84/74.71  28.87/29.41
+======= ============ ============ ============ ============ ============ ============
+
+After extraction the supply at code 8 is 269.2 uA at most (ss_125), the spread 9.29 % (ff_m40),
+the least margin 76.5 mV (sf), the CMFB's DC gain 40.28 dB at ss_125, and the common-mode
+excursion 126.9 to 190.4 mV. Over 30 mismatch samples at tt (code 8 in 18 samples, 7 in 12) the
+least gain is 74.96 dB, the least GBW 55.02 MHz and the least phase margin 67.72 degrees. GBW
+rises with the code at every corner and in every sample. Every binding row is met, and signoff's
+``faults`` check caught both planted faults on the extraction. The wiring moved four corners up
+one code and took 2.7 to 2.8 degrees of phase margin.
+
+The extracted wiring, summed over the C elements on each net of the flat extraction (coupling
+counted whole on both nets), against the allowance that ``size.tcl`` keeps:
+
+======== ========= ============== ==============
+node     allowance extracted      extracted
+         (fF)      (fF), side 1   (fF), side 2
+======== ========= ============== ==============
+A        45        56.7 (A)       49.8 (AA)
+B        50        50.7 (X)       48.8 (Y)
+output   60        74.1 (OUTP)    67.1 (OUTN)
+======== ========= ============== ==============
+
+All three nodes lie over their allowance. The allowance and the sizing are not yet held to the
+extraction (pending ``delta:ota_wiring_allowance``).
+
 What is left open
 -----------------
 
@@ -729,4 +821,5 @@ What is left open
 * The search that the CMFB bench uses is valid only where the loop bench finds GBW monotonic at
   the same corner and sample; the CMFB bench does not check this itself.
 * The trim switches were checked at DC only; the settling after a code change is not simulated.
-* The figures are the schematic's; the layout and the extraction are not built yet.
+* The extraction holds capacitance only; the loop bench is not yet timed on an ``"rc"``
+  extraction (pending ``delta:corners_extracted``).

@@ -367,7 +367,7 @@ test calibrate-no-netlist "the bench on a netlist without rfca_ota exits non-zer
     set code [catch {exec env SIGNOFF_CORNER=ff_m40 SIGNOFF_HEADER=[file join $work header_ff_m40.spice] \
         SIGNOFF_NETLIST=[file join $work empty.spice] SIGNOFF_DIR=$folder \
         [info nameofexecutable] [file join $root blocks rfca_ota calibrate.tcl] 2>@1} message]
-    list $code [string match "*calibrate: ngspice*" $message]
+    list $code [string match "*calibrate: the netlist holds no subcircuit rfca_ota*" $message]
 } -result {1 1}
 
 test calibrate-no-header "the bench without SIGNOFF_HEADER exits non-zero and says why" -body {

@@ -87,6 +87,13 @@ proc extract_cell {cell folder {kit sky130A} {source ""}} {
 
 # The deck with what signoff adds: models of a corner, supply, temperature, seed and the cell.
 proc corner_deck {text netlist section temp} {
+    # The loop bench names its margin devices by role; the netlist's own paths replace them.
+    if {$netlist ne "" && [regexp {%[A-Za-z0-9]+%} $text]} {
+        if {![namespace exists ::calibrate]} {
+            source [file join $::root blocks rfca_ota calibrate.tcl]
+        }
+        set text [::calibrate::resolve $text $netlist]
+    }
     set lines [split $text \n]
     set header [list [::delta::kit::model_section $section] {.param vdd=1.8} ".temp $temp" {.option seed=1}]
     if {$netlist ne ""} {

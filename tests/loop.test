@@ -107,11 +107,9 @@ test loop-predicted-gain "size.tcl's gain at tt is the bench's within 2 dB" -bod
 } -result 1
 
 # A MISSING OR GARBLED NETLIST
-test loop-no-netlist "the bench on a netlist without rfca_ota fails in ngspice" -body {
+test loop-no-netlist "the bench on a netlist without rfca_ota fails before ngspice, since its margin devices cannot be found" -body {
     write_text [file join $work empty.spice] "* no cell\n"
-    set text [standalone $bench [file join $work empty.spice]]
-    lassign [ngspice_run loop_empty $text] code output
-    expr {[regexp -nocase {error} $output] && ![regexp -line {^point } $output]}
-} -result 1
+    standalone $bench [file join $work empty.spice]
+} -returnCodes error -result {the netlist holds no subcircuit rfca_ota}
 
 cleanupTests

@@ -6,16 +6,19 @@ set work [scratch nodeset]
 file mkdir $work
 
 # The netlist that signoff hands the benches: the schematic's while the configuration names no
-# layout. Once it names one, this test must be pointed at the extracted netlist.
+# layout, and the extraction of the layout once it names one.
 proc bench_netlist {config} {
     set text [read_text $config]
     if {![regexp {\[\[cell\]\]\s*\nname = "rfca_ota"\s*\nlayout = "([^"]*)"\s*\nschematic = "([^"]+)"} $text -> layout schematic]} {
         error "$config: no \[\[cell\]\] rfca_ota with its layout and schematic"
     }
-    if {$layout ne ""} {
-        error "$config names the layout $layout: the node sets must be held to its extracted netlist"
+    if {$layout eq ""} {
+        return [file join $::root $schematic]
     }
-    return [file join $::root $schematic]
+    if {[catch {exec signoff extract $config rfca_ota 2>@1} message]} {
+        error "signoff could not extract $layout: $message"
+    }
+    return [file join $::root build extracted rfca_ota.spice]
 }
 set netlist [read_text [bench_netlist [file join $root signoff rfca_ota.toml]]]
 set loop [read_text [file join $root benches loop loop_tb.spice]]
@@ -53,7 +56,7 @@ test nodeset-every-bench "the loop, CMFB and slew benches are the only benches w
 
 # A RENAMED OR MISSING NET
 test nodeset-renamed "CMS renamed in a copy of the netlist is found in every bench" -body {
-    regsub -all {\mCMS\M} $netlist CMS_RENAMED renamed
+    regsub -all -nocase {\mCMS\M} $netlist CMS_RENAMED renamed
     write_text [file join $work renamed.spice] $renamed
     list [::nodeset::problems $loop $renamed xdut rfca_ota] \
         [::nodeset::problems $cmfb [split_cmc $renamed] xdut rfca_ota_cm] \
@@ -93,11 +96,17 @@ test nodeset-unknown-element "an element the reader does not know fails" -body {
     ::nodeset::nets ".subckt cell A\nQ1 A B C npn\n.ends\n" cell
 } -returnCodes error -result {element Q1: unknown kind}
 
-test nodeset-layout "a configuration that names the layout fails until the test reads its extracted netlist" -body {
+test nodeset-layout-missing "a configuration whose layout cannot be extracted fails" -body {
     set text [read_text [file join $root signoff rfca_ota.toml]]
-    write_text [file join $work layout.toml] [string map {{layout = ""} {layout = "build/rfca_ota.gds"}} $text]
+    write_text [file join $work layout.toml] [regsub {layout = "[^"]*"} $text {layout = "build/none/rfca_ota.gds"}]
     bench_netlist [file join $work layout.toml]
-} -returnCodes error -match glob -result {*names the layout build/rfca_ota.gds*}
+} -returnCodes error -match glob -result {signoff could not extract build/none/rfca_ota.gds*}
+
+test nodeset-no-layout "a configuration that names no layout gives the schematic's netlist" -body {
+    set text [read_text [file join $root signoff rfca_ota.toml]]
+    write_text [file join $work schematic.toml] [regsub {layout = "[^"]*"} $text {layout = ""}]
+    file tail [bench_netlist [file join $work schematic.toml]]
+} -result rfca_ota.spice
 
 test nodeset-no-config-cell "a configuration without the block's cell fails" -body {
     write_text [file join $work none.toml] "kind = \"analog\"\n"

@@ -8,6 +8,17 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. blocks rfca_ota calibrate.tcl]
 
+# A node of one of the nets, in any case: an extraction writes nets in lower case, and with
+# resistance it splits a net into pieces NET__n.
+proc piece_of {node args} {
+    foreach net $args {
+        if {[regexp -nocase "^${net}(__\\d+)?\$" $node]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # The block's subcircuit with the gates of M9 and M10 moved from CMC to CMG. In a netlist of
 # primitives they are the gate ports of the source pair rfca_src; in a flat extracted netlist,
 # the devices whose gate is on CMC and whose drain or source is on CN or CP. Anything else on CMC
@@ -40,8 +51,8 @@ proc split_cmc {text} {
             if {$name eq "rfca_src" && [lrange $ports 2 3] eq {CMC CMC}} {
                 set line [join [list [lindex $words 0] {*}[lreplace $ports 2 3 CMG CMG]] " "]
                 incr moved 2
-            } elseif {[string match *fet* $name] && [lindex $ports 1] eq "CMC"
-                    && ([lindex $ports 0] in {CN CP} || [lindex $ports 2] in {CN CP})} {
+            } elseif {[string match *fet* $name] && [piece_of [lindex $ports 1] CMC]
+                    && ([piece_of [lindex $ports 0] CN CP] || [piece_of [lindex $ports 2] CN CP])} {
                 set line [join [list [lindex $words 0] {*}[lreplace $ports 1 1 CMG]] " "]
                 incr moved
             }

@@ -110,16 +110,16 @@ foreach code $codes
     op
     let idd = -1e6*i(vdd) - 10
     let margin = vector(10)
-    let margin[0] = abs(@m.xdut.xtail.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.xa1.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin[1] = abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtrim.x31.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin[2] = @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfoldb.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[3] = @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfolda.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[4] = @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xa1.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[5] = @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xncas.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin[6] = abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xa1.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin[7] = abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpcas.xb1.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin[8] = abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xa1.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin[9] = abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[0] = abs(@m.xdut.%M11%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M11%.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[1] = abs(@m.xdut.%MTRIM3%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%MTRIM3%.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[2] = abs(@m.xdut.%M4%.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.%M4%.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin[3] = abs(@m.xdut.%M3%.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.%M3%.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin[4] = abs(@m.xdut.%M5%.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.%M5%.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin[5] = abs(@m.xdut.%M6%.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.%M6%.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin[6] = abs(@m.xdut.%M7%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M7%.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[7] = abs(@m.xdut.%M8%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M8%.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[8] = abs(@m.xdut.%M9%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M9%.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin[9] = abs(@m.xdut.%M10%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M10%.msky130_fd_pr__pfet_01v8[vdsat])
     let end_margin_mv = 1000*vecmin(margin)
     let end_vout_cm = (v(outp) + v(outn))/2
     set end_idd = $&idd

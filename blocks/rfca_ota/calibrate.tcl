@@ -260,6 +260,109 @@ proc ::calibrate::typical_header {text} {
     return [join $out \n]\n
 }
 
+# DEVICES BY THEIR NETS
+# The devices whose margins the loop bench reads, each by its model, gate net and the two nets of
+# its drain and source, so that the bench finds them in a hierarchical schematic netlist and in a
+# flat extracted one alike. The deck names a device as %ROLE% in its @m paths.
+namespace eval ::calibrate {
+    variable roles {
+        M11 {pfet_01v8 IBIAS {T VDD}}
+        MTRIM3 {pfet_01v8 G3 {T VDD}}
+        M3 {nfet_01v8 A {Y VSS}}
+        M4 {nfet_01v8 AA {X VSS}}
+        M5 {nfet_01v8 VCN {OUTN X}}
+        M6 {nfet_01v8 VCN {OUTP Y}}
+        M7 {pfet_01v8 VCP {OUTN CN}}
+        M8 {pfet_01v8 VCP {OUTP CP}}
+        M9 {pfet_01v8 CMC {CN VDD}}
+        M10 {pfet_01v8 CMC {CP VDD}}
+    }
+}
+
+# Every kit device of subcircuit top as {path model drain gate source}, with the instance path
+# in lower case (xtail.xa1 in the schematic, x2 in an extraction) and the nets the block's own.
+proc ::calibrate::devices {text top} {
+    set subckts [dict create]
+    set name {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set subckts $name [dict create ports [lrange $words 2 end] lines {}]
+        } elseif {[string match .ends* $head]} {
+            set name {}
+        } elseif {$name ne "" && [string match x* $head]} {
+            dict with subckts $name {
+                lappend lines $words
+            }
+        }
+    }
+    if {![dict exists $subckts $top]} {
+        error "the netlist holds no subcircuit $top"
+    }
+    return [flatten $subckts $top {} [dict create]]
+}
+
+proc ::calibrate::flatten {subckts name prefix nets} {
+    set out {}
+    foreach words [dict get $subckts $name lines] {
+        set nodes [lrange $words 1 end]
+        set first [lsearch -regexp $nodes {=}]
+        set cell [lindex $nodes [expr {$first < 0 ? "end" : $first - 1}]]
+        set nodes [lrange $nodes 0 [expr {($first < 0 ? [llength $nodes] : $first) - 2}]]
+        set mapped [lmap node $nodes {expr {[dict exists $nets $node] ? [dict get $nets $node] : "$prefix$node"}}]
+        set path $prefix[string tolower [lindex $words 0]]
+        if {[dict exists $subckts $cell]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $cell ports] node $mapped {
+                dict set inner $port $node
+            }
+            lappend out {*}[flatten $subckts $cell $path. $inner]
+        } elseif {[string match sky130_fd_pr__* $cell] && [llength $mapped] >= 3} {
+            lappend out [list $path [string range $cell 14 end] {*}[lrange $mapped 0 2]]
+        }
+    }
+    return $out
+}
+
+# The path of the first device of each role; a role with no device fails.
+proc ::calibrate::role_paths {text top} {
+    variable roles
+    set devices [devices $text $top]
+    set out [dict create]
+    dict for {role signature} $roles {
+        lassign $signature model gate ends
+        foreach device $devices {
+            lassign $device path kind drain device_gate source
+            if {$kind eq $model && [string equal -nocase $device_gate $gate]
+                    && [lsort [string toupper [list $drain $source]]] eq [lsort $ends]} {
+                dict set out $role $path
+                break
+            }
+        }
+        if {![dict exists $out $role]} {
+            error "no $model with its gate on $gate between [join $ends { and }] in subcircuit $top"
+        }
+    }
+    return $out
+}
+
+# A deck's %ROLE% names replaced by the netlist's paths; a name left over fails.
+proc ::calibrate::resolve {text netlist} {
+    if {![regexp {%[A-Za-z0-9]+%} $text]} {
+        return $text
+    }
+    set paths [role_paths [read_text $netlist] rfca_ota]
+    dict for {role path} $paths {
+        set text [string map [list "%$role%" $path] $text]
+    }
+    if {[regexp {%([A-Za-z0-9]+)%} $text -> left]} {
+        error "the deck names a device %$left% that no role describes"
+    }
+    return $text
+}
+
 # RUNS
 # The bench's deck for the codes given, with the header and netlist included after its title.
 proc ::calibrate::deck {header netlist codes} {
@@ -274,7 +377,7 @@ proc ::calibrate::deck {header netlist codes} {
     if {$count != 1} {
         error "$bench has $count lines 'set codes = ( ... )', not one"
     }
-    return $text\n
+    return [resolve $text\n $netlist]
 }
 
 # Runs a deck in the folder and returns its point table for the codes. A non-zero exit, an

@@ -2,7 +2,7 @@ namespace eval ::delta {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {grid kit spec row ring route fingers pair mirror array cascode bank resistor emit check} {
+foreach part {grid kit spec row ring route fingers pair mirror array cascode bank resistor emit check place wire} {
     source [file join $::delta::home $part.tcl]
 }
 

@@ -88,6 +88,25 @@ dict set table rules via_border 0.005
 # wider metal spacing rule never applies.
 dict set table rules ring_clearance 0.25
 
+# BLOCK ROUTING
+# The layers a block routes on between its cells, bottom up, with least width, spacing and area
+# (um, um2). Each via joins a layer to the next, as Magic draws it: its least region and the
+# overlap of that region that each metal needs, the larger in one direction. N-wells on different
+# nets keep well_space apart.
+dict set table block {
+    layers {
+        metal3 {magic metal3 width 0.2 space 0.21 area 0.144 rules {M3.a M3.b M3.d}}
+        metal4 {magic metal4 width 0.2 space 0.21 area 0.144 rules {M4.a M4.b M4.d}}
+        metal5 {magic metal5 width 0.2 space 0.21 area 0.144 rules {M5.a M5.b M5.d}}
+    }
+    vias {
+        metal3 {magic via3 size 0.2 below {0 0.045} above {0 0.045} rules {V3.a V3.c V3.c1 M4.c1}}
+        metal4 {magic via4 size 0.2 below {0 0.045} above {0 0.045} rules {V4.a V4.c V4.c1 M5.c1}}
+    }
+    well_space 1.8
+    well_rules NW.b1
+}
+
 # TYPES AS MAGIC SAVES THEM
 dict set table saved channel {nmos pmos}
 dict set table saved ptap {psubdiff psubdiffcont}

@@ -104,6 +104,25 @@ dict set table rules via_border 0.055
 # wider metal spacing rule never applies.
 dict set table rules ring_clearance 0.2
 
+# BLOCK ROUTING
+# The layers a block routes on between its cells, bottom up, with least width, spacing and area
+# (um, um2). Each via joins a layer to the next, as Magic draws it: its least region and the
+# overlap of that region that each metal needs, the larger in one direction. N-wells on different
+# nets keep well_space apart.
+dict set table block {
+    layers {
+        met2 {magic metal2 width 0.14 space 0.14 area 0.0676 rules {met2.1 met2.2 met2.6}}
+        met3 {magic metal3 width 0.3 space 0.3 area 0.24 rules {met3.1 met3.2 met3.6}}
+        met4 {magic metal4 width 0.3 space 0.3 area 0.24 rules {met4.1 met4.2 met4.4a}}
+    }
+    vias {
+        met2 {magic via2 size 0.28 below {0 0.045} above {0.025 0.025} rules {via2.1a via2.4 via2.4a met3.4}}
+        met3 {magic via3 size 0.32 below {0 0.03} above {0.005 0.005} rules {via3.1 via3.4 via3.5 met4.3}}
+    }
+    well_space 1.27
+    well_rules nwell.2a
+}
+
 # TYPES AS MAGIC SAVES THEM
 # The own checks read a flattened .mag; these are its type names and the planes they join.
 dict set table saved channel {nmos pmos pmoslvt}

@@ -7,12 +7,13 @@ the dict, draws the cell in Magic and writes four views: `CELL.mag`, `CELL.gds` 
 from the dict, apart from the drawing, so LVS compares two independent descriptions.
 
 The library's first user is a fully differential recycling folded-cascode OTA with a 4-bit
-bias trim on SKY130 1.8 V devices, whose schematic is built from the library's primitives. Today
-the library holds the drawing core with kit tables for both kits, the differential pair in ABBA
+bias trim on SKY130 1.8 V devices, whose schematic and layout are built from the library's
+primitives. Today the library holds the drawing core with kit tables for both kits, the differential pair in ABBA
 and common-centroid forms with or without its own ring, the common-centroid quad, the current
 mirror in plain and cascoded forms, the cascode pair, the binary-weighted array with one gate a
-bit, the standalone guard ring, their abutted arrays, and the own dummies, ring and centroid
-tests.
+bit, the bank of devices named by their nets, the xhigh-po resistor pair, the standalone guard
+ring, their abutted arrays, the own dummies, ring and centroid tests, and the placement and
+block routing helpers.
 Everything else of the plan is listed, with its reason, in `signoff/pending`.
 
 ## Commands
@@ -28,7 +29,8 @@ make check-ota-cells  # builds the OTA's cells and runs signoff's drc, lvs, pex 
 make tables   # sweeps the kit's devices into the gm/Id tables of tables/sky130A (about 20 s)
 make sizes    # sizes the OTA into blocks/rfca_ota/sizes.tcl from the tables (several minutes)
 make schematic  # types the OTA's schematic, symbol and cell dicts out of sizes.tcl (committed)
-make ota      # builds the OTA's cells and netlists its schematic into build/rfca_ota/rfca_ota.spice
+make ota      # builds the OTA's cells, netlists its schematic into build/rfca_ota/rfca_ota.spice and
+              # places and routes its layout into build/rfca_ota/layout/rfca_ota.gds
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
@@ -86,7 +88,7 @@ The project needs the `signoff` command of the machine. Only a run whose last li
 |---|---|
 | `signoff/prims_sky130.toml` | every sky130A catalogue cell and its `_abut`, the planted faults; includes the locked `prims_sky130.limits.toml` |
 | `signoff/prims_sg13g2.toml` | every ihp-sg13g2 catalogue cell and its `_abut`; includes the locked `prims_sg13g2.limits.toml` |
-| `signoff/rfca_ota.toml` | the OTA, with no layout yet, so every row is held to its schematic (items `ROW/schematic`); the loop and CMFB benches and the planted fault `cascode_length`; includes the locked `rfca_ota.limits.toml` |
+| `signoff/rfca_ota.toml` | the OTA's layout, signed off in drc, lvs and pex, with every row held to its extraction; the loop, CMFB and slew benches and the planted faults `cascode_length` and `ota_trim_swap`; includes the locked `rfca_ota.limits.toml` |
 | `blocks/rfca_ota/cells.toml` | every cell of the OTA (its matched groups, banks and resistor) and its `_abut`, run by `make check-ota-cells` with `--only drc,lvs,pex`; the block's rows are `rfca_ota.toml`'s, so the run ends in `SIGNOFF PARTIAL` |
 | `tests/cases/cells/cases_sky130.toml`, `cases_sg13g2.toml` | the repair cases of `tests/cases/cells/KIT/`, run by `make check-cases` with `--only drc,lvs,pex`; they are tests, not signed-off cells, and end in `SIGNOFF PARTIAL` |
 
@@ -257,7 +259,9 @@ folding node and each output. The run of `make sizes` on 2026-12-25 with them gi
 current lifts it) to 13 (ss/125 C), a predicted GBW of 56.3 to 62.3 MHz and 280 uA at code 8, of
 which the CMFB draws 27.57 uA.
 
-The OTA has no layout yet, so `signoff/rfca_ota.toml` holds its rows to the schematic. Its benches
+The OTA is laid out by `blocks/rfca_ota/layout.tcl` (run by `make ota`), which places its cells
+with `tcl/delta/place.tcl` and routes every net on met3 and met4. `signoff/rfca_ota.toml` points at
+the layout, so signoff runs drc, lvs and pex on it and every bench on its extraction. Its benches
 are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback), `cmfb`
 (the common-mode loop broken at the CMFB's control node by `benches/cmfb/cmfb.tcl` on a copy of
 the netlist) and `slew` (a 1 V differential step and back with 1 ns edges, measured by
@@ -270,27 +274,27 @@ code 8 and the spread against tt. The floor codes come from the simulated output
 (`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
 binary search.
 
-In `signoff run signoff/rfca_ota.toml` of 2026-12-25 on the schematic with every device in a
-library cell (by `make signoff-rfca_ota`) the calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-25 on the extracted layout (parasitics "c", by
+`make signoff-rfca_ota`) the layout was clean in drc and lvs, 13937 um2, and the calibration
+picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
-| tt | 7 | 56.88 MHz | 0 % | 76.41 dB | 70.72 deg | 263.1 uA |
-| ss_125 | 11 | 55.80 MHz | 1.90 % | 68.19 dB | 71.25 deg | 269.2 uA |
-| ff_m40 | 7 | 64.78 MHz | 13.90 % | 78.01 dB | 70.40 deg | 257.3 uA |
-| sf | 7 | 56.78 MHz | 0.17 % | 76.53 dB | 70.91 deg | 263.5 uA |
-| fs | 7 | 56.64 MHz | 0.42 % | 75.99 dB | 70.53 deg | 262.2 uA |
+| tt | 8 | 56.94 MHz | 0 % | 75.91 dB | 68.00 deg | 263.1 uA |
+| ss_125 | 12 | 55.23 MHz | 3.01 % | 67.60 dB | 68.50 deg | 269.2 uA |
+| ff_m40 | 7 | 62.23 MHz | 9.29 % | 78.01 dB | 67.60 deg | 257.3 uA |
+| sf | 8 | 56.80 MHz | 0.25 % | 76.00 dB | 68.19 deg | 263.5 uA |
+| fs | 8 | 56.68 MHz | 0.45 % | 75.47 dB | 67.82 deg | 262.2 uA |
 
 GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
-at both input ends; GBW by code at each corner (from an earlier run) is in `doc/rfca_ota.rst`.
-Over the samples, each at its own code (7 in 18 samples, 6 in 12), the least gain was 75.31 dB,
-the least GBW 55.01 MHz and the least phase margin 70.51 degrees; the CMFB's least phase margin
-was 75.59 degrees (ff_m40), and the least slew rate of the slower edge 28.87 V/us (fs), all in the
-same run. The schematic meets every binding row that these benches judge; the stretch row
-`cm_excursion` is missed (137.2 to 200.4 mV against 100 mV). The same run's faults check caught
-both planted faults. In the faults check of the earlier run of 2026-12-25, before the drawn diffusion, the
-planted fault `ota_trim_swap` (the nets of the trim array's G0 and G3 exchanged in the schematic)
-failed `gbw_monotonic` at every corner. The rows after extraction stand in `signoff/pending`. `doc/rfca_ota.rst` describes the design, the method and the figures;
+at both input ends. Over the samples, each at its own code (8 in 18 samples, 7 in 12), the least
+gain was 74.96 dB, the least GBW 55.02 MHz and the least phase margin 67.72 degrees; the CMFB's
+least phase margin was 71.81 degrees (ff_m40), and the least slew rate of the slower edge
+28.90 V/us (ff_m40), all in the same run. The extracted layout meets every binding row; the
+stretch row `cm_excursion` is missed (126.9 to 190.4 mV against 100 mV). The same run's faults
+check caught both planted faults on the extraction (`ota_trim_swap` exchanges the trim array's
+G0 and G3 in the schematic and in the wiring that `layout.tcl` reads). The figures on the
+schematic are in `doc/rfca_ota.rst` beside these. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test` and `tests/slew.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
 `tests/convergence.test` runs the loop bench at a crossing of the specification's ranges that
