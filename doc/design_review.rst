@@ -28,8 +28,8 @@ First review
        drawn diffusion, ``supply_mid_code`` is met at 269.6 uA (ss_125) and ``gbw_spread`` at
        3.74 % (ff_m40). With the slew bench and the floor codes from the simulated I_D8 (signoff
        run of 2026-12-25) ``slew_slower_edge`` is met at 29.02 V/us (fs) and ``gbw_spread`` at
-       13.91 % (ff_m40, code 7). In the signoff run of 2026-12-25 on the extracted layout they are met at 269.2 uA and
-       9.29 % (ff_m40, code 7), and ``slew_slower_edge`` at 28.9 V/us (ff_m40).
+       13.91 % (ff_m40, code 7). In the signoff run of 2026-12-25 on the extracted layout of the resized design they are
+       met at 269.2 uA and 13.96 % (ff_m40, code 7), and ``slew_slower_edge`` at 27.79 V/us (fs).
    * - R2
      - high
      - Calibration that picks the least code for GBW alone lets the tail fall near 60 uA at
@@ -114,7 +114,8 @@ First review
      - ``size.tcl`` picks the lengths of M3 to M10 by the gain at ss/125 C and code 15 from the
        gm/gds tables at 125 C (check ``gain_db``, test ``size-budget-gain``). ``dc_gain`` is met
        on the schematic at the calibrated codes, 68.15 dB at ss_125 (code 11) in the signoff run
-       after the drawn diffusion, and 67.60 dB at ss_125 (code 12) in the signoff run of 2026-12-25 on the extracted layout.
+       after the drawn diffusion, and 68.47 dB at ss_125 (code 11) in the signoff run of 2026-12-25 on the extracted layout of
+       the resized design.
        The planted fault ``cascode_length`` (M5 to M8 at
        0.15 um) is caught by ``dc_gain/schematic`` in signoff's ``faults`` check, at 57.22 to
        58.74 dB over the five corners at their calibrated codes in the earlier run before the
@@ -219,7 +220,8 @@ plan.
        swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large
        step is the slew bench's ``cm_excursion_mv``: 136.8 to 197.4 mV at the five corners
        (signoff run of 2026-12-25 with the slew bench), over the stretch row's 100 mV (pending
-       ``delta:rfca_ota_stretch``), and 126.9 to 190.4 mV in the signoff run of 2026-12-25 on the extracted layout.
+       ``delta:rfca_ota_stretch``), and 127.7 to 191.3 mV in the signoff run of 2026-12-25 on the extracted layout of the resized
+       design.
 
 Review of the OTA part
 ----------------------
@@ -251,8 +253,9 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        and M5 at their predicted currents, M5 at its real source voltage, and holds gm, gds and
        Vdsat of ``.op`` to the tables within 10 %. On the schematic, the stretch row ``headroom``
        is met at 85.6 mV (sf, code 7) and ``dc_gain`` at 68.15 dB (ss_125, code 11) in the
-       signoff run after the drawn diffusion, and at 76.5 mV (sf, code 8) and 67.60 dB
-       (ss_125, code 12) in the signoff run of 2026-12-25 on the extracted layout.
+       signoff run after the drawn diffusion, and at 92.8 mV (sf, code 7) and 68.47 dB
+       (ss_125, code 11) in the signoff run of 2026-12-25 on the extracted layout of the resized
+       design.
    * - T2
      - high
      - Equation (12) with ``.op`` gm predicts 53.9 MHz at tt and 45.9 MHz at ss/125 C against 50.5
@@ -269,7 +272,8 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        drawn diffusion the bench gives 59.28 MHz at code 8 against 58.42 MHz from the model
        without wiring (1.5 % under) and 56.28 MHz with it. At each corner's calibrated code the schematic
        meets ``gbw`` at 55.85 MHz or more in that run (ss_125, code 11, where ``size.tcl``
-       planned code 13), and at 55.23 MHz or more (ss_125, code 12) in the signoff run of 2026-12-25 on the extracted layout.
+       planned code 13), and at 55.32 MHz or more (ss_125, code 11) in the signoff run of 2026-12-25 on the extracted
+       layout of the resized design.
    * - T3
      - medium
      - Non-dominant poles at 3 times GBW allow 60.4 degrees, and 10 % more capacitance at nodes A
@@ -280,8 +284,9 @@ fix below is in the plan; T4 replaces the fix of R3 and T5 the fix of R2.
        with 10 % more capacitance at A, B and the outputs, and refuses a design under 65 degrees
        (check ``pm_deg``, test ``size-budget-pm``). On the schematic, in the signoff run after
        the drawn diffusion, the loop bench gives at least 70.04 degrees (ff_m40) and
-       70.47 degrees over 30 samples at tt, and 67.60 degrees (ff_m40, code 7) and 67.72
-       degrees over the samples in the signoff run of 2026-12-25 on the extracted layout.
+       70.47 degrees over 30 samples at tt, and 67.00 degrees (ff_m40, code 7) and 67.09
+       degrees over the samples in the signoff run of 2026-12-25 on the extracted layout of the
+       resized design.
    * - T4
      - high
      - During slew M2a was found carrying 102 of 120 uA and M4 limited by the folding node, the
@@ -439,8 +444,8 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        the slew bench search from their corner's floor (tests ``calibrate-floor*``), so ff_m40
        moved from code 5 to 7. The slew bench gives at least 29.02 V/us (fs) and 29.94 V/us at
        ff_m40; ``tests/slew.test`` holds the first slope at tt to I_D8 / (CL + C_out) within
-       10 % (26.13 against 24.09 V/us). In the signoff run of 2026-12-25 on the extracted layout the row is met at
-       28.9 V/us (ff_m40, code 7).
+       10 % (26.13 against 24.09 V/us). In the signoff run of 2026-12-25 on the extracted layout of the resized design the row is
+       met at 27.79 V/us (fs, code 7).
    * - U2
      - medium
      - The primitives' SPICE gave no ``ad``, ``as``, ``pd`` or ``ps``, so the schematic held no
@@ -452,12 +457,14 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        holds the sums on every net of four cells a kit to ``signoff extract`` within 1 %. The
        junction tables (``tables-junction-*``) are held to an AC run and to ``capbd`` of a
        cascode finger. ``size.tcl`` adds each node's junction from the group cells' geometry and
-       a wiring allowance of 45, 50 and 60 fF at A, B and each output; ``tests/wiring.test``
-       holds the allowance to the extracted wiring of the group cells plus 10 fF of routing, and
-       ``size-crossover`` holds the prediction to an AC run of the core built from the same
-       cells. The extracted block holds more wiring than the allowance, 56.7 fF at A, 50.7 fF at
-       B and 74.1 fF at an output, yet ``gbw`` and ``phase_margin`` are met in the signoff run of 2026-12-25 on the extracted layout
-       at codes one step higher (pending ``delta:ota_wiring_allowance``).
+       a wiring allowance at A, B and each output. The cells' extraction plus 10 fF of estimated
+       routing first gave 45, 50 and 60 fF; the drawn layout held 56.7, 50.7 and 74.1 fF, so the
+       allowance was raised to 59, 53 and 76 fF and the design sized again (the input quad grew
+       from 7 um to 7.5 um). ``tests/wiring.test`` extracts the layout on every CI run and fails
+       when an allowance falls under the extracted wiring or stands more than 5 fF above it, which
+       holds the tail floor's output load as well. ``size-crossover`` holds the prediction to an
+       AC run of the core built from the same cells. ``gbw`` and ``phase_margin`` are met in
+       the signoff run of 2026-12-25 on the extracted layout of the resized design.
    * - U3
      - high
      - Three benches of 30 samples for offset, CMRR and PSRR, each with its own code search, put
@@ -466,8 +473,9 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        both extraction modes.
      - The locked specification names ``match.vos_mv``, ``match.cmrr_db`` and
        ``match.psrr_db``, and the pending rows name the match bench. The bench is not built yet
-       (pending ``delta:benches``), and the loop bench is not yet timed on an ``"rc"``
-       extraction (pending ``delta:corners_extracted``). ``make test`` prints its wall time on every CI run.
+       (pending ``delta:benches``). The loop bench at tt ran in 14.7 s on the ``"c"`` extraction and
+       1416.9 s on the ``"rc"`` extraction, 96 times slower, so the configuration takes ``"c"``.
+       ``make test`` prints its wall time on every CI run.
    * - U4
      - high
      - Pointing the configuration at the layout before the benches and faults follow it breaks

@@ -61,25 +61,28 @@ capacitance comes from the tables, whose drain column holds no junction. The jun
 net comes from the drawn diffusion of the group cells that ``schematic.tcl`` types out of the same
 sizes (``blocks/rfca_ota/groups.tcl``), dummies and shared strips included, with area, edge and
 gate-edge coefficients from the junction tables at the node's reverse bias. The third part is a
-wiring allowance in fF a node:
+wiring allowance in fF a node, held to the block's extracted layout:
 
-====== ========= ================= =========== ==========
-node   allowance group cells'      routing of  junction
-       (fF)      extracted wiring  the block   at tt, 8
-                 (fF)              (fF)        (fF)
-====== ========= ================= =========== ==========
-A      45        33.6              10          6.7
-B      50        39.3              10          33.0
-output 60        49.5              10          33.7
-====== ========= ================= =========== ==========
+====== ========= ============== ==============
+node   allowance extracted      first
+       (fF)      wiring (fF)    allowance (fF)
+====== ========= ============== ==============
+A      59        56.1           45
+B      53        50.9           50
+output 76        74.1           60
+====== ========= ============== ==============
 
-The cells' wiring is the larger side of each pair, summed over the C elements of ``signoff
-extract`` of ``rfca_quad``, ``rfca_fold``, ``rfca_ncas`` and ``rfca_pcas`` on that net (run of
-2026-12-25 with the pad-level pitch of finding W2; 0.1 fF less at A and B before it), with a
-coupling capacitor counted whole on both of its nets. The routing between the cells is not drawn
-yet, and 10 fF a node is our estimate for it. ``tests/wiring.test`` extracts the four cells on
-every CI run and fails when an allowance falls under the cells' wiring plus the routing, or stands
-more than 5 fF above it, so the allowance follows the cells when the sizes change. The CMFB's
+The extracted wiring is the larger side of each pair, summed over the C elements of ``signoff
+extract`` of the layout on that net, with a coupling capacitor counted whole on both of its nets
+(run of 2026-12-25 after the resizing below). ``tests/wiring.test`` extracts the layout on every
+CI run and fails when an allowance falls under the extracted wiring or stands more than 5 fF
+above it, so the allowance follows the layout. The output's allowance is also the wiring in the
+output load from which the tail floor is taken, so the same test holds the floor's load. The first
+allowance came from the extraction of the four group cells plus 10 fF a node of estimated
+routing. The drawn routing added more at all three nodes (56.7, 50.7 and 74.1 fF), so the
+allowance was raised and ``make sizes`` run again. The input quad grew from 7 um to 7.5 um a
+device, every other size stayed, and the planned code at ss_125 fell from 13 to 12.
+``tests/wiring.test`` still holds the group cells' drawn diffusion to their extraction. The CMFB's
 sinks MFA and MTA load A with their gates and are counted there. The CMFB's followers on the
 outputs are not counted. The search's tail floor is the tail
 whose SR+ = I_D11 / (2 (CL + C_out + C_in)) is 20 V/us plus 5 %, and every corner's code meets it
@@ -144,6 +147,23 @@ The output load grew from 33.6 fF to 108.3 fF a side at tt, so the tail floor ro
 two allows, and the code-8 supply current is 280 uA (was 272.5 uA). The least predicted phase
 margin fell from 71.65 to 69.52 degrees (ff/-40 C), and B now lies at 12 to 13 times GBW (was 18).
 The measured Gm ratio was 0.898 at tt and 0.882 at ss/125 C.
+
+With the wiring allowance held to the extracted layout (59, 53 and 76 fF at A, B and each
+output; ``make sizes`` of 2026-12-25) the same choice holds, and only the input quad grew, from
+7 um to 7.5 um a device. The plan now reads:
+
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+corner  code I_D11   GBW     gain    gain    PM     SR+     C_out   B/GBW
+             (uA)    (MHz)   (dB)    code 15 (deg)  (V/us)  (fF)
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+tt      8    117.50  57.32   74.40   71.01   69.16  25.30   122.8   12.06
+ss_125  12   152.50  55.53   68.52   67.11   70.00  33.37   126.4   12.17
+ff_m40  7    108.75  63.72   76.86   74.14   68.82  22.54   119.4   12.26
+sf      8    117.50  57.31   74.42   71.05   69.37  25.50   123.3   12.55
+fs      8    117.50  57.29   74.38   70.96   68.97  25.08   122.0   11.64
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+
+Here SR+ is the simulated I_D8 over CL and C_out, and the floor codes did not move.
 
 The earlier plan, from the run of ``make sizes`` on 2026-12-25 before the drawn diffusion, held
 A, B and the outputs at 10 % over the tables' capacitance with no junction in any group cell:
@@ -749,52 +769,74 @@ The differential nets are not routed as mirror images, because the groups put th
 ports on different bus rows and the router takes each net alone (pending
 ``delta:ota_mirror_routes``).
 
-The layout is 93.5 um by 134.3 um (``rfca_ota.area_um2`` 13937 um2, the stretch row's limit
+The layout is 93.5 um by 134.6 um (``rfca_ota.area_um2`` 13962 um2, the stretch row's limit
 being 20000 um2). It is clean in signoff drc and lvs, pins and device sizes included.
 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/rfca_ota.toml`` points at the layout, so signoff extracts it (parasitics ``"c"``) and
-runs every bench on the flat extraction. The loop bench names its margin devices by role
+``signoff/rfca_ota.toml`` points at the layout, so signoff extracts it and runs every bench on the
+flat extraction. The extraction holds capacitance only (parasitics ``"c"``). We timed the loop
+bench at tt, all 16 codes at both input ends in one ngspice thread, on the layout before the
+resizing below (2026-12-25):
+
+============== ========= ======== ======= ======= ========
+netlist        wall time code     gain    GBW     PM
+               (s)                (dB)    (MHz)   (deg)
+============== ========= ======== ======= ======= ========
+schematic      12.9      7        76.41   56.88   70.72
+``"c"``        14.7      8        75.91   56.94   68.00
+``"rc"``       1416.9    8        75.57   56.72   67.71
+============== ========= ======== ======= ======= ========
+
+The ``"rc"`` extraction (14582 resistors) runs 96 times slower than ``"c"`` and moves the figures by
+0.34 dB, 0.22 MHz and 0.29 degrees. The loop, CMFB and slew benches take several minutes of CI on
+two cores with ``"c"``, so ``"rc"`` would put CI far past 45 minutes, and the configuration takes
+``"c"``. The loop bench names its margin devices by role
 (``%M11%`` and the rest), and ``calibrate.tcl`` finds each by its model, gate net and the nets of
-its drain and source (finding U4). The CMFB bench moves M9 and M10 off CMC by their nets. The
-figures come from ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 on the extracted layout
-(by ``make signoff-rfca_ota``), beside those of the run on the schematic of library cells:
+its drain and source (finding U4). The CMFB bench moves M9 and M10 off CMC by their nets.
+Where Newton's method from the node set fails, the loop bench ramps the supplies (``.option
+gminsteps=0``), and it stops with an error when CMS ends outside the supplies. With gmin stepping
+one point of the sweep (ff_m40, code 12, input at 0 V) ended on a false point with CMS at 468 V,
+which ngspice accepted, and ``gbw_monotonic`` failed there.
+
+The first extracted run (2026-12-25, before the wiring allowance was raised) met every binding
+row at codes one step higher than the schematic's at tt, ss_125, sf and fs, with 2.7 to 2.8
+degrees less phase margin. The extracted wiring then stood at 56.7, 50.7 and 74.1 fF at A, B and
+an output, over the allowance of 45, 50 and 60 fF, so the allowance was raised and the design sized
+again (see "Sizing"). The figures below come from ``signoff run signoff/rfca_ota.toml`` of
+2026-12-25 on the extracted layout of the resized design (by ``make signoff-rfca_ota``), beside
+those of the run on the schematic of library cells before the resizing:
 
 ======= ============ ============ ============ ============ ============ ============
 corner  code         gain (dB)    GBW (MHz)    PM (deg)     CMFB PM      SR+ (V/us)
         sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.  sch. / ext.
 ======= ============ ============ ============ ============ ============ ============
-tt      7 / 8        76.41/75.91  56.88/56.94  70.72/68.00  76.21/72.36  29.61/30.49
-ss_125  11 / 12      68.19/67.60  55.80/55.23  71.25/68.50  78.29/75.21  37.50/37.43
-ff_m40  7 / 7        78.01/78.01  64.78/62.23  70.40/67.60  75.59/71.81  29.86/28.90
-sf      7 / 8        76.53/76.00  56.78/56.80  70.91/68.19  76.05/72.22  29.71/30.50
-fs      7 / 8        75.99/75.47  56.64/56.68  70.53/67.82  77.84/74.71  28.87/29.41
+tt      7 / 7        76.41/76.67  56.88/56.24  70.72/67.28  76.21/72.60  29.61/28.86
+ss_125  11 / 11      68.19/68.47  55.80/55.32  71.25/67.81  78.29/74.91  37.50/35.75
+ff_m40  7 / 7        78.01/78.29  64.78/64.09  70.40/67.00  75.59/71.83  29.86/29.00
+sf      7 / 7        76.53/76.80  56.78/56.15  70.91/67.47  76.05/72.46  29.71/28.88
+fs      7 / 7        75.99/76.26  56.64/56.01  70.53/67.10  77.84/74.57  28.87/27.79
 ======= ============ ============ ============ ============ ============ ============
 
-After extraction the supply at code 8 is 269.2 uA at most (ss_125), the spread 9.29 % (ff_m40),
-the least margin 76.5 mV (sf), the CMFB's DC gain 40.28 dB at ss_125, and the common-mode
-excursion 126.9 to 190.4 mV. Over 30 mismatch samples at tt (code 8 in 18 samples, 7 in 12) the
-least gain is 74.96 dB, the least GBW 55.02 MHz and the least phase margin 67.72 degrees. GBW
-rises with the code at every corner and in every sample. Every binding row is met, and signoff's
-``faults`` check caught both planted faults on the extraction. The wiring moved four corners up
-one code and took 2.7 to 2.8 degrees of phase margin.
+After extraction the supply at code 8 is 269.2 uA at most (ss_125), the spread 13.96 % (ff_m40),
+the least margin 92.8 mV (sf), the CMFB's DC gain 41.08 dB at ss_125, and the common-mode
+excursion 127.7 to 191.3 mV. Over 30 mismatch samples at tt, all at code 7, the least gain is
+75.23 dB, the least GBW 55.18 MHz and the least phase margin 67.09 degrees. GBW rises with the
+code at every corner and in every sample. Every binding row is met, the run ends in SIGNOFF PASS,
+and ``faults`` caught both planted faults on the extraction. The area is 13962 um2.
 
-The extracted wiring, summed over the C elements on each net of the flat extraction (coupling
-counted whole on both nets), against the allowance that ``size.tcl`` keeps:
+The extracted wiring of the resized layout, summed over the C elements on each net of the flat
+extraction (coupling counted whole on both nets), against the allowance that ``size.tcl`` keeps:
 
 ======== ========= ============== ==============
 node     allowance extracted      extracted
          (fF)      (fF), side 1   (fF), side 2
 ======== ========= ============== ==============
-A        45        56.7 (A)       49.8 (AA)
-B        50        50.7 (X)       48.8 (Y)
-output   60        74.1 (OUTP)    67.1 (OUTN)
+A        59        56.1 (A)       50.0 (AA)
+B        53        50.9 (X)       49.0 (Y)
+output   76        74.1 (OUTP)    67.2 (OUTN)
 ======== ========= ============== ==============
-
-All three nodes lie over their allowance. The allowance and the sizing are not yet held to the
-extraction (pending ``delta:ota_wiring_allowance``).
 
 What is left open
 -----------------
@@ -821,5 +863,6 @@ What is left open
 * The search that the CMFB bench uses is valid only where the loop bench finds GBW monotonic at
   the same corner and sample; the CMFB bench does not check this itself.
 * The trim switches were checked at DC only; the settling after a code change is not simulated.
-* The extraction holds capacitance only; the loop bench is not yet timed on an ``"rc"``
-  extraction (pending ``delta:corners_extracted``).
+* The extraction holds capacitance only, because an ``"rc"`` extraction runs 96 times slower.
+  Its figures at tt differ by under 0.4 dB, 0.3 MHz and 0.3 degrees, but the other corners and
+  the samples were not run on it.

@@ -86,7 +86,17 @@ test layout-split-extracted "on the extraction the CMFB bench moves the 36 finge
 } -result {36 1}
 
 test layout-piece "net pieces of an extraction with resistance count as the net, in any case; other names do not" -body {
-    list [piece_of cn CN CP] [piece_of CP__3 CN CP] [piece_of cnx CN CP] [piece_of xcn CN CP] [piece_of cmc__12 CMC]
-} -result {1 1 0 0 1}
+    list [piece_of cn CN CP] [piece_of CP__3 CN CP] [piece_of cp__label16xt3 CN CP] [piece_of cnx CN CP] \
+        [piece_of xcn CN CP] [piece_of cmc__12 CMC] [piece_of cmcx__1 CMC]
+} -result {1 1 1 0 0 1 0}
+
+test layout-roles-pieces "a device whose nets are pieces NET__suffix is found as on the whole nets" -body {
+    set saved $::calibrate::roles
+    set ::calibrate::roles {M11 {pfet_01v8 IBIAS {T VDD}}}
+    set text ".subckt rfca_ota T VDD IBIAS\nX1 t__label16xt25 IBIAS__label26xt21 VDD__label31xt277 VDD sky130_fd_pr__pfet_01v8 w=1 l=1\nX2 tx IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n"
+    set out [::calibrate::role_paths $text rfca_ota]
+    set ::calibrate::roles $saved
+    set out
+} -result {M11 x1}
 
 cleanupTests

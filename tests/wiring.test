@@ -13,9 +13,14 @@ foreach cell $cells {
         [file join $root blocks rfca_ota sky130A $cell.tcl]]
 }
 
-test wiring-allowance "the wiring allowance at A, B and the outputs covers the cells' extracted wiring and the routing, within its slack" -body {
-    ::size::wiring_problems [::size::cell_wiring $extracted]
-} -result {}
+# EXTRACTION OF THE BLOCK
+# The layout that make ota builds, extracted as signoff hands it to the benches.
+set block_code [catch {exec signoff extract [file join $root signoff rfca_ota.toml] rfca_ota 2>@1} block_output]
+set block [file join $root build extracted rfca_ota.spice]
+
+test wiring-allowance "the wiring allowance at A, B and the outputs, and so the floor's output load, covers the block's extracted wiring within its slack" -body {
+    list $block_code [::size::wiring_problems [::size::block_wiring $block]]
+} -result {0 {}}
 
 # The junction that size.tcl adds comes from the same drawn diffusion as the extracted devices.
 test wiring-diffusion "size.tcl's drawn diffusion on A, B and the outputs agrees with the extracted cells within 1 %" -body {
@@ -45,16 +50,12 @@ test wiring-diffusion "size.tcl's drawn diffusion on A, B and the outputs agrees
 } -result {}
 
 # LIMITS OF THE ALLOWANCE
-# Cells' wiring that puts each node exactly at the allowance less the routing.
+# Extracted wiring exactly at each node's allowance.
 proc at_limit {} {
-    set measured [dict create]
-    foreach node {a b out} {
-        dict set measured $node [expr {[dict get $::size::targets wiring_ff $node] - [dict get $::size::targets routing_ff]}]
-    }
-    return $measured
+    return [dict get $::size::targets wiring_ff]
 }
 
-test wiring-limit-exact "cells at the allowance less the routing, or the slack below it, pass" -body {
+test wiring-limit-exact "wiring at the allowance, or the slack below it, passes" -body {
     set low [dict map {node value} [at_limit] {expr {$value - [dict get $::size::targets wiring_slack_ff]}}]
     list [::size::wiring_problems [at_limit]] [::size::wiring_problems $low]
 } -result {{} {}}
@@ -92,23 +93,10 @@ test wiring-sums "a coupling capacitor counts on both nets, with SPICE suffixes"
 test wiring-larger-side "the larger of each pair is taken, in both orders" -body {
     set out {}
     foreach {x y} {3 5 5 3} {
-        set paths [dict create]
-        foreach cell $cells {
-            foreach {instance name ports} $::rfca::placed {
-                if {$name eq $cell} break
-            }
-            set lines {}
-            if {$cell eq "rfca_ncas"} {
-                lappend lines "C0 SA B ${x}f" "C1 SB B ${y}f" "C2 DA B 1f" "C3 DB B 1f"
-            } elseif {$cell eq "rfca_quad"} {
-                lappend lines "C0 DC B 1f" "C1 DD B 1f"
-            }
-            set path [file join $cases $cell.spice]
-            write_text $path [join [list "* test" ".subckt $cell [join [dict keys $ports]]" \
-                {*}[expr {[llength $lines] ? $lines : {"C0 B S 1f"}}] .ends] \n]\n
-            dict set paths $cell $path
-        }
-        lappend out [format %.1f [dict get [::size::cell_wiring $paths] b]]
+        set path [file join $cases block.spice]
+        write_text $path [join [list "* test" ".subckt rfca_ota A AA X Y OUTP OUTN" \
+            "C0 a 0 1f" "C1 aa 0 1f" "C2 x 0 ${x}f" "C3 y 0 ${y}f" "C4 outp 0 1f" "C5 outn 0 1f" .ends] \n]\n
+        lappend out [format %.1f [dict get [::size::block_wiring $path] b]]
     }
     set out
 } -result {5.0 5.0}
@@ -133,8 +121,11 @@ test wiring-none "a cell without capacitors fails" -body {
     ::delta::check::wiring [netlist $cases {"R0 A B 1k"}] cell
 } -returnCodes error -match glob -result {*no capacitor*}
 
-test wiring-cell-missing "a group cell without an extracted netlist fails" -body {
-    ::size::cell_wiring [dict remove $extracted rfca_pcas]
-} -returnCodes error -result {cell_wiring: no extracted netlist of rfca_pcas}
+test wiring-net-missing "an extraction without one of the six nets fails" -body {
+    set path [file join $cases block_short.spice]
+    write_text $path [join [list "* test" ".subckt rfca_ota A AA X Y OUTP OUTN" \
+        "C0 a 0 1f" "C1 aa 0 1f" "C2 x 0 1f" "C4 outp 0 1f" "C5 outn 0 1f" .ends] \n]\n
+    ::size::block_wiring $path
+} -returnCodes error -result {block_wiring: no wiring on net y}
 
 cleanupTests

@@ -9,10 +9,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. blocks rfca_ota calibrate.tcl]
 
 # A node of one of the nets, in any case: an extraction writes nets in lower case, and with
-# resistance it splits a net into pieces NET__n.
+# resistance it splits a net into pieces NET__suffix.
 proc piece_of {node args} {
     foreach net $args {
-        if {[regexp -nocase "^${net}(__\\d+)?\$" $node]} {
+        if {[regexp -nocase "^${net}(__\\w+)?\$" $node]} {
             return 1
         }
     }

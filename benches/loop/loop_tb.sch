@@ -83,6 +83,10 @@ C {code_shown.sym} -700 450 0 0 {name=control only_toplevel=false value="
 + v(xdut.cmr)=1.49 v(xdut.cms)=1.16 v(xdut.cn)=1.49 v(xdut.cp)=1.49 v(xdut.ec)=0.31
 + v(xdut.nb)=0.77 v(xdut.sn)=1.16 v(xdut.sp)=1.16 v(xdut.sr)=1.14 v(xdut.t)=1.34
 + v(xdut.vcn)=1.20 v(xdut.vcp)=0.35 v(xdut.x)=0.41 v(xdut.y)=0.41
+* Where Newton's method from the node set fails, the supplies are ramped (source stepping) rather
+* than gmin stepped: on the extracted layout at ff_m40, code 12, gmin stepping ended on a false
+* point with CMS at 468 V and the outputs at 1.66 V, which ngspice accepted.
+.option gminsteps=0
 .control
 set num_threads=1
 let vtop = @vdd[dc]
@@ -108,6 +112,10 @@ foreach code $codes
     alter @ipp[acmag] = 0
     alter @ipn[acmag] = 0
     op
+    let cms_v = v(xdut.cms)
+    if abs(cms_v - vtop/2) > vtop
+      echo error: false operating point at code $code, CMS at $&cms_v V
+    end
     let idd = -1e6*i(vdd) - 10
     let margin = vector(10)
     let margin[0] = abs(@m.xdut.%M11%.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.%M11%.msky130_fd_pr__pfet_01v8[vdsat])

@@ -335,8 +335,10 @@ proc ::calibrate::role_paths {text top} {
         lassign $signature model gate ends
         foreach device $devices {
             lassign $device path kind drain device_gate source
-            if {$kind eq $model && [string equal -nocase $device_gate $gate]
-                    && [lsort [string toupper [list $drain $source]]] eq [lsort $ends]} {
+            # An extraction with resistance names the pieces of a net NET__suffix.
+            lassign [lmap node [list $drain $device_gate $source] {string toupper [regsub {__\w+$} $node {}]}] \
+                drain device_gate source
+            if {$kind eq $model && $device_gate eq $gate && [lsort [list $drain $source]] eq [lsort $ends]} {
                 dict set out $role $path
                 break
             }

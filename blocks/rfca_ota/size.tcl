@@ -37,8 +37,7 @@ namespace eval ::size {
         idd_ua 300
         mid_code 8
         pm_deg 65
-        wiring_ff {a 45 b 50 out 60}
-        routing_ff 10
+        wiring_ff {a 59 b 53 out 76}
         wiring_slack_ff 5
         margin_mv 80
         margin_design_mv 100
@@ -304,52 +303,38 @@ proc ::size::node_junction {design p} {
 }
 
 # WIRING
-# Wiring (fF) of the group cells on A, B and the outputs, the larger of each pair, from their
-# extracted netlists (cell -> path).
-proc ::size::cell_wiring {extracted} {
-    set nets [dict create]
-    foreach {instance cell ports} $::rfca::placed {
-        if {$cell in {rfca_src rfca_trim}} continue
-        if {![dict exists $extracted $cell]} {
-            error "cell_wiring: no extracted netlist of $cell"
-        }
-        set wiring [::delta::check::wiring [dict get $extracted $cell] $cell]
-        foreach {port net} $ports {
-            set key [string tolower $port]
-            if {[dict exists $wiring $key]} {
-                dict set nets $net [expr {([dict exists $nets $net] ? [dict get $nets $net] : 0) + \
-                    [dict get $wiring $key]}]
-            }
-        }
-    }
+# Wiring (fF) of the block's extracted layout on A, B and the outputs, the larger of each pair:
+# every C element on the net, a coupling counted whole on both of its nets.
+proc ::size::block_wiring {path} {
+    set wiring [::delta::check::wiring $path rfca_ota]
     set out [dict create]
-    foreach {node pair} {a {A AA} b {X Y} out {OUTN OUTP}} {
+    foreach {node pair} {a {a aa} b {x y} out {outn outp}} {
         foreach net $pair {
-            if {![dict exists $nets $net]} {
-                error "cell_wiring: no wiring on net $net"
+            if {![dict exists $wiring $net]} {
+                error "block_wiring: no wiring on net $net"
             }
         }
-        dict set out $node [expr {max([dict get $nets [lindex $pair 0]], [dict get $nets [lindex $pair 1]])}]
+        dict set out $node [expr {max([dict get $wiring [lindex $pair 0]], [dict get $wiring [lindex $pair 1]])}]
     }
     return $out
 }
 
-# Nodes whose allowance falls short of the cells' wiring and the block's routing, or stands more
-# than the slack above them, so that the allowance follows the cells when they change.
-proc ::size::wiring_problems {cells} {
+# Nodes whose allowance falls short of the extracted wiring, or stands more than the slack above
+# it, so that the allowance follows the layout when it changes. The output's allowance is also
+# the wiring in the output load that sets the tail floor.
+proc ::size::wiring_problems {extracted} {
     variable targets
-    set routing [dict get $targets routing_ff]
     set slack [dict get $targets wiring_slack_ff]
     set problems {}
     foreach node {a b out} {
-        set need [expr {[dict get $cells $node] + $routing}]
+        set need [dict get $extracted $node]
         set allowance [dict get $targets wiring_ff $node]
         if {$allowance < $need} {
-            lappend problems [format "node %s: allowance %g fF under %.2f fF of cells and %g fF of routing" \
-                $node $allowance [dict get $cells $node] $routing]
+            lappend problems [format "node %s: allowance %g fF under %.2f fF of extracted wiring" \
+                $node $allowance $need]
         } elseif {$allowance > $need + $slack} {
-            lappend problems [format "node %s: allowance %g fF more than %g fF over %.2f fF of cells and %g fF of routing" \
-                $node $allowance $slack [dict get $cells $node] $routing]
+            lappend problems [format "node %s: allowance %g fF more than %g fF over %.2f fF of extracted wiring" \
+                $node $allowance $slack $need]
         }
     }
     return $problems

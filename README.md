@@ -34,7 +34,8 @@ make ota      # builds the OTA's cells, netlists its schematic into build/rfca_o
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
-`make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
+`make test` took 1831 s on two cores with an empty HOME in `.ci/run` of 2026-12-25 (commit
+b78ee6d, the first with the OTA's layout). `make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
 stays in as a known miss is named in `tests/misses` with its figure and pending row; `make check`
 prints it and does not fail on it, and fails when a listed test passes. `.ci/run` installs what
 it needs from Debian (tcl, tcllib, make, patch, rsync, git) and runs `make test`.
@@ -253,10 +254,11 @@ ngspice runs of the sized core, and writes `blocks/rfca_ota/sizes.tcl`; `blocks/
 schematic.tcl` types the schematic `rfca_ota.sch`, its symbol and the dicts of the matched groups
 out of it. All of these are committed, and neither `make tables`, `make sizes` nor `make
 schematic` runs in CI; `make ota` builds the netlist in CI. The sizing counts the junction of the
-group cells' drawn diffusion and a wiring allowance of 45, 50 and 60 fF at the diode node, the
-folding node and each output. The run of `make sizes` on 2026-12-25 with them gives a tail of
+group cells' drawn diffusion and a wiring allowance of 59, 53 and 76 fF at the diode node, the
+folding node and each output, which `tests/wiring.test` holds to the extracted layout. The run of
+`make sizes` on 2026-12-25 with them gives a tail of
 47.5 uA plus 8.75 uA a trim code, codes 7 (ff/-40 C, where the floor from the simulated output
-current lifts it) to 13 (ss/125 C), a predicted GBW of 56.3 to 62.3 MHz and 280 uA at code 8, of
+current lifts it) to 12 (ss/125 C), a predicted GBW of 55.5 to 63.7 MHz and 280 uA at code 8, of
 which the CMFB draws 27.57 uA.
 
 The OTA is laid out by `blocks/rfca_ota/layout.tcl` (run by `make ota`), which places its cells
@@ -275,25 +277,26 @@ code 8 and the spread against tt. The floor codes come from the simulated output
 binary search.
 
 In `signoff run signoff/rfca_ota.toml` of 2026-12-25 on the extracted layout (parasitics "c", by
-`make signoff-rfca_ota`) the layout was clean in drc and lvs, 13937 um2, and the calibration
-picked:
+`make signoff-rfca_ota`), after the wiring allowance was held to the extraction and the design
+sized again, the layout was clean in drc and lvs, 13962 um2, and the calibration picked:
 
 | corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
 |---|---|---|---|---|---|---|
-| tt | 8 | 56.94 MHz | 0 % | 75.91 dB | 68.00 deg | 263.1 uA |
-| ss_125 | 12 | 55.23 MHz | 3.01 % | 67.60 dB | 68.50 deg | 269.2 uA |
-| ff_m40 | 7 | 62.23 MHz | 9.29 % | 78.01 dB | 67.60 deg | 257.3 uA |
-| sf | 8 | 56.80 MHz | 0.25 % | 76.00 dB | 68.19 deg | 263.5 uA |
-| fs | 8 | 56.68 MHz | 0.45 % | 75.47 dB | 67.82 deg | 262.2 uA |
+| tt | 7 | 56.24 MHz | 0 % | 76.67 dB | 67.28 deg | 263.2 uA |
+| ss_125 | 11 | 55.32 MHz | 1.64 % | 68.47 dB | 67.81 deg | 269.2 uA |
+| ff_m40 | 7 | 64.09 MHz | 13.96 % | 78.29 dB | 67.00 deg | 257.2 uA |
+| sf | 7 | 56.15 MHz | 0.16 % | 76.80 dB | 67.47 deg | 263.5 uA |
+| fs | 7 | 56.01 MHz | 0.41 % | 76.26 dB | 67.10 deg | 262.2 uA |
 
 GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
-at both input ends. Over the samples, each at its own code (8 in 18 samples, 7 in 12), the least
-gain was 74.96 dB, the least GBW 55.02 MHz and the least phase margin 67.72 degrees; the CMFB's
-least phase margin was 71.81 degrees (ff_m40), and the least slew rate of the slower edge
-28.90 V/us (ff_m40), all in the same run. The extracted layout meets every binding row; the
-stretch row `cm_excursion` is missed (126.9 to 190.4 mV against 100 mV). The same run's faults
-check caught both planted faults on the extraction (`ota_trim_swap` exchanges the trim array's
-G0 and G3 in the schematic and in the wiring that `layout.tcl` reads). The figures on the
+at both input ends. Over the samples, all at code 7, the least gain was 75.23 dB, the least GBW
+55.18 MHz and the least phase margin 67.09 degrees; the CMFB's least phase margin was 71.83
+degrees (ff_m40), and the least slew rate of the slower edge 27.79 V/us (fs), all in the same run,
+which ended in SIGNOFF PASS. The stretch row `cm_excursion` is missed (127.7 to 191.3 mV against
+100 mV) and stands in `signoff/pending`. The same run's faults check caught both planted faults
+on the extraction (`ota_trim_swap` exchanges the trim array's G0 and G3 in the schematic and in
+the wiring that `layout.tcl` reads). The extraction holds capacitance only: an "rc" extraction
+ran the loop bench 96 times slower. The figures on the
 schematic are in `doc/rfca_ota.rst` beside these. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test` and `tests/slew.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
