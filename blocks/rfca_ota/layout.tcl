@@ -353,7 +353,6 @@ set paint [dict create]
 # One port onto a trunk at y: the first access, nearest the preferred x, whose stack and wire
 # fit. Returns the shapes and the wire's x, or nothing.
 proc connect {instance port net trunks prefer} {
-    set best {}
     set options {}
     foreach access [fitting $instance $port] {
         lassign $access x y stack own_rects
@@ -377,12 +376,6 @@ proc trunk_shapes {net y x0 x1 width} {
 }
 
 # Supplies: a trunk of each in every gap between rows, joined at the ends by met3 columns.
-set rows_y {}
-foreach instance $placed {
-    lappend rows_y [lindex [dict get $instance box] 1] [lindex [dict get $instance box] 3]
-}
-set gaps {}
-set edges [lsort -integer -unique $rows_y]
 set sorted_rows {}
 foreach row $rows {
     set low 1e9

@@ -34,8 +34,8 @@ make ota      # builds the OTA's cells, netlists its schematic into build/rfca_o
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
-`make test` took 1831 s on two cores with an empty HOME in `.ci/run` of 2026-12-25 (commit
-b78ee6d, the first with the OTA's layout). `make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
+`make test` took 1693 s on two cores with an empty HOME in `.ci/run` of 2026-12-25 (commit
+ee9ce5d, with the OTA's layout and its benches on the extraction). `make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
 stays in as a known miss is named in `tests/misses` with its figure and pending row; `make check`
 prints it and does not fail on it, and fails when a listed test passes. `.ci/run` installs what
 it needs from Debian (tcl, tcllib, make, patch, rsync, git) and runs `make test`.
