@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root blocks rfca_ota sizes.tcl]
 source [file join $root blocks rfca_ota groups.tcl]
+source [file join $root blocks rfca_ota calibrate.tcl]
 
 set netlist [read_text [file join $root build rfca_ota rfca_ota.spice]]
 
@@ -25,11 +26,10 @@ proc subckt {text name} {
     return $body
 }
 
-# The last word before the first parameter of an instance line.
+# The subcircuit or model of an instance line.
 proc cell_of {line} {
     set words [lrange $line 1 end]
-    set first [lsearch -regexp $words {=}]
-    return [lindex $words [expr {$first < 0 ? "end" : $first - 1}]]
+    return [lindex $words [::calibrate::cell_at $words]]
 }
 
 # THE BLOCK HOLDS ONLY CELLS

@@ -8,15 +8,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. blocks rfca_ota calibrate.tcl]
 
-# A node of one of the nets, in any case: an extraction writes nets in lower case, and with
-# resistance it splits a net into pieces NET__suffix.
+# A node of one of the nets, in any case and as a piece of an extraction with resistance.
 proc piece_of {node args} {
-    foreach net $args {
-        if {[regexp -nocase "^${net}(__\\w+)?\$" $node]} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {[::calibrate::net_of $node] in $args}]
 }
 
 # The block's subcircuit with the gates of M9 and M10 moved from CMC to CMG. In a netlist of
@@ -44,10 +38,8 @@ proc split_cmc {text} {
             continue
         }
         if {$inside && [string match x* $head]} {
-            # The subcircuit's name is the last word before the first parameter.
             set ports [lrange $words 1 end]
-            set first [lsearch -regexp $ports {=}]
-            set name [lindex $ports [expr {$first < 0 ? "end" : $first - 1}]]
+            set name [lindex $ports [::calibrate::cell_at $ports]]
             if {$name eq "rfca_src" && [lrange $ports 2 3] eq {CMC CMC}} {
                 set line [join [list [lindex $words 0] {*}[lreplace $ports 2 3 CMG CMG]] " "]
                 incr moved 2

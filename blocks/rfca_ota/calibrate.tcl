@@ -279,6 +279,19 @@ namespace eval ::calibrate {
     }
 }
 
+# Where the subcircuit or model of an instance stands among the words after its name: the last
+# word before the first parameter.
+proc ::calibrate::cell_at {nodes} {
+    set first [lsearch -regexp $nodes {=}]
+    return [expr {$first < 0 ? [llength $nodes] - 1 : $first - 1}]
+}
+
+# The net of a node, in upper case: an extraction writes nets in lower case, and with resistance
+# it splits a net into pieces NET__suffix.
+proc ::calibrate::net_of {node} {
+    return [string toupper [regsub {__\w+$} $node {}]]
+}
+
 # Every kit device of subcircuit top as {path model drain gate source}, with the instance path
 # in lower case (xtail.xa1 in the schematic, x2 in an extraction) and the nets the block's own.
 proc ::calibrate::devices {text top} {
@@ -308,9 +321,9 @@ proc ::calibrate::flatten {subckts name prefix nets} {
     set out {}
     foreach words [dict get $subckts $name lines] {
         set nodes [lrange $words 1 end]
-        set first [lsearch -regexp $nodes {=}]
-        set cell [lindex $nodes [expr {$first < 0 ? "end" : $first - 1}]]
-        set nodes [lrange $nodes 0 [expr {($first < 0 ? [llength $nodes] : $first) - 2}]]
+        set at [cell_at $nodes]
+        set cell [lindex $nodes $at]
+        set nodes [lrange $nodes 0 [expr {$at - 1}]]
         set mapped [lmap node $nodes {expr {[dict exists $nets $node] ? [dict get $nets $node] : "$prefix$node"}}]
         set path $prefix[string tolower [lindex $words 0]]
         if {[dict exists $subckts $cell]} {
@@ -335,9 +348,7 @@ proc ::calibrate::role_paths {text top} {
         lassign $signature model gate ends
         foreach device $devices {
             lassign $device path kind drain device_gate source
-            # An extraction with resistance names the pieces of a net NET__suffix.
-            lassign [lmap node [list $drain $device_gate $source] {string toupper [regsub {__\w+$} $node {}]}] \
-                drain device_gate source
+            lassign [lmap node [list $drain $device_gate $source] {net_of $node}] drain device_gate source
             if {$kind eq $model && $device_gate eq $gate && [lsort [list $drain $source]] eq [lsort $ends]} {
                 dict set out $role $path
                 break

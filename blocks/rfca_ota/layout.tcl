@@ -22,12 +22,25 @@ proc units {um} {
 }
 
 # RULES
-# Internal units. The access stack lands on a cell's met1 bus: via1, met2, via2 and a met3 pad,
-# from which a met3 wire runs vertically to the net's met4 trunk.
+# Internal units, from the kit table. The access stack lands on a cell's met1 bus: via1, met2,
+# via2 and a met3 pad, from which a met3 wire runs vertically to the net's met4 trunk. Magic's via1
+# region already holds the least overlap, so the bus reaches past it by the rest of the larger one.
+set cell_rules [::delta::kit::rules $kit]
+set block [dict get [::delta::kit::get $kit] block]
+proc block_units {path} {
+    return [units [tcl::mathfunc::max {*}[dict get $::block {*}$path]]]
+}
+set via_border [dict get $cell_rules via_border]
 set rule [dict create \
-    m1_space [units 0.14] m2_space [units 0.14] m3_space [units 0.3] m4_space [units 0.3] \
-    via1 [units 0.26] via1_enc [units 0.03] via2 [units 0.28] via2_enc [units 0.045] \
-    m3_width [units 0.3] m4_width [units 0.3] supply_width [units 1.0]]
+    m1_space [dict get $cell_rules low_space] \
+    m2_space [block_units {layers met2 space}] m3_space [block_units {layers met3 space}] \
+    m4_space [block_units {layers met4 space}] \
+    via1 [expr {[dict get $cell_rules via] + 2 * $via_border}] \
+    via1_enc [expr {max([dict get $cell_rules low_via_enc_long], [dict get $cell_rules high_via_enc_long]) - $via_border}] \
+    via2 [block_units {vias met2 size}] via2_enc [block_units {vias met2 below}] \
+    via3 [block_units {vias met3 size}] \
+    m3_width [block_units {layers met3 width}] m4_width [block_units {layers met4 width}] \
+    supply_width [units 1.0]]
 set pad3 [lindex [lsearch -inline -index 0 [::delta::wire::stack $kit met2 met3 0 0] met3] 3]
 set reach3 [expr {max($pad3, [lindex [lsearch -inline -index 0 [::delta::wire::stack $kit met3 met4 0 0] met3] 3])}]
 dict set rule pad3 $reach3
@@ -42,22 +55,6 @@ foreach {name cell nets} $instances_nets {
         }
         dict set library $cell $info
     }
-}
-
-# Every rectangle of a built cell by layer, for the clearance of the access stacks.
-proc cell_rects {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set out [dict create]
-    set layer {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend out $layer [list $x0 $y0 $x1 $y1]
-        }
-    }
-    return $out
 }
 
 # FLOORPLAN
@@ -111,7 +108,7 @@ if {[llength $problems]} {
 # with their nets.
 set cell_shapes [dict create]
 foreach instance $placed {
-    set rects [cell_rects [file join $cells [dict get $instance cell].mag]]
+    set rects [dict get $library [dict get $instance cell] rects]
     set transform [dict get $instance transform]
     foreach {layer names} {m1 {metal1 via1 viali} m2 {metal2 via1}} {
         set list {}
@@ -133,9 +130,7 @@ set own [dict create m1 {} m2 {} m3 {} m4 {}]
 # Distance between two rectangles, the larger of the x and y gaps; 0 when they touch and
 # negative when they overlap.
 proc apart {one two} {
-    lassign $one ax0 ay0 ax1 ay1
-    lassign $two bx0 by0 bx1 by1
-    return [expr {max($bx0 - $ax1, $ax0 - $bx1, $by0 - $ay1, $ay0 - $by1)}]
+    return [::delta::place::gap $one $two]
 }
 
 proc touches {one two} {
@@ -288,8 +283,8 @@ proc accesses {instance port} {
 
 # ROUTING
 # Every net gets met4 trunks and every port a met3 wire from its access up or down to one of
-# them. A supply has a trunk in each gap between rows that it serves, and the trunks are joined at
-# both ends of the block; a signal has one trunk, as near the middle of its ports as fits.
+# them. A supply has a trunk in every gap between rows, and the trunks are joined at both ends of
+# the block; a signal has one trunk, as near the middle of its ports as fits.
 set ports_of [dict create]
 foreach instance $placed {
     dict for {port net} [dict get $instance nets] {
@@ -324,7 +319,7 @@ proc vertical_shapes {x y_from y_to net} {
     return [list \
         [list m3 [list [expr {$x - $half}] [expr {min($y_from, $y_to)}] [expr {$x + $half}] [expr {max($y_from, $y_to)}]]] \
         [list m3 [centred $x $y_to $pad $pad]] \
-        [list via3 [centred $x $y_to [expr {[units 0.32] / 2}] [expr {[units 0.32] / 2}]]] \
+        [list via3 [centred $x $y_to [expr {[dict get $rule via3] / 2}] [expr {[dict get $rule via3] / 2}]]] \
         [list m4 [centred $x $y_to $pad $pad]]]
 }
 
@@ -406,7 +401,7 @@ foreach net $supplies {
     foreach y $ys {
         commit [trunk_shapes $net $y [expr {$block_x0 - [units 3]}] [expr {$block_x1 + [units 3]}] [dict get $rule supply_width]] $net
         set pad [dict get $rule pad3]
-        commit [list [list m3 [centred $x $y $pad $supply_half]] [list via3 [centred $x $y [expr {[units 0.32] / 2}] [expr {[units 0.32] / 2}]]]] $net
+        commit [list [list m3 [centred $x $y $pad $supply_half]] [list via3 [centred $x $y [expr {[dict get $rule via3] / 2}] [expr {[dict get $rule via3] / 2}]]]] $net
     }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]

@@ -7,7 +7,7 @@ namespace eval ::delta::place {
 
 # CELLS
 # A built cell as the block needs it, from its .mag file: its abutment box, the rectangles of each
-# port by layer, and its n-well. Lengths are internal units.
+# port by layer, its n-well, and all its rectangles by Magic layer. Lengths are internal units.
 proc ::delta::place::read_cell {path} {
     if {![file readable $path]} {
         error "cell file $path is missing"
@@ -40,19 +40,20 @@ proc ::delta::place::read_cell {path} {
         error "$path: the cell has no ports"
     }
 
-    set wells {}
+    set rects [dict create]
     set layer {}
     foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
-        if {$layer eq "nwell" && [string match "rect *" $line]} {
-            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> wx0 wy0 wx1 wy1]} {
-                error "$path: nwell line '$line' is garbled"
+        if {[string match "rect *" $line]} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> rx0 ry0 rx1 ry1]} {
+                error "$path: $layer line '$line' is garbled"
             }
-            lappend wells [list $wx0 $wy0 $wx1 $wy1]
+            dict lappend rects $layer [list $rx0 $ry0 $rx1 $ry1]
         }
     }
+    set wells [expr {[dict exists $rects nwell] ? [dict get $rects nwell] : {}}]
     return [dict create name [file rootname [file tail $path]] box [list $x0 $y0 $x1 $y1] \
-        ports $ports wells $wells]
+        ports $ports wells $wells rects $rects]
 }
 
 # TRANSFORMS
