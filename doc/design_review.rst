@@ -217,11 +217,13 @@ plan.
        0.15 dB at four corners and 1.20 dB at ss_125, where the output common mode sits 37 mV
        under VCM, so the 1 dB is not met there (listed miss ``cmfb-gain-cost``, pending
        ``delta:cmfb_gain_cost``); the sensing holds within 5 mV and the loop keeps 15.9 dB at full
-       swing. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large
+       swing. With the 2 um VCN diode of 2026-12-26 the cost is -0.32 to 0.35 dB at the five
+       corners (``cmfb.test``'s cost calculation, run of 2026-12-26), the test passes and the
+       pending row is gone. The loop gain is held against ``size.tcl`` in ``loop.test``. The sag in a large
        step is the slew bench's ``cm_excursion_mv``: 136.8 to 197.4 mV at the five corners
        (signoff run of 2026-12-25 with the slew bench), over the stretch row's 100 mV (pending
        ``delta:rfca_ota_stretch``), and 127.7 to 191.3 mV in the signoff run of 2026-12-25 on the extracted layout of the resized
-       design.
+       design, and 118.7 to 179.6 mV in the signoff run of 2026-12-26 with the 2 um VCN diode.
 
 Review of the OTA part
 ----------------------
@@ -524,8 +526,15 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
        15 nV/sqrt(Hz), 87 % of it from the folding mirror.
      - The range bench sets VCN and VCP for the swing, and the noise bench reports each group's
        share. Both rows stay stretch rows.
-     - Not built yet: the range and noise benches (pending ``delta:benches``,
-       ``delta:rfca_ota_stretch``).
+     - The benches ``range`` and ``noise`` run on the extraction at every corner. In the signoff
+       run of 2026-12-26 before any attempt the swing was 0.388 Vpp at ss_125 (M5 171 mV, M3
+       352 mV at rest) and the density 43.07 nV/sqrt(Hz) at ss_125, 87.7 % from the folding
+       mirror. The 0.5 um VCN diode stood up to 0.13 V above the tables at ss_125; with a 2 um
+       diode fed 20 uA (kept) the swing is 0.569 to 1.383 Vpp and every binding row is met
+       (signoff run of 2026-12-26, SIGNOFF PASS). The folding mirror at gm/Id 12 raised the
+       density at every corner on the schematic and was undone. Both rows stay missed (pending
+       ``delta:rfca_ota_stretch``). Tests ``range-hand-edges``, ``range-hand-sense``,
+       ``range-gain-loop``, ``noise-quad-hand``, ``noise-groups-add-up`` and ``noise-open-loop``.
 
 Review of the second random draw
 --------------------------------

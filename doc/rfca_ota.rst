@@ -67,21 +67,23 @@ wiring allowance in fF a node, held to the block's extracted layout:
 node   allowance extracted      first
        (fF)      wiring (fF)    allowance (fF)
 ====== ========= ============== ==============
-A      59        56.1           45
-B      53        50.9           50
-output 76        74.1           60
+A      54        51.4           45
+B      53        50.7           50
+output 76        73.9           60
 ====== ========= ============== ==============
 
 The extracted wiring is the larger side of each pair, summed over the C elements of ``signoff
 extract`` of the layout on that net, with a coupling capacitor counted whole on both of its nets
-(run of 2026-12-25 after the resizing below). ``tests/wiring.test`` extracts the layout on every
+(run of 2026-12-26 with the 2 um VCN diode). ``tests/wiring.test`` extracts the layout on every
 CI run and fails when an allowance falls under the extracted wiring or stands more than 5 fF
 above it, so the allowance follows the layout. The output's allowance is also the wiring in the
 output load from which the tail floor is taken, so the same test holds the floor's load. The first
 allowance came from the extraction of the four group cells plus 10 fF a node of estimated
 routing. The drawn routing added more at all three nodes (56.7, 50.7 and 74.1 fF), so the
 allowance was raised and ``make sizes`` run again. The input quad grew from 7 um to 7.5 um a
-device, every other size stayed, and the planned code at ss_125 fell from 13 to 12.
+device, every other size stayed, and the planned code at ss_125 fell from 13 to 12. The swing
+attempt widened the tail bank, A's wiring fell to 51.4 fF, and its allowance came down from 59 to
+54 fF.
 ``tests/wiring.test`` still holds the group cells' drawn diffusion to their extraction. The CMFB's
 sinks MFA and MTA load A with their gates and are counted there. The CMFB's followers on the
 outputs are not counted. The search's tail floor is the tail
@@ -165,6 +167,23 @@ fs      8    117.50  57.29   74.38   70.96   68.97  25.08   122.0   11.64
 
 Here SR+ is the simulated I_D8 over CL and C_out, and the floor codes did not move.
 
+The swing attempt (section "Attempts at the stretch rows") keeps the VCN diode 2 um wide or more
+and feeds it 20 uA. With it, and with the allowance at A lowered to 54 fF to follow the new
+layout's extraction, ``make sizes`` of 2026-12-26 kept the same choice and every other size but
+the input quad, now 7.0 um a device. The supply at code 8 is planned at 295.0 uA, and ss_125 at
+code 13, the last that the reserve of two codes allows:
+
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+corner  code I_D11   GBW     gain    gain    PM     SR+     C_out   C_in
+             (uA)    (MHz)   (dB)    code 15 (deg)  (V/us)  (fF)    (fF)
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+tt      8    117.50  55.79   74.12   70.57   69.82  25.31   122.8   40.4
+ss_125  13   161.25  56.01   67.76   66.79   70.58  35.22   126.3   39.7
+ff_m40  7    108.75  61.74   76.54   73.81   69.57  22.56   119.4   41.5
+sf      8    117.50  55.78   74.15   70.60   70.03  25.51   123.3   40.4
+fs      8    117.50  55.77   74.11   70.52   69.64  25.09   122.0   40.5
+======= ==== ======= ======= ======= ======= ====== ======= ======= ======
+
 The earlier plan, from the run of ``make sizes`` on 2026-12-25 before the drawn diffusion, held
 A, B and the outputs at 10 % over the tables' capacitance with no junction in any group cell:
 
@@ -227,10 +246,10 @@ routing. Most are banks, the primitive whose letters name devices by their nets:
 =============== ============= ============================================== ====================
 cell            primitive     devices (letter)                               pattern
 =============== ============= ============================================== ====================
-``rfca_tail``   bank, PMOS    M11 (A, 38), MREF (B, diode, 8), MPN (C, 4),   three rows of 21
+``rfca_tail``   bank, PMOS    M11 (A, 38), MREF (B, diode, 8), MPN (C, 16),  three rows of 25
                               MPP (D, 4), MSP, MSN, MSR (E, F, G, 3 each)
 ``rfca_nbias``  bank, NMOS    MNR (A, diode) and MNS (B), 2 fingers each     AB/BA
-``rfca_bn``     bank, NMOS    MBN, the VCN diode, 0.5 um by 4 um             A
+``rfca_bn``     bank, NMOS    MBN, the VCN diode, 2 um by 4 um               A
 ``rfca_bp``     bank, PMOS    MBP, the VCP diode, 3 um by 4 um               A
 ``rfca_cmfix``  bank, NMOS    MFA (A, gate A) and MFB (B, gate AA)           AB
 ``rfca_cmtail`` bank, NMOS    MTA (A, gate A) and MTB (B, gate AA)           AB
@@ -246,7 +265,7 @@ cell            primitive     devices (letter)                               pat
 
 Every finger of the tail family (MREF, M11, the trim units, MPN, MPP and the followers' sources)
 is 1.89 um by 1 um. The tail bank and the trim array stay two cells. The array primitive draws
-each bit's units about the array's centre, which a bank cannot state, and one bank of all 168
+each bit's units about the array's centre, which a bank cannot state, and one bank of all 180
 fingers would be one long cell. The tail bank's letters are placed point-symmetrically about
 its centre: the even counts in pairs through it, E down the middle column, and F and G as
 triangles that are each other's mirror images. A single finger ends on its drain, though, so
@@ -280,8 +299,8 @@ its cell; each follower's body is its source; and the cell list names every dict
 Bias and trim
 -------------
 
-``IBIAS`` feeds the reference diode MREF, whose gate is the tail family's bias. MPN sources 5 uA
-into the VCN diode MBN. MPP sources 5 uA into the NMOS diode MNR, which MNS copies as the sink of
+``IBIAS`` feeds the reference diode MREF, whose gate is the tail family's bias. MPN sources 20 uA
+into the VCN diode MBN, 2 um wide so that the 5 um tables describe its threshold. MPP sources 5 uA into the NMOS diode MNR, which MNS copies as the sink of
 the VCP diode MBP. ``size.tcl`` sized both diodes for 100 mV of Vds - Vdsat on M3 and M9 at every
 corner (finding T1). Each trim bit i has an NMOS switch that puts its gates on ``IBIAS`` while
 ``TRIMi`` is high and a PMOS switch that puts them on VDD while it is low; the gates carry no DC
@@ -323,9 +342,9 @@ M9, M10 and MD; the unity-gain frequency is held near 4 MHz, about a sixth of th
 Benches
 -------
 
-The three benches are xschem testbenches netlisted to plain decks (``make benches``), run by signoff
-on the schematic netlist at the five corners and, for the loop bench, over 30 mismatch samples at
-tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
+The five benches are xschem testbenches netlisted to plain decks (``make benches``), run by
+signoff on the extracted layout at the five corners and, for the loop bench, over 30 mismatch
+samples at tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
 difference to the inputs around their own common mode, so the input common mode is set apart from
 the outputs'. Each bench runs at both ends of the stated input range, 0 V and 0.35 V, and prints
 the worse figure of the two (finding S2). All run at the trim code that the calibration picks at
@@ -343,8 +362,20 @@ the same corner and sample.
   probe. It prints ``trim_code``, ``dc_gain_db``, ``ugf_mhz`` and ``pm_deg``.
 * ``slew`` (``benches/slew/slew.tcl``) steps the differential output by 1 V and back and measures
   each edge from the written waveforms (section Slew below).
+* ``range`` (``benches/range/range.tcl``) forces the differential output with the DC levels of the
+  probe's voltage sources, in 50 mV steps out from zero in both senses, and reads the open-loop
+  differential gain at 10 Hz at each step. It prints ``swing_vpp``, the differential output span
+  over which the gain stays within 3 dB of its value at zero output, ``swing_60db_vpp`` (the span
+  over which it stays at 60 dB or more), and ``vout_max_v`` and ``vout_min_v``, the narrowest
+  single-ended output range at the edges of ``swing_vpp``. Its log also gives the output common
+  mode and the device of least Vds - Vdsat at each edge.
+* ``noise`` (``benches/noise/noise.tcl``) adds a differential input source in series with the
+  feedback and refers the output noise to it with ``.noise``. It prints ``vn_1mhz_nv``,
+  ``vn_int_uv`` (1 kHz to 100 MHz) and, for each group of devices, its input-referred density and
+  share of the noise power at 1 MHz (section "Output range and noise" below).
 
-Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``, ``slew_wall_s``). In the run by
+Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``, ``slew_wall_s``, ``range_wall_s``,
+``noise_wall_s``). In the run by
 ``make test`` of 2026-12-25 before the slew bench, with eight runs at a time on this machine, a
 loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40 runs in all. In the run with
 the slew bench, held to six cores, a slew run took 47 to 54 s.
@@ -713,7 +744,8 @@ kit's start-up file, gave 0.95 dB at ss_125.
 After the drawn diffusion (``tests/cmfb.test`` run on 2026-12-25 with the sizes above) the
 output common mode sits 37 mV under VCM at ss_125 and 48 mV over it at ff_m40 at zero swing, and
 moves at most 15 mV over the swing. The cost is -0.30 to 0.15 dB at four corners and 1.20 dB at
-ss_125, over the 1 dB (listed miss ``cmfb-gain-cost``, pending ``delta:cmfb_gain_cost``). At full
+ss_125, over the 1 dB (then a listed miss; with the 2 um VCN diode of 2026-12-26 the cost is
+-0.32 to 0.35 dB and the test passes). At full
 swing the common-mode loop keeps 15.9 dB at ss_125, 24.7 dB at fs and 32.0 to 48.0 dB elsewhere.
 In this run the full-swing deck starts without the outputs in its node set: from the bench's
 node set, which holds them together, and from a start 0.8 V apart, dynamic gmin stepping failed
@@ -769,8 +801,12 @@ The differential nets are not routed as mirror images, because the groups put th
 ports on different bus rows and the router takes each net alone (pending
 ``delta:ota_mirror_routes``).
 
-The layout is 93.5 um by 134.6 um (``rfca_ota.area_um2`` 13962 um2, the stretch row's limit
-being 20000 um2). It is clean in signoff drc and lvs, pins and device sizes included.
+The layout is 102.5 um by 134.3 um (``rfca_ota.area_um2`` 15203 um2 in the signoff run of
+2026-12-26, the stretch row's limit being 20000 um2); it was 93.5 um by 134.6 um (13962 um2)
+before the tail bank grew for the VCN diode's 20 uA. It is clean in signoff drc and lvs, pins and
+device sizes included. When the signals' wiring shuts a supply port off from its trunk, the router
+connects that port before the signals in its next attempt; the layout under the planted fault
+``cascode_length`` needed this once the tail had grown.
 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -826,23 +862,186 @@ excursion 127.7 to 191.3 mV. Over 30 mismatch samples at tt, all at code 7, the 
 code at every corner and in every sample. Every binding row is met, the run ends in SIGNOFF PASS,
 and ``faults`` caught both planted faults on the extraction. The area is 13962 um2.
 
-The extracted wiring of the resized layout, summed over the C elements on each net of the flat
-extraction (coupling counted whole on both nets), against the allowance that ``size.tcl`` keeps:
+With the 2 um VCN diode of the swing attempt, ``signoff run signoff/rfca_ota.toml`` of 2026-12-26
+on the extracted layout (by ``make signoff-rfca_ota``) gives, at each corner's calibrated code:
+
+======= ==== ======= ======= ====== ======== ======== ======= ======= ==========
+corner  code gain    GBW     PM     CMFB PM  CMFB     SR+     CM      supply at
+             (dB)    (MHz)   (deg)  (deg)    gain     (V/us)  excur.  code 8
+                                             (dB)             (mV)    (uA)
+======= ==== ======= ======= ====== ======== ======== ======= ======= ==========
+tt      8    75.98   56.67   68.02  72.09    51.00    30.33   137.7   276.8
+ss_125  13   69.18   56.36   68.61  74.43    42.22    38.38   179.6   282.1
+ff_m40  7    77.88   62.06   67.59  71.62    53.40    28.87   118.7   271.4
+sf      8    76.02   56.60   68.19  71.98    51.31    30.42   123.6   277.5
+fs      8    75.73   56.35   67.84  74.13    49.40    29.23   173.2   275.6
+======= ==== ======= ======= ====== ======== ======== ======= ======= ==========
+
+The spread is 9.51 % (ff_m40), the least margin 76.6 mV (sf) and the area 15203 um2. Over 30
+mismatch samples at tt, each at its own code, the least gain is 74.47 dB, the least GBW
+55.04 MHz and the least phase margin 67.80 degrees. GBW rises with the code at every corner and
+in every sample. Every binding row is met, the run ends in SIGNOFF PASS, and ``faults`` caught
+both planted faults. The codes rose by one at tt, sf and fs and by two at ss_125 against the run
+before the attempt.
+
+The extracted wiring of this layout, summed over the C elements on each net of the flat
+extraction (coupling counted whole on both nets), against the allowance that ``size.tcl`` keeps.
+The wider tail moved A's wiring from 56.1 fF to 51.4 fF, so its allowance came down from 59 fF:
 
 ======== ========= ============== ==============
 node     allowance extracted      extracted
          (fF)      (fF), side 1   (fF), side 2
 ======== ========= ============== ==============
-A        59        56.1 (A)       50.0 (AA)
-B        53        50.9 (X)       49.0 (Y)
-output   76        74.1 (OUTP)    67.2 (OUTN)
+A        54        51.4 (A)       49.8 (AA)
+B        53        50.7 (X)       50.4 (Y)
+output   76        73.9 (OUTP)    67.0 (OUTN)
 ======== ========= ============== ==============
+
+Output range and noise
+~~~~~~~~~~~~~~~~~~~~~~
+
+The range and noise benches on the extracted layout of the design with the 2 um VCN diode (see
+"Attempts at the stretch rows" below), from ``signoff run signoff/rfca_ota.toml`` of 2026-12-26
+(by ``make signoff-rfca_ota``), each at its corner's calibrated code. The swing is the worse of
+both input ends, and the edges and output range are those of that end:
+
+======= ==== ======= =========== ====== ====== ============= ============
+corner  code gain at 3 dB edges  swing  swing  output range  output CM at
+             zero    (V)         (Vpp)  60 dB  (V)           the edges
+             (dB)                       (Vpp)                (V)
+======= ==== ======= =========== ====== ====== ============= ============
+tt      8    76.41   +-0.534     1.067  1.677  0.659 - 1.190 0.923
+ss_125  13   69.75   +-0.285     0.569  0.882  0.725 - 1.005 0.863
+ff_m40  7    78.25   +-0.691     1.383  1.991  0.605 - 1.292 0.946
+sf      8    76.49   +-0.551     1.101  1.720  0.663 - 1.211 0.935
+fs      8    76.16   +-0.496     0.991  1.568  0.648 - 1.139 0.892
+======= ==== ======= =========== ====== ====== ============= ============
+
+At the input end of 0 V, where the tail has more room, the device of least Vds - Vdsat at the
+edges is M5 or M6 (the NMOS cascode under the falling output) at ss_125 and fs (101.6 and
+160.4 mV), M7 or M8 at ff_m40 (140.1 mV) and M9 or M10 at tt and sf (170.8 and 163.9 mV). At
+0.35 V it is M11 at every corner but ss_125 and fs, because the tail's margin is the least at
+rest there. The stretch row ``swing`` (1.6 Vpp) is missed at every corner, worst at ss_125 with
+0.569 Vpp. At rest at that corner M5 keeps 252 mV and M3 under it 278 mV, and the output common
+mode sits 24 mV under VCM. The 3 dB edge comes while the cascode still has 97 to 160 mV, because
+the output resistance falls with M5's gds long before M5 leaves saturation. The specification's
+1.6 Vpp asks for each output to move 0.4 V with the gain held, which at ss_125 needs about 0.5 V
+of margin on each cascode at rest; the four stacked margins there add up to 1.11 V.
+
+The noise bench, same run, worse of both input ends at 1 MHz (0 V at every corner), with each
+group's share of the noise power:
+
+======= ==== ========== ======== ====== ======= ========= ======= ========= =========
+corner  code density at integrated quad   folding of which top     cascodes, CMFB
+             1 MHz      (uV)     (%)    mirror  flicker   sources  and bias (%)
+             (nV/rtHz)                  (%)     (%)       (%)
+======= ==== ========== ======== ====== ======= ========= ======= ===================
+tt      8    38.52      270.5    9.38   88.31   57.56     2.30    < 0.01
+ss_125  13   44.42      327.6    9.21   88.21   52.55     2.57    < 0.01
+ff_m40  7    34.39      221.8    8.78   89.17   64.82     2.05    < 0.01
+sf      8    38.56      270.9    9.58   88.12   57.35     2.30    < 0.01
+fs      8    38.54      270.8    9.08   88.59   57.82     2.32    < 0.01
+======= ==== ========== ======== ====== ======= ========= ======= ===================
+
+Both noise rows are missed at every corner, by a factor of 2.3 to 3.0 at 1 MHz and 1.5 to 2.2 in
+the integral. The folding mirror (M3, M4, M3a, M4a) gives 88 to 89 % of the power, most of it
+flicker noise even at 1 MHz. Its drain current noise reaches the folding nodes at full weight and
+is referred to the input through the quad's transconductance, and M3's gm (1.23 mS at tt and code
+8 in ``sizes.tcl``) is more than five times that of an input device (0.23 mS). The input quad gives
+under 10 %.
+
+The range bench took 17 to 39 s a corner and the noise bench 7 to 14 s, each with its code
+search, in that run.
+
+Checks of the range and noise figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/range.test`` runs the range bench at tt on the schematic and holds it three ways. The
+gain of the zero-output step must match the loop bench's DC gain at the same code within 0.1 dB
+at both input ends. Each edge of the swing must lie between 0.4 and 1.0 of the saturation edge
+that the margins at zero output predict: forcing vd raises OUTP and lowers OUTN by vd/2 while the
+cascodes' sources stay put, so the upper edge lies at twice the lesser margin of M8 and M5 and the
+lower edge at twice that of M7 and M6. The schematic at tt ends the swing at 0.61 of that edge, and
+the test shows the check refusing the ends doubled and halved. At each edge the least margin of
+the four cascodes must be on the loaded side (M5 or M8 at the upper edge, M6 or M7 at the lower),
+and the test shows the check refusing the edges swapped. The swing search itself is held to curves
+made up in the test: a parabola with known 3 dB points, unequal ends in both orders, a step
+0.01 dB either side of the 3 dB drop, a curve that never falls 3 dB and one that falls at one end
+only (both must fail), the worse input end in both orders, and runs with no points, a word for a
+number, a missing margin, an output that does not follow its forcing, a doubled step or no step
+at zero.
+
+``tests/noise.test`` runs the noise bench at tt on the schematic. The groups' densities must add
+up in power to the density at 1 MHz within 1 %; the bench itself fails when the devices' noise
+does not add up to the output noise within 1 %. The quad's channel noise is held to 4kT gamma gm:
+with M1 and M2 reaching the folding nodes directly and M1a and M2a through the mirror's ratio k,
+the quad's input-referred density is 4kT gamma sum(w^2 gm) / (sum(w gm) / 2)^2 with w = 1 or k,
+which is 2 * 4kT gamma / gm * (1 + k^2) / (1 + k)^2 for four equal devices. With gamma taken as 1
+and the gm of the 16 quad fingers from an operating point at the bench's code, the schematic at
+tt gives 1.07 of this in power (test run of 2026-12-26), and the test holds it between 0.7 and
+1.43, refusing the density doubled or halved. A second simulation opens the loop at DC (1 GH from
+the E sources, the input source coupled through 1 F) and must give the bench's input-referred
+density at 1 MHz within 5 %; its output density is over ten times its input density, so a run
+that read the output for the input would be caught. Made-up shares blocks hold the grouping, the
+1 % sum (1.1 % short fails, 0.9 % passes), the worse input end in both orders, and garbled,
+unknown, unowned, incomplete or missing noise lines, which must fail.
+
+Attempts at the stretch rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One attempt was made at the swing and one at the noise, each by ``make sizes`` with one change
+and a signoff run of the benches (2026-12-26). The first extracted run of the range and noise
+benches, before either attempt, is the baseline:
+
+======= ==== ====== ======= ============
+corner  code swing  density integrated
+             (Vpp)  (nV/    (uV)
+                    rtHz)
+======= ==== ====== ======= ============
+tt      7    0.963  37.28   265.8
+ss_125  11   0.388  43.07   323.7
+ff_m40  7    1.344  33.33   215.0
+sf      7    1.028  37.30   266.1
+fs      7    0.844  37.33   266.2
+======= ==== ====== ======= ============
+
+In that run M5 kept 171 mV of Vds - Vdsat at rest at ss_125 while M3 kept 352 mV, and at ff_m40
+the balance was the other way (M5 543 mV, M3 227 mV). The VCN diode MBN was 0.5 um by 4 um, fed
+5 uA. At 0.5 um the kit's model puts the threshold higher than the 5 um tables of ``size.tcl`` by a
+different amount at each corner: the diode alone at the same current density gave 1.385 V at ss
+and 125 C against 1.258 V for a 5 um device, 1.201 V against 1.134 V at tt and 1.084 V against
+1.051 V at ff and -40 C (ngspice, 2026-12-26). VCN therefore stood about 0.13 V high at ss_125, where
+it costs the swing most, and only 0.03 V high at ff_m40.
+
+* Swing, kept. ``size.tcl`` now keeps the VCN diode 2 um wide or more and feeds it 20 uA (MPN
+  grows from 4 to 16 tail fingers), so that the tables describe it; the diode stays the strongest
+  that leaves M3 100 mV at code 15 at every corner, and comes out 2 um by 4 um. A 2 um diode at
+  the same density gave 1.284 V at ss and 125 C, 1.152 V at tt and 1.061 V at ff and -40 C. The
+  search also narrowed the input quad from 7.5 um to 7.0 um a device and planned ss_125 at code
+  13. On the extraction every binding row is met at every corner and over the samples, the run
+  ends in SIGNOFF PASS, and both faults are caught. The worst swing rose from 0.388 to 0.569 Vpp
+  (ss_125), and at rest M5 and M3 now keep 252 and 278 mV there. The costs are 13 uA of supply at
+  code 8 (269.2 to 282.1 uA at ss_125), 8.9 % of area (13962 to 15203 um2, the tail bank grew from
+  21 to 25 columns), a slightly worse density (43.07 to 44.42 nV/rtHz at ss_125) from the narrower
+  quad, and the least headroom fell from 92.8 to 76.6 mV (sf, M11 at the 0.35 V input end).
+* Noise, undone. With the folding mirror at gm/Id 12 in place of 14 (``gm_id_mirror {12}`` in
+  the search's choices), the search made the mirror 10.54 um a diode in place of 15.8 um and the
+  cascodes 1 um long. On the schematic (signoff's ``sim --schematic`` of 2026-12-26) every binding
+  row held (least gain 70.17 dB at ss_125, spread 19.63 % at ff_m40), but the density at 1 MHz rose
+  at every corner, to 35.22 to 44.04 nV/rtHz against 33.33 to 43.06 on the baseline schematic. The
+  mirror's thermal noise fell with its gm, while its flicker noise, the larger part, grew with the
+  smaller gate area. The integral fell only from 325.2 to 314.3 uV at ss_125. The fixed tail went
+  to 39 fingers, which the tail bank's three rows cannot hold, and with the tail in two rows of 32
+  ``layout.tcl`` could not route VSS to one follower, so the attempt was not extracted. It was
+  undone. Lowering the mirror's flicker noise needs more gate area at the same gm (a longer L),
+  against the folding node's pole.
 
 What is left open
 -----------------
 
-* The bias diodes under 1 um of width are looked up in tables of 5 um devices, which leave out the
-  narrow channel's higher threshold, so their simulated margins can only come out larger.
+* The NMOS reference diode MNR (two fingers of 0.59 um) is looked up in tables of 5 um devices,
+  which leave out the narrow channel's higher threshold. The VCN diode was 0.5 um wide until the
+  swing attempt, and its threshold stood up to 0.13 V above the tables' (ss_125).
 * The output common mode sat 31 mV under VCM at ss_125 and 44 mV over it at ff_m40 (code 8) in
   the earlier run of ``tests/cmfb.test`` before the drawn diffusion, because the fixed sinks copy
   the folding mirror at another drain voltage than MD's. The error pair takes it up at a gain of
@@ -850,9 +1049,10 @@ What is left open
 * The common-mode loop gain falls at full swing, to 16.1 dB at ss_125 with the outputs 0.8 V
   apart in the same earlier run, where the output devices near their triode edge. In a large
   step the common mode moves 136.8 to 197.4 mV (slew bench), over the 100 mV stretch row.
-* The gain cost is 1.20 dB at ss_125 (code 8) after the drawn diffusion, over the 1 dB of the
-  plan (0.98 dB in the earlier run), and the range, cost and full-swing checks are run at code 8
-  only, not at each corner's calibrated code.
+* The gain cost was 1.20 dB at ss_125 (code 8) after the drawn diffusion, over the 1 dB of the
+  plan. With the 2 um VCN diode, ``tests/cmfb.test``'s cost calculation gave -0.32 to 0.35 dB at the
+  five corners at code 8 on the schematic (run of 2026-12-26). The range, cost and full-swing
+  checks are run at code 8 only, not at each corner's calibrated code.
 * The CMFB's stretch gain falls to 41.10 dB at ss_125 at code 11 in the signoff run after the
   drawn diffusion, 1.1 dB above its 40 dB row (41.52 dB in the earlier run), and to 41.11 dB in
   the run on the schematic of library cells. Drawing the error pair as two fingers of 0.5 um a

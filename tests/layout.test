@@ -34,11 +34,11 @@ test layout-roles-extracted "every margin device is found in the extraction, by 
         lappend out [expr {[size_at $extracted $path] eq [size_at $schematic [dict get $hierarchical $role]]}]
     }
     list [llength [dict keys $flat]] [lsort -unique $out]
-} -result {10 1}
+} -result {12 1}
 
-test layout-roles-schematic "in the schematic the margin devices are the ones the bench named before" -body {
+test layout-roles-schematic "in the schematic the margin devices are the ones the bench named before, and the CMS readers are the error pair's" -body {
     ::calibrate::role_paths $schematic rfca_ota
-} -result {M11 xtail.xa1 MTRIM3 xtrim.x31 M3 xfolda.xb1 M4 xfoldb.xb1 M5 xncas.xa1 M6 xncas.xb1 M7 xpcas.xa1 M8 xpcas.xb1 M9 xsrc.xa1 M10 xsrc.xb1}
+} -result {M11 xtail.xa1 MTRIM3 xtrim.x31 M3 xfolda.xb1 M4 xfoldb.xb1 M5 xncas.xa1 M6 xncas.xb1 M7 xpcas.xa1 M8 xpcas.xb1 M9 xsrc.xa1 M10 xsrc.xb1 MEA xcmpair.xa1 MTA xcmtail.xa1}
 
 test layout-roles-missing "a netlist without a device of a role fails, naming its nets" -body {
     set text [::calibrate::read_text [file join $root build extracted rfca_ota.spice]]

@@ -65,37 +65,14 @@ proc ::slewbench::main {} {
     }
     set work $env(SIGNOFF_DIR)
 
-    # The search is valid because the loop bench shows GBW monotonic at the same corner.
-    set evaluate [list ::calibrate::gbw_at $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    lassign [::calibrate::search $evaluate [::calibrate::target_mhz] [::calibrate::floor_code [::calibrate::corner]]] code gbw calls
-    if {$code < 0} {
-        error "no trim code reaches [::calibrate::target_mhz] MHz, so the slew bench has no code to run at"
-    }
-    puts "trim_code = $code"
-    puts "calibration: GBW $gbw MHz at code $code, found in $calls runs"
+    set code [::calibrate::bench_code $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set deck [::calibrate::bench_deck [file join $here slew_tb.spice] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
 
-    set bench [split [string trimright [::calibrate::set_code [::calibrate::read_text [file join $here slew_tb.spice]] $code]] \n]
-    if {[string tolower [lindex $bench end]] ne ".end"} {
-        error "benches/slew/slew_tb.spice does not end in .end"
-    }
-    set deck [list [lindex $bench 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        {*}[lrange $bench 1 end]]
-    set path [file join $work slew_deck.spice]
-    ::calibrate::write_text $path [join $deck \n]\n
-
-    # ngspice writes the waveforms and its parameter-check files into the folder it runs in.
-    cd $work
+    # ngspice writes the waveforms into the folder it runs in.
     foreach end $ends {
         file delete -force [file join $work slew_$end]
     }
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        puts $output
-        error "ngspice failed on $path"
-    }
-    ::calibrate::write_text [file join $work slew_deck.log] $output
-    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} $output line]} {
-        error "ngspice: $line (log in slew_deck.log)"
-    }
+    ::calibrate::run_deck $work slew_deck $deck
 
     set vcm [expr {$env(SIGNOFF_VDD) / 2.0}]
     set edges {}

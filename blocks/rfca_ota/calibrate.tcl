@@ -77,6 +77,11 @@ proc ::calibrate::corner {} {
     return $env(SIGNOFF_CORNER)
 }
 
+# A plain finite number as ngspice prints it; nan and inf are not.
+proc ::calibrate::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # TABLE OF POINTS
 # One "point code C vicm V name value ..." line for each code and input end, as the bench's
 # control block echoes them; a dict code -> end -> name -> value.
@@ -93,7 +98,7 @@ proc ::calibrate::parse_points {output} {
         }
         set values [dict create]
         foreach {key value} $words {
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "garbled point line, $key is not a number: $line"
             }
             dict set values $key $value
@@ -261,8 +266,9 @@ proc ::calibrate::typical_header {text} {
 }
 
 # DEVICES BY THEIR NETS
-# The devices whose margins the loop bench reads, each by its model, gate net and the two nets of
-# its drain and source, so that the bench finds them in a hierarchical schematic netlist and in a
+# The devices whose margins the loop and range benches read, and the error pair's MEA and MTA,
+# from whose voltages the range bench finds CMS, each by its model, gate net and the two nets of
+# its drain and source, so that a bench finds them in a hierarchical schematic netlist and in a
 # flat extracted one alike. The deck names a device as %ROLE% in its @m paths.
 namespace eval ::calibrate {
     variable roles {
@@ -276,6 +282,8 @@ namespace eval ::calibrate {
         M8 {pfet_01v8 VCP {OUTP CP}}
         M9 {pfet_01v8 CMC {CN VDD}}
         M10 {pfet_01v8 CMC {CP VDD}}
+        MEA {nfet_01v8 CMS {VDD EC}}
+        MTA {nfet_01v8 A {EC VSS}}
     }
 }
 
@@ -393,23 +401,31 @@ proc ::calibrate::deck {header netlist codes} {
     return [resolve $text\n $netlist]
 }
 
-# Runs a deck in the folder and returns its point table for the codes. A non-zero exit, an
-# ngspice error or a missing point fails.
-proc ::calibrate::simulate {folder name text codes} {
+# Runs a deck in the folder and returns ngspice's standard output. A non-zero exit or an ngspice
+# error on either stream fails. The streams are read apart, because ngspice's notes on standard
+# error land inside the lines that the deck echoes when both go to one pipe.
+proc ::calibrate::run_deck {folder name text} {
     set path [file join $folder $name.spice]
+    set notes [file join $folder $name.err]
     write_text $path $text
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path 2>@1} output]
+    set failed [catch {exec ngspice -b $path 2> $notes} output]
     cd $here
-    write_text [file join $folder $name.log] $output
+    set errors [expr {[file exists $notes] ? [read_text $notes] : ""}]
+    write_text [file join $folder $name.log] "$output\n$errors"
     if {$failed} {
         error "ngspice failed on $path (log in $name.log)"
     }
-    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} $output line]} {
+    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} "$output\n$errors" line]} {
         error "ngspice on $path: $line"
     }
-    set table [parse_points $output]
+    return $output
+}
+
+# Runs a loop deck and returns its point table for the codes; a missing point fails.
+proc ::calibrate::simulate {folder name text codes} {
+    set table [parse_points [run_deck $folder $name $text]]
     check_table $table $codes
     return $table
 }
@@ -430,6 +446,31 @@ proc ::calibrate::set_code {text code} {
         }
     }
     return $text
+}
+
+# The code for a bench that cannot sweep, found by search and printed; no code fails. The search
+# is valid because the loop bench shows GBW monotonic at the same corner and sample.
+proc ::calibrate::bench_code {folder header netlist} {
+    set evaluate [list ::calibrate::gbw_at $folder $header $netlist]
+    lassign [search $evaluate [target_mhz] [floor_code [corner]]] code gbw calls
+    if {$code < 0} {
+        error "no trim code reaches [target_mhz] MHz, so the bench has no code to run at"
+    }
+    puts "trim_code = $code"
+    puts "calibration: GBW $gbw MHz at code $code, found in $calls runs"
+    return $code
+}
+
+# A bench's deck at a code, with the header and netlist included after its title and its %ROLE%
+# names resolved.
+proc ::calibrate::bench_deck {path header netlist code} {
+    set lines [split [string trimright [set_code [read_text $path] $code]] \n]
+    if {[string tolower [lindex $lines end]] ne ".end"} {
+        error "$path does not end in .end"
+    }
+    set text [join [list [lindex $lines 0] ".include [file normalize $header]" ".include [file normalize $netlist]" \
+        {*}[lrange $lines 1 end]] \n]
+    return [resolve $text\n $netlist]
 }
 
 # The figures the loop bench prints at a code: the worst of both input ends.

@@ -137,10 +137,10 @@ proc ::rfca::check_bank {sizes pattern names} {
 # The other cells' dicts by cell, from a sizes dict that holds every device of the block.
 proc ::rfca::others {sizes} {
     # The tail family, 1.89 um fingers of one length on gate IBIAS: M11 (A, 38), MREF (B, the
-    # diode, 8), MPN (C, 4), MPP (D, 4) and the followers' sources MSP, MSN, MSR (E, F, G, 3
+    # diode, 8), MPN (C, 16), MPP (D, 4) and the followers' sources MSP, MSN, MSR (E, F, G, 3
     # each), in three rows about a common centre: the even counts in pairs through the centre,
     # E down the middle column, F and G as triangles that are each other's mirror images.
-    set pattern AAAAAADBFGEBCBAAAAAAA/AAAAAACDBGEFBDCAAAAAA/AAAAAAABCBEFGBDAAAAAA
+    set pattern AAAAAACCBBFGEBDCDBAAAAAAA/AAAAAACCCCCGEFCCCCCAAAAAA/AAAAAAABDCDBEFGBBCCAAAAAA
     check_bank $sizes $pattern {M11 MREF MPN MPP MSP MSN MSR}
     set tail [dict create primitive bank device pfet_01v8 W [dict get $sizes M11 W] L [dict get $sizes M11 L] \
         fingers [dict get $sizes M11 fingers] pattern $pattern \

@@ -483,15 +483,33 @@ proc route_signal {net} {
 }
 
 # Signals that fail move to the front of the order and the routing starts again from the
-# supplies' trunks, a fixed number of times.
+# supplies' trunks, a fixed number of times. A supply port that the signals' wiring has shut off
+# is connected before the signals in the next attempt.
+proc connect_supply {net pair} {
+    lassign $pair instance port
+    set result [connect $instance $port $net [dict get $::trunk_y $net] 0]
+    if {![llength $result]} {
+        return 0
+    }
+    commit [lindex $result 2] $net
+    return 1
+}
+
 set start_own $own
 set start_paint $paint
 set order $signals
+set early {}
 for {set attempt 1} {$attempt <= 6} {incr attempt} {
     set own $start_own
     set paint $start_paint
     set labelled [dict create]
     set failed {}
+    set shut {}
+    foreach item $early {
+        if {![connect_supply {*}$item]} {
+            lappend shut $item
+        }
+    }
     foreach net $order {
         set trunk [route_signal $net]
         if {[llength $trunk]} {
@@ -500,23 +518,28 @@ for {set attempt 1} {$attempt <= 6} {incr attempt} {
             lappend failed $net
         }
     }
-    if {![llength $failed]} break
-    puts "attempt $attempt: [join $failed {, }] unrouted"
+    foreach net $supplies {
+        foreach pair [dict get $ports_of $net] {
+            if {[list $net $pair] in $early} continue
+            if {![connect_supply $net $pair]} {
+                lappend shut [list $net $pair]
+            }
+        }
+    }
+    if {![llength $failed] && ![llength $shut]} break
+    puts "attempt $attempt: [join [concat $failed [lmap item $shut {string cat [lindex $item 0] ": " [dict get [lindex $item 1 0] name] . [lindex $item 1 1]}]] {, }] unrouted"
     set order [concat $failed [lmap net $order {expr {$net in $failed ? [continue] : $net}}]]
+    foreach item $shut {
+        if {$item ni $early} {
+            lappend early $item
+        }
+    }
 }
 foreach net $failed {
     lappend failures "$net: no trunk height takes every port"
 }
-foreach net $supplies {
-    foreach pair [dict get $ports_of $net] {
-        lassign $pair instance port
-        set result [connect $instance $port $net [dict get $trunk_y $net] 0]
-        if {![llength $result]} {
-            lappend failures "$net: [dict get $instance name].$port"
-            continue
-        }
-        commit [lindex $result 2] $net
-    }
+foreach item $shut {
+    lappend failures "[lindex $item 0]: [dict get [lindex $item 1 0] name].[lindex $item 1 1]"
 }
 
 if {[llength $failures]} {

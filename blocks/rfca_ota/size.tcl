@@ -37,7 +37,7 @@ namespace eval ::size {
         idd_ua 300
         mid_code 8
         pm_deg 65
-        wiring_ff {a 59 b 53 out 76}
+        wiring_ff {a 54 b 53 out 76}
         wiring_slack_ff 5
         margin_mv 80
         margin_design_mv 100
@@ -58,7 +58,7 @@ namespace eval ::size {
         tail_gm_id 12
         finger_ua 1.25
         ibias_ua 10
-        bias_n_ua 5
+        bias_n_ua 20
         bias_p_ua 5
         finger_max_um 5
     }
@@ -596,6 +596,9 @@ proc ::size::widths {design choice} {
 # greatest. kind is n for the folding node (M3 under M5) and p for the top source (M9 under M7).
 # Diodes under 1 um of width lean on the tables' 5 um devices, which leave out the narrow
 # channel's higher threshold, so the simulated margin can only come out larger.
+# The VCN diode is kept 2 um wide or more, fed bias_n_ua. At 0.5 um the narrow channel put VCN
+# 0.13 V above the tables at ss and 125 C but only 0.03 V at ff and -40 C, which left M5 with
+# 171 mV at ss_125 and cut the output swing there to 0.39 Vpp.
 proc ::size::bias_cell {design kind} {
     variable corners
     variable targets
@@ -603,6 +606,7 @@ proc ::size::bias_cell {design kind} {
     set device [expr {$kind eq "n" ? "M3" : "M9"}]
     set options {}
     foreach W {0.5 0.7 1 1.5 2 3 4 6 8 12} {
+        if {$kind eq "n" && $W < 2} continue
         foreach L {1 1.5 2 4} {
             lappend options [list [expr {double($W) / $L}] $W $L]
         }
@@ -1352,6 +1356,10 @@ proc ::size::main {argv} {
         set best [search $rho]
         if {[dict exists $best failed]} {
             set nearest [dict get $best failed]
+            if {$nearest eq ""} {
+                puts stderr "size: no choice is a candidate; each drives a device outside the tables"
+                exit 1
+            }
             puts stderr "size: no choice meets the plan; the nearest, [dict get $nearest choice], fails:"
             foreach failure [dict get $nearest failures] {
                 puts stderr "  [lindex $failure 0] = [lindex $failure 1] against [lindex $failure 3] [lindex $failure 2]"

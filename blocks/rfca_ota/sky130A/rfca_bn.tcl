@@ -2,7 +2,7 @@
 primitive bank
 kit sky130A
 device nfet_01v8
-W 0.500
+W 2.000
 L 4
 fingers 1
 pattern A

@@ -2,7 +2,7 @@
 primitive pair
 kit sky130A
 device pfet_01v8
-W 7.500
+W 7.000
 L 0.5
 fingers 4
 pattern AABBCCDD/DDCCBBAA

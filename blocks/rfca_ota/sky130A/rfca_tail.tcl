@@ -5,7 +5,7 @@ device pfet_01v8
 W 71.820
 L 1
 fingers 38
-pattern AAAAAADBFGEBCBAAAAAAA/AAAAAACDBGEFBDCAAAAAA/AAAAAAABCBEFGBDAAAAAA
+pattern AAAAAACCBBFGEBDCDBAAAAAAA/AAAAAACCCCCGEFCCCCCAAAAAA/AAAAAAABDCDBEFGBBCCAAAAAA
 dummies 1
 ring ntap
 devices {A {gate G source S drain DA} B {gate G source S drain G} C {gate G source S drain DC} D {gate G source S drain DD} E {gate G source S drain DE} F {gate G source S drain DF} G {gate G source S drain DG}}

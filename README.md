@@ -89,7 +89,7 @@ The project needs the `signoff` command of the machine. Only a run whose last li
 |---|---|
 | `signoff/prims_sky130.toml` | every sky130A catalogue cell and its `_abut`, the planted faults; includes the locked `prims_sky130.limits.toml` |
 | `signoff/prims_sg13g2.toml` | every ihp-sg13g2 catalogue cell and its `_abut`; includes the locked `prims_sg13g2.limits.toml` |
-| `signoff/rfca_ota.toml` | the OTA's layout, signed off in drc, lvs and pex, with every row held to its extraction; the loop, CMFB and slew benches and the planted faults `cascode_length` and `ota_trim_swap`; includes the locked `rfca_ota.limits.toml` |
+| `signoff/rfca_ota.toml` | the OTA's layout, signed off in drc, lvs and pex, with every row held to its extraction; the loop, CMFB, slew, range and noise benches and the planted faults `cascode_length` and `ota_trim_swap`; includes the locked `rfca_ota.limits.toml` |
 | `blocks/rfca_ota/cells.toml` | every cell of the OTA (its matched groups, banks and resistor) and its `_abut`, run by `make check-ota-cells` with `--only drc,lvs,pex`; the block's rows are `rfca_ota.toml`'s, so the run ends in `SIGNOFF PARTIAL` |
 | `tests/cases/cells/cases_sky130.toml`, `cases_sg13g2.toml` | the repair cases of `tests/cases/cells/KIT/`, run by `make check-cases` with `--only drc,lvs,pex`; they are tests, not signed-off cells, and end in `SIGNOFF PARTIAL` |
 
@@ -254,11 +254,11 @@ ngspice runs of the sized core, and writes `blocks/rfca_ota/sizes.tcl`; `blocks/
 schematic.tcl` types the schematic `rfca_ota.sch`, its symbol and the dicts of the matched groups
 out of it. All of these are committed, and neither `make tables`, `make sizes` nor `make
 schematic` runs in CI; `make ota` builds the netlist in CI. The sizing counts the junction of the
-group cells' drawn diffusion and a wiring allowance of 59, 53 and 76 fF at the diode node, the
+group cells' drawn diffusion and a wiring allowance of 54, 53 and 76 fF at the diode node, the
 folding node and each output, which `tests/wiring.test` holds to the extracted layout. The run of
-`make sizes` on 2026-12-25 with them gives a tail of
+`make sizes` on 2026-12-26 with them and a VCN diode of 2 um by 4 um fed 20 uA gives a tail of
 47.5 uA plus 8.75 uA a trim code, codes 7 (ff/-40 C, where the floor from the simulated output
-current lifts it) to 12 (ss/125 C), a predicted GBW of 55.5 to 63.7 MHz and 280 uA at code 8, of
+current lifts it) to 13 (ss/125 C), a predicted GBW of 55.8 to 61.7 MHz and 295 uA at code 8, of
 which the CMFB draws 27.57 uA.
 
 The OTA is laid out by `blocks/rfca_ota/layout.tcl` (run by `make ota`), which places its cells
@@ -266,39 +266,45 @@ with `tcl/delta/place.tcl` and routes every net on met3 and met4. `signoff/rfca_
 the layout, so signoff runs drc, lvs and pex on it and every bench on its extraction. Its benches
 are `loop` (Tian's probe in both feedback paths of unity-gain differential feedback), `cmfb`
 (the common-mode loop broken at the CMFB's control node by `benches/cmfb/cmfb.tcl` on a copy of
-the netlist) and `slew` (a 1 V differential step and back with 1 ns edges, measured by
-`benches/slew/slew.tcl`), all at both ends of the input common-mode range, 0 V and 0.35 V. The
+the netlist), `slew` (a 1 V differential step and back with 1 ns edges, measured by
+`benches/slew/slew.tcl`), `range` (the differential output forced in 50 mV steps, with the
+open-loop gain read at each by `benches/range/range.tcl`) and `noise` (`.noise` referred to a
+differential input source, with each group's share found by `benches/noise/noise.tcl`), all at
+both ends of the input common-mode range, 0 V and 0.35 V. The
 loop bench's deck sweeps the 16 trim codes in one ngspice session, and
 `blocks/rfca_ota/calibrate.tcl`, which signoff runs as the bench, picks the least code from its
 corner's floor code up whose GBW reaches 55 MHz (the row's 50 MHz and a 10 % guard), checks that
 GBW rises strictly with the code, and prints the loop's figures at that code, the current at
 code 8 and the spread against tt. The floor codes come from the simulated output current
 (`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
-binary search.
+binary search, and so do the range and noise benches.
 
-In `signoff run signoff/rfca_ota.toml` of 2026-12-25 on the extracted layout (parasitics "c", by
-`make signoff-rfca_ota`), after the wiring allowance was held to the extraction and the design
-sized again, the layout was clean in drc and lvs, 13962 um2, and the calibration picked:
+In `signoff run signoff/rfca_ota.toml` of 2026-12-26 on the extracted layout (parasitics "c", by
+`make signoff-rfca_ota`), with the 2 um VCN diode of the swing attempt, the layout was clean in
+drc and lvs, 15203 um2, and the calibration picked:
 
-| corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 |
-|---|---|---|---|---|---|---|
-| tt | 7 | 56.24 MHz | 0 % | 76.67 dB | 67.28 deg | 263.2 uA |
-| ss_125 | 11 | 55.32 MHz | 1.64 % | 68.47 dB | 67.81 deg | 269.2 uA |
-| ff_m40 | 7 | 64.09 MHz | 13.96 % | 78.29 dB | 67.00 deg | 257.2 uA |
-| sf | 7 | 56.15 MHz | 0.16 % | 76.80 dB | 67.47 deg | 263.5 uA |
-| fs | 7 | 56.01 MHz | 0.41 % | 76.26 dB | 67.10 deg | 262.2 uA |
+| corner | code | GBW at the code | spread against tt | gain | phase margin | current at code 8 | swing |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 56.67 MHz | 0 % | 75.98 dB | 68.02 deg | 276.8 uA | 1.067 Vpp |
+| ss_125 | 13 | 56.36 MHz | 0.55 % | 69.18 dB | 68.61 deg | 282.1 uA | 0.569 Vpp |
+| ff_m40 | 7 | 62.06 MHz | 9.51 % | 77.88 dB | 67.59 deg | 271.4 uA | 1.383 Vpp |
+| sf | 8 | 56.60 MHz | 0.13 % | 76.02 dB | 68.19 deg | 277.5 uA | 1.101 Vpp |
+| fs | 8 | 56.35 MHz | 0.56 % | 75.73 dB | 67.84 deg | 275.6 uA | 0.991 Vpp |
 
 GBW rose strictly with the code at every corner, in every one of 30 mismatch samples at tt, and
-at both input ends. Over the samples, all at code 7, the least gain was 75.23 dB, the least GBW
-55.18 MHz and the least phase margin 67.09 degrees; the CMFB's least phase margin was 71.83
-degrees (ff_m40), and the least slew rate of the slower edge 27.79 V/us (fs), all in the same run,
-which ended in SIGNOFF PASS. The stretch row `cm_excursion` is missed (127.7 to 191.3 mV against
-100 mV) and stands in `signoff/pending`. The same run's faults check caught both planted faults
+at both input ends. Over the samples (code 8 in 26, code 7 in 4) the least gain was 74.47 dB,
+the least GBW 55.04 MHz and the least phase margin 67.80 degrees; the CMFB's least phase margin
+was 71.62 degrees (ff_m40), and the least slew rate of the slower edge 28.87 V/us (ff_m40), all in
+the same run, which ended in SIGNOFF PASS. The stretch rows `swing` (0.569 to 1.383 Vpp against
+1.6 Vpp), `noise_1mhz` (34.39 to 44.42 nV/rtHz against 15), `noise_integrated` (221.8 to
+327.6 uV against 150) and `cm_excursion` (118.7 to 179.6 mV against 100 mV) are missed and stand
+in `signoff/pending`. The same run's faults check caught both planted faults
 on the extraction (`ota_trim_swap` exchanges the trim array's G0 and G3 in the schematic and in
 the wiring that `layout.tcl` reads). The extraction holds capacitance only: an "rc" extraction
 ran the loop bench 96 times slower. The figures on the
 schematic are in `doc/rfca_ota.rst` beside these. `doc/rfca_ota.rst` describes the design, the method and the figures;
-`tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test` and `tests/slew.test` hold the
+`tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test`, `tests/slew.test`,
+`tests/range.test` and `tests/noise.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
 `tests/convergence.test` runs the loop bench at a crossing of the specification's ranges that
 once voided it.
