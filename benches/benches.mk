@@ -3,7 +3,7 @@ BENCH_DECKS := benches/pair/pair_tb.spice benches/pquad/pquad_tb.spice \
     benches/mirror/mirror_tb.spice benches/mirror/mirror_plain_tb.spice \
     benches/array/array_tb.spice benches/array/array_n_tb.spice benches/loop/loop_tb.spice \
     benches/cmfb/cmfb_tb.spice benches/slew/slew_tb.spice benches/range/range_tb.spice \
-    benches/noise/noise_tb.spice
+    benches/noise/noise_tb.spice benches/match/match_tb.spice
 BENCH_SYMBOLS := views/sky130A blocks/rfca_ota benches/cmfb
 bench_cell = $(shell sed -n 's/^C {\([a-z0-9_]*\)\.sym} .*{name=xdut}$$/\1/p' $(1))
 

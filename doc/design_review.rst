@@ -474,8 +474,9 @@ cell extractions and one schematic simulation of slew, swing and noise outside t
      - The locked rows read one bench, ``match``, and the first extracted loop run is timed in
        both extraction modes.
      - The locked specification names ``match.vos_mv``, ``match.cmrr_db`` and
-       ``match.psrr_db``, and the pending rows name the match bench. The bench is not built yet
-       (pending ``delta:benches``). The loop bench at tt ran in 14.7 s on the ``"c"`` extraction and
+       ``match.psrr_db``, and the bench ``match`` measures all three of a sample in one ngspice
+       session, 30 runs (signoff run of 2026-12-26: 8.5 to 25.4 s a sample; offset sigma
+       4.41 mV, least CMRR 69.70 dB and PSRR 79.73 dB; ``tests/match.test``). The loop bench at tt ran in 14.7 s on the ``"c"`` extraction and
        1416.9 s on the ``"rc"`` extraction, 96 times slower, so the configuration takes ``"c"``.
        ``make test`` prints its wall time on every CI run.
    * - U4

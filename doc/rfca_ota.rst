@@ -342,9 +342,9 @@ M9, M10 and MD; the unity-gain frequency is held near 4 MHz, about a sixth of th
 Benches
 -------
 
-The five benches are xschem testbenches netlisted to plain decks (``make benches``), run by
-signoff on the extracted layout at the five corners and, for the loop bench, over 30 mismatch
-samples at tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
+The six benches are xschem testbenches netlisted to plain decks (``make benches``), run by
+signoff on the extracted layout at the five corners and, for the loop and match benches, over 30
+mismatch samples at tt. The OTA is in unity-gain differential feedback through E sources that feed half the output
 difference to the inputs around their own common mode, so the input common mode is set apart from
 the outputs'. Each bench runs at both ends of the stated input range, 0 V and 0.35 V, and prints
 the worse figure of the two (finding S2). All run at the trim code that the calibration picks at
@@ -374,8 +374,14 @@ the same corner and sample.
   ``vn_int_uv`` (1 kHz to 100 MHz) and, for each group of devices, its input-referred density and
   share of the noise power at 1 MHz (section "Output range and noise" below).
 
+* ``match`` (``benches/match/match.tcl``) reads the input offset ``vos_mv`` (INP - INN, signed, at
+  the input end where it is larger) from the loop's operating point, and ``cmrr_db`` and
+  ``psrr_db`` from AC runs at 10 Hz into the input common mode and into VDD, each against the
+  loop gain of the probe, the least of both input ends (section "Offset, CMRR and PSRR" below).
+  One ngspice session measures all three for a sample.
+
 Each prints its wall time (``loop_wall_s``, ``cmfb_wall_s``, ``slew_wall_s``, ``range_wall_s``,
-``noise_wall_s``). In the run by
+``noise_wall_s``, ``match_wall_s``). In the run by
 ``make test`` of 2026-12-25 before the slew bench, with eight runs at a time on this machine, a
 loop run took 28.7 s to 70.5 s and a CMFB run 17.4 s to 26.9 s, 40 runs in all. In the run with
 the slew bench, held to six cores, a slew run took 47 to 54 s.
@@ -1035,6 +1041,68 @@ it costs the swing most, and only 0.03 V high at ff_m40.
   ``layout.tcl`` could not route VSS to one follower, so the attempt was not extracted. It was
   undone. Lowering the mirror's flicker noise needs more gate area at the same gm (a longer L),
   against the folding node's pole.
+
+Offset, CMRR and PSRR
+~~~~~~~~~~~~~~~~~~~~~
+
+In unity feedback the loop holds INP - INN at A / (1 + A) of the input offset, so the bench reads
+the offset as INP - INN at the operating point (0.01 % low at 76 dB). An injection into the input
+common mode or into VDD reaches the differential output divided by 1 + T, with T the loop gain
+that the probe measures in the same session, so the bench multiplies each response by
+|1 + T| / |T| to get the open-loop gain from that input relative to the differential gain, whose
+inverse is CMRR or PSRR. The deck tightens reltol to 1e-6: at the default 1e-3 the offset, a
+difference of two node voltages at the input common mode, was 0.12 mV (1.6 %) off at 0.35 V.
+
+``signoff run signoff/rfca_ota.toml`` of 2026-12-26 on the extracted layout ran the bench over the
+30 mismatch samples at tt, each at its own calibrated code (8 in 26 samples, 7 in 4):
+
+================= ========= ========= =================== =====================
+figure            mean      sigma     worst (sample)      specification
+================= ========= ========= =================== =====================
+offset (mV)       -0.39     4.41      -9.44 (16)          sigma at most 3
+CMRR (dB)         81.6      7.35      69.70 (18)          at least 60 each
+PSRR (dB)         92.4      7.86      79.73 (18)          at least 60 each
+================= ========= ========= =================== =====================
+
+The means and sigmas (over n - 1; signoff's sigma of the offset is the same 4.41 mV) and the
+offset's sample farthest from zero come from ``benches/match/distribution.tcl`` on that run's
+sample logs; the least CMRR and PSRR are signoff's. CMRR ranges from 69.70 to 94.10 dB and PSRR from 79.73 to
+111.11 dB. The stretch row ``offset_sigma`` is missed (4.41 mV against 3 mV); ``cmrr`` and
+``psrr`` are met in every sample. A sample took 8.5 to 25.4 s with its code search.
+
+At the nominal corners (``signoff sim signoff/rfca_ota.toml match --samples 0`` of 2026-12-26, on
+the extraction) the offset is under 0.1 uV, CMRR is 150.5 to 191.3 dB and PSRR 170.9 to
+181.0 dB. Without mismatch the two halves are the same devices, and the extraction's unequal
+wiring capacitance does not act at 10 Hz, so the common mode and the supply reach the
+differential output only through numerical residue; these figures are printed as measured and
+mean nothing beyond "very large".
+
+The pair bench found that device area sets the offset's sigma: 4.97 mV for an NMOS pair of
+4 um by 0.5 um devices (2 um2) on sky130A. The input quad's devices are 7.0 um by 0.5 um
+(3.5 um2). Scaled by Pelgrom's law with that pair's coefficient, a plain pair of these devices
+would give 3.76 mV, and the quad, which splits each side's signal current 1 : k between M1 and
+M1a, weighs its two pairs by 1 / (1 + k) and k / (1 + k), which gives 0.79 of one pair, about
+3.0 mV. This is an estimate from the NMOS coefficient; the PMOS coefficient was not measured. The
+measured 4.41 mV also holds the folding mirror's offset, whose diodes M3a and M4a (15.8 um by
+1 um) drive k times their error current into the folding nodes, and that of the top sources.
+The contribution of each group at one sample was not read out: the kit draws every device's
+mismatch inside its model card, and separating the groups would take each device's threshold
+shift against the nominal run and its sensitivity, which the bench does not compute. Meeting
+3 mV with the same mix would take about (4.41 / 3)^2 = 2.2 times the gate area in every group
+that adds to the offset.
+
+``tests/match.test`` runs the bench on the schematic at sample 5 (signoff's header of sample 3
+with the seed set to 5), whose offset is -7.4 mV. The loop opened, a DC sweep of INP - INN in
+1 uV steps over 100 uV about the bench's offset must cross zero within 1 % and 10 uV of the
+bench's value; the test shows the check refusing the offset doubled and with its sign swapped. A
+second deck opens the loop at DC (1 GH from the E sources, the inputs coupled through 1 F) and
+drives one input, both inputs and VDD in turn at 10 Hz; the CMRR and PSRR it gives must match
+the bench's within 1 dB at both input ends, and the test shows the check refusing both halved
+(6 dB) or read upside down. Made-up points hold the figure code (the larger offset with its
+sign, the least CMRR and PSRR, in both orders; missing, garbled or doubled lines fail), and
+made-up sample logs hold the distribution: equal samples, unequal samples in both orders, a
+sample without a log or without the figure, a word for a number and a figure printed twice, each
+of which but the first two must fail.
 
 What is left open
 -----------------

@@ -26,6 +26,7 @@ set cmfb [read_text [file join $root benches cmfb cmfb_tb.spice]]
 set slew [read_text [file join $root benches slew slew_tb.spice]]
 set range [read_text [file join $root benches range range_tb.spice]]
 set noise [read_text [file join $root benches noise noise_tb.spice]]
+set match [read_text [file join $root benches match match_tb.spice]]
 
 # BENCHES
 test nodeset-loop "every node set of the loop bench is a net of rfca_ota or of the bench" -body {
@@ -48,15 +49,19 @@ test nodeset-noise "every node set of the noise bench is a net of rfca_ota or of
     ::nodeset::problems $noise $netlist xdut rfca_ota
 } -result {}
 
-test nodeset-counts "the benches set 19, 20, 19, 19 and 19 nodes, CMS among them" -body {
+test nodeset-match "every node set of the match bench is a net of rfca_ota or of the bench" -body {
+    ::nodeset::problems $match $netlist xdut rfca_ota
+} -result {}
+
+test nodeset-counts "the benches set 19, 20, 19, 19, 19 and 19 nodes, CMS among them" -body {
     list [llength [::nodeset::names $loop]] [llength [::nodeset::names $cmfb]] [llength [::nodeset::names $slew]] \
-        [llength [::nodeset::names $range]] [llength [::nodeset::names $noise]] \
+        [llength [::nodeset::names $range]] [llength [::nodeset::names $noise]] [llength [::nodeset::names $match]] \
         [expr {"xdut.cms" in [::nodeset::names $loop] && "xdut.cms" in [::nodeset::names $cmfb]
             && "xdut.cms" in [::nodeset::names $slew] && "xdut.cms" in [::nodeset::names $range]
-            && "xdut.cms" in [::nodeset::names $noise]}]
-} -result {19 20 19 19 19 1}
+            && "xdut.cms" in [::nodeset::names $noise] && "xdut.cms" in [::nodeset::names $match]}]
+} -result {19 20 19 19 19 19 1}
 
-test nodeset-every-bench "the loop, CMFB, slew, range and noise benches are the only benches with a node set" -body {
+test nodeset-every-bench "the loop, CMFB, slew, range, noise and match benches are the only benches with a node set" -body {
     set found {}
     foreach path [lsort [glob -directory [file join $root benches] */*.spice]] {
         if {[llength [::nodeset::names [read_text $path]]]} {
@@ -64,7 +69,7 @@ test nodeset-every-bench "the loop, CMFB, slew, range and noise benches are the 
         }
     }
     set found
-} -result {cmfb_tb.spice loop_tb.spice noise_tb.spice range_tb.spice slew_tb.spice}
+} -result {cmfb_tb.spice loop_tb.spice match_tb.spice noise_tb.spice range_tb.spice slew_tb.spice}
 
 # A RENAMED OR MISSING NET
 test nodeset-renamed "CMS renamed in a copy of the netlist is found in every bench" -body {
@@ -74,8 +79,9 @@ test nodeset-renamed "CMS renamed in a copy of the netlist is found in every ben
         [::nodeset::problems $cmfb [split_cmc $renamed] xdut rfca_ota_cm] \
         [::nodeset::problems $slew $renamed xdut rfca_ota] \
         [::nodeset::problems $range $renamed xdut rfca_ota] \
-        [::nodeset::problems $noise $renamed xdut rfca_ota]
-} -result {{{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota_cm}} {{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota}}}
+        [::nodeset::problems $noise $renamed xdut rfca_ota] \
+        [::nodeset::problems $match $renamed xdut rfca_ota]
+} -result {{{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota_cm}} {{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota}} {{xdut.cms: no net cms in subcircuit rfca_ota}}}
 
 test nodeset-port "a node set on a port of the block, named inside it, is found" -body {
     ::nodeset::problems ".nodeset v(xdut.outp)=0.9\nxdut INP OUTP rfca_ota\n" $netlist xdut rfca_ota

@@ -34,8 +34,9 @@ make ota      # builds the OTA's cells, netlists its schematic into build/rfca_o
 make build/sky130A/nmos_cc.mag    # builds one cell (any catalogue/KIT/CELL.tcl as build/KIT/CELL.mag)
 ```
 
-`make test` took 1693 s on two cores with an empty HOME in `.ci/run` of 2026-12-25 (commit
-ee9ce5d, with the OTA's layout and its benches on the extraction). `make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
+`make test` took 2041 s on two cores with an empty HOME in `.ci/run` of 2026-12-26 (commit
+918e31b, with the range and noise benches on the extraction; the OTA's spec check took 1094 s
+and its faults 280 s). The match bench adds 30 sample runs of about 10 s each. `make test` fails when a test fails or when signoff ends in FAIL or ERROR. A failing test that
 stays in as a known miss is named in `tests/misses` with its figure and pending row; `make check`
 prints it and does not fail on it, and fails when a listed test passes. `.ci/run` installs what
 it needs from Debian (tcl, tcllib, make, patch, rsync, git) and runs `make test`.
@@ -89,7 +90,7 @@ The project needs the `signoff` command of the machine. Only a run whose last li
 |---|---|
 | `signoff/prims_sky130.toml` | every sky130A catalogue cell and its `_abut`, the planted faults; includes the locked `prims_sky130.limits.toml` |
 | `signoff/prims_sg13g2.toml` | every ihp-sg13g2 catalogue cell and its `_abut`; includes the locked `prims_sg13g2.limits.toml` |
-| `signoff/rfca_ota.toml` | the OTA's layout, signed off in drc, lvs and pex, with every row held to its extraction; the loop, CMFB, slew, range and noise benches and the planted faults `cascode_length` and `ota_trim_swap`; includes the locked `rfca_ota.limits.toml` |
+| `signoff/rfca_ota.toml` | the OTA's layout, signed off in drc, lvs and pex, with every row held to its extraction; the loop, CMFB, slew, range, noise and match benches and the planted faults `cascode_length` and `ota_trim_swap`; includes the locked `rfca_ota.limits.toml` |
 | `blocks/rfca_ota/cells.toml` | every cell of the OTA (its matched groups, banks and resistor) and its `_abut`, run by `make check-ota-cells` with `--only drc,lvs,pex`; the block's rows are `rfca_ota.toml`'s, so the run ends in `SIGNOFF PARTIAL` |
 | `tests/cases/cells/cases_sky130.toml`, `cases_sg13g2.toml` | the repair cases of `tests/cases/cells/KIT/`, run by `make check-cases` with `--only drc,lvs,pex`; they are tests, not signed-off cells, and end in `SIGNOFF PARTIAL` |
 
@@ -270,14 +271,15 @@ the netlist), `slew` (a 1 V differential step and back with 1 ns edges, measured
 `benches/slew/slew.tcl`), `range` (the differential output forced in 50 mV steps, with the
 open-loop gain read at each by `benches/range/range.tcl`) and `noise` (`.noise` referred to a
 differential input source, with each group's share found by `benches/noise/noise.tcl`), all at
-both ends of the input common-mode range, 0 V and 0.35 V. The
+both ends of the input common-mode range, 0 V and 0.35 V, and `match` (the offset, CMRR and PSRR
+of each mismatch sample in one ngspice session, by `benches/match/match.tcl`). The
 loop bench's deck sweeps the 16 trim codes in one ngspice session, and
 `blocks/rfca_ota/calibrate.tcl`, which signoff runs as the bench, picks the least code from its
 corner's floor code up whose GBW reaches 55 MHz (the row's 50 MHz and a 10 % guard), checks that
 GBW rises strictly with the code, and prints the loop's figures at that code, the current at
 code 8 and the spread against tt. The floor codes come from the simulated output current
 (`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
-binary search, and so do the range and noise benches.
+binary search, and so do the range, noise and match benches.
 
 In `signoff run signoff/rfca_ota.toml` of 2026-12-26 on the extracted layout (parasitics "c", by
 `make signoff-rfca_ota`), with the 2 um VCN diode of the swing attempt, the layout was clean in
@@ -297,14 +299,15 @@ the least GBW 55.04 MHz and the least phase margin 67.80 degrees; the CMFB's lea
 was 71.62 degrees (ff_m40), and the least slew rate of the slower edge 28.87 V/us (ff_m40), all in
 the same run, which ended in SIGNOFF PASS. The stretch rows `swing` (0.569 to 1.383 Vpp against
 1.6 Vpp), `noise_1mhz` (34.39 to 44.42 nV/rtHz against 15), `noise_integrated` (221.8 to
-327.6 uV against 150) and `cm_excursion` (118.7 to 179.6 mV against 100 mV) are missed and stand
-in `signoff/pending`. The same run's faults check caught both planted faults
+327.6 uV against 150), `cm_excursion` (118.7 to 179.6 mV against 100 mV) and `offset_sigma`
+(4.41 mV over the 30 samples against 3 mV) are missed and stand in `signoff/pending`; `cmrr` and
+`psrr` are met in every sample (least 69.70 and 79.73 dB). The same run's faults check caught both planted faults
 on the extraction (`ota_trim_swap` exchanges the trim array's G0 and G3 in the schematic and in
 the wiring that `layout.tcl` reads). The extraction holds capacitance only: an "rc" extraction
 ran the loop bench 96 times slower. The figures on the
 schematic are in `doc/rfca_ota.rst` beside these. `doc/rfca_ota.rst` describes the design, the method and the figures;
 `tests/size.test`, `tests/loop.test`, `tests/calibrate.test`, `tests/cmfb.test`, `tests/slew.test`,
-`tests/range.test` and `tests/noise.test` hold the
+`tests/range.test`, `tests/noise.test` and `tests/match.test` hold the
 predictions, the calibration and the benches to second simulations and hand calculations, and
 `tests/convergence.test` runs the loop bench at a crossing of the specification's ranges that
 once voided it.
