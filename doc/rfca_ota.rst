@@ -1085,11 +1085,31 @@ M1a, weighs its two pairs by 1 / (1 + k) and k / (1 + k), which gives 0.79 of on
 3.0 mV. This is an estimate from the NMOS coefficient; the PMOS coefficient was not measured. The
 measured 4.41 mV also holds the folding mirror's offset, whose diodes M3a and M4a (15.8 um by
 1 um) drive k times their error current into the folding nodes, and that of the top sources.
-The contribution of each group at one sample was not read out: the kit draws every device's
-mismatch inside its model card, and separating the groups would take each device's threshold
-shift against the nominal run and its sensitivity, which the bench does not compute. Meeting
-3 mV with the same mix would take about (4.41 / 3)^2 = 2.2 times the gate area in every group
-that adds to the offset.
+Each group's share of the offset at one sample is read out by ``benches/match/contributions.tcl``.
+Every transistor's threshold shift is its threshold (``@m[vth]``) at the sample's operating point
+less that in the same netlist without mismatch, and its weight is the offset that 1 mV of
+``delvto`` on it alone gives in the nominal run; a group's share is the sum of shift times weight.
+A PMOS threshold prints as a magnitude while ``delvto`` adds to the signed one, so a PMOS shift
+counts against its weight. The script fails unless the shares add up to the sample's own offset
+within 10 % and 0.05 mV. At the worst sample of the signoff run of 2026-12-26 (sample 16, code 8,
+input end 0 V, on its extraction; script run of 2026-12-26):
+
+============== ==========
+group          share (mV)
+============== ==========
+input quad     -8.12
+folding mirror -1.87
+top sources    +0.54
+cascodes       -0.003
+CMFB, bias     < 0.001
+sum            -9.45
+measured       -9.44
+============== ==========
+
+At this sample the quad gives 86 % of the offset, so its gate area sets the sigma, as the pair
+bench found. By Pelgrom's law, meeting 3 mV would take about (4.41 / 3)^2 = 2.2 times the gate
+area of the quad, and of the folding mirror's diodes with it, since a larger quad alone leaves
+the mirror's share as it is.
 
 ``tests/match.test`` runs the bench on the schematic at sample 5 (signoff's header of sample 3
 with the seed set to 5), whose offset is -7.4 mV. The loop opened, a DC sweep of INP - INN in
@@ -1102,7 +1122,11 @@ the bench's within 1 dB at both input ends, and the test shows the check refusin
 sign, the least CMRR and PSRR, in both orders; missing, garbled or doubled lines fail), and
 made-up sample logs hold the distribution: equal samples, unequal samples in both orders, a
 sample without a log or without the figure, a word for a number and a figure printed twice, each
-of which but the first two must fail.
+of which but the first two must fail. The shares are held to made-up runs (an NMOS and a PMOS
+shift of the same sign giving shares of opposite sign, a missing threshold and a word for a number
+failing, shares 1.04 mV off a 10 mV offset closing and 1.06 mV off not), and at sample 5 on the
+schematic they must close on the bench's offset with the quad's share the largest (-6.34 of
+-7.39 mV in the test's run of 2026-12-26).
 
 What is left open
 -----------------

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root benches match match.tcl]
 source [file join $root benches match distribution.tcl]
+source [file join $root benches match contributions.tcl]
 
 set work [scratch match]
 file mkdir $work
@@ -220,5 +221,40 @@ test match-open-loop-catch "the check refuses CMRR and PSRR halved (6 dB) or rea
             [ratio_held [expr {-$psrr}] [dict get $open $end psrr_db]]
     }
 } -result {{0 0 0 0} {0 0 0 0}}
+
+# EACH GROUP'S SHARE OF THE OFFSET
+# Made-up runs: an NMOS and a PMOS whose thresholds both print 1 mV higher in the sample, each
+# weighing 0.5 mV of offset a mV of delvto. The PMOS's printed threshold is a magnitude, so its
+# share counts against its weight.
+set made_devices {{x1 nfet_01v8 fold} {x2 pfet_01v8 quad}}
+set made_sample [dict create {@m.xdut.x1.msky130_fd_pr__nfet_01v8[vth]} 0.501 {@m.xdut.x2.msky130_fd_pr__pfet_01v8[vth]} 0.951 vos 0]
+set made_nominal [dict create {@m.xdut.x1.msky130_fd_pr__nfet_01v8[vth]} 0.500 {@m.xdut.x2.msky130_fd_pr__pfet_01v8[vth]} 0.950]
+set made_weights [dict create vos0 0.1 s0 0.6 s1 0.6]
+
+test match-shares-signs "an NMOS share follows its weight and a PMOS share goes against it" -body {
+    set shares [::contributions::shares $made_devices $made_sample $made_nominal $made_weights]
+    list [near [dict get $shares fold] 0.5 1e-9] [near [dict get $shares quad] -0.5 1e-9]
+} -result {1 1}
+
+test match-shares-missing "a device whose threshold the sample run did not print fails" -body {
+    ::contributions::shares $made_devices [dict remove $made_sample {@m.xdut.x2.msky130_fd_pr__pfet_01v8[vth]}] \
+        $made_nominal $made_weights
+} -returnCodes error -result {the run printed no @m.xdut.x2.msky130_fd_pr__pfet_01v8[vth]}
+
+test match-shares-garbled "a run that printed a word for a number fails" -body {
+    ::contributions::values "vos = 1.0\ns0 = nan\n"
+} -returnCodes error -result {s0 = nan is not a number}
+
+test match-shares-closure "shares 1.04 mV off a 10 mV offset close, 1.06 mV off do not" -body {
+    list [::contributions::closed {quad 9.0 fold 2.04} 10.0] \
+        [catch {::contributions::closed {quad 9.0 fold 2.06} 10.0} message] $message
+} -result {11.04 1 {the groups' shares add up to 11.060 mV against the measured 10.000 mV}}
+
+test match-shares-sample "at the sample, the shares add up to the bench's offset, the quad's the largest" -body {
+    set result [::contributions::run [file join $work header.spice] $netlist $code $worst_end [file join $work shares]]
+    set shares [dict get $result shares]
+    set largest [lindex [lsort -real -decreasing -index 1 [lmap {group share} $shares {list $group [expr {abs($share)}]}]] 0 0]
+    list $largest [near [dict get $result measured] [dict get $points $worst_end vos_mv] 0.001]
+} -result {quad 1}
 
 cleanupTests
