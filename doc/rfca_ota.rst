@@ -28,7 +28,7 @@ Sizing
 
 ``blocks/rfca_ota/size.tcl`` sizes the core from the gm/Id tables of ``tables/sky130A``
 (``make tables``), which ngspice sweeps of nfet_01v8 and pfet_01v8 give at L from 0.35 um to
-4 um, |Vds| of 0.3 to 1.1 V, Vsb of 0 to 0.4 V and the five corners. It writes
+4 um, ``|Vds|`` of 0.3 to 1.1 V, Vsb of 0 to 0.4 V and the five corners. It writes
 ``blocks/rfca_ota/sizes.tcl`` (``make sizes``), which the schematic and the layout read.
 The script works in this order:
 
@@ -313,7 +313,7 @@ The output common mode is sensed by lvt PMOS source followers of OUTP and OUTN, 
 n-well tied to its source, and averaged by two xhigh-po resistors of about 400 kohm (node
 CMS). A third follower copies VCM (node SR). The followers load the outputs only with their
 gates, so the CMFB costs no differential gain at DC. They stay linear from 0.5 V to 1.3 V on
-each output because a lvt PMOS follower needs little |Vgs|: 0.09 V to 0.28 V at 1 uA at tt,
+each output because a lvt PMOS follower needs little ``|Vgs|``: 0.09 V to 0.28 V at 1 uA at tt,
 ss/125 C and ff/-40 C for W 5 um to 20 um at L 0.35 um, in a design probe of 2026-12-25 that was
 not kept.
 An NMOS pair (MEA on CMS, MEB on SR) compares them. MEB's drain is the control node CMC, the gate of the diode MD: 4 of the
@@ -700,7 +700,7 @@ all of it in M2a, (k + 1) I_D11 / (4 CL) and (3k + 1) I_D11 / (4 CL).
 In ``signoff run signoff/rfca_ota.toml`` of 2026-12-25 with the slew bench (by ``make
 signoff-rfca_ota``), on the schematic:
 
-======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ======= ============
+======= ==== ====== ====== ====== ====== ======= ====== ====== ======= ============
 corner  code SR+    SR-    SR-/   CM     peak    own    output differ. SR- bounds
              (V/us) (V/us) SR+    excur. slope   slope  settle settle  (V/us)
                                   (mV)   (V/us)  (V/us) (ns)   (ns)
@@ -909,7 +909,8 @@ Output range and noise
 The range and noise benches on the extracted layout of the design with the 2 um VCN diode (see
 "Attempts at the stretch rows" below), from ``signoff run signoff/rfca_ota.toml`` of 2026-12-26
 (by ``make signoff-rfca_ota``), each at its corner's calibrated code. The swing is the worse of
-both input ends, and the edges and output range are those of that end:
+both input ends, the edges and output common mode are those of that end, and the output range
+is the narrowest of both ends:
 
 ======= ==== ======= =========== ====== ====== ============= ============
 corner  code gain at 3 dB edges  swing  swing  output range  output CM at
@@ -937,17 +938,17 @@ of margin on each cascode at rest; the four stacked margins there add up to 1.11
 The noise bench, same run, worse of both input ends at 1 MHz (0 V at every corner), with each
 group's share of the noise power:
 
-======= ==== ========== ======== ====== ======= ========= ======= ========= =========
-corner  code density at integrated quad   folding of which top     cascodes, CMFB
-             1 MHz      (uV)     (%)    mirror  flicker   sources  and bias (%)
-             (nV/rtHz)                  (%)     (%)       (%)
-======= ==== ========== ======== ====== ======= ========= ======= ===================
-tt      8    38.52      270.5    9.38   88.31   57.56     2.30    < 0.01
-ss_125  13   44.42      327.6    9.21   88.21   52.55     2.57    < 0.01
-ff_m40  7    34.39      221.8    8.78   89.17   64.82     2.05    < 0.01
-sf      8    38.56      270.9    9.58   88.12   57.35     2.30    < 0.01
-fs      8    38.54      270.8    9.08   88.59   57.82     2.32    < 0.01
-======= ==== ========== ======== ====== ======= ========= ======= ===================
+====== ==== ========= ========== ==== ======= ======== ======= ==============
+corner code density   integrated quad folding of which top     cascodes, CMFB
+            at 1 MHz  (uV)       (%)  mirror  flicker  sources and bias (%)
+            (nV/rtHz)                 (%)     (%)      (%)
+====== ==== ========= ========== ==== ======= ======== ======= ==============
+tt     8    38.52     270.5      9.38 88.31   57.56    2.30    < 0.01
+ss_125 13   44.42     327.6      9.21 88.21   52.55    2.57    < 0.01
+ff_m40 7    34.39     221.8      8.78 89.17   64.82    2.05    < 0.01
+sf     8    38.56     270.9      9.58 88.12   57.35    2.30    < 0.01
+fs     8    38.54     270.8      9.08 88.59   57.82    2.32    < 0.01
+====== ==== ========= ========== ==== ======= ======== ======= ==============
 
 Both noise rows are missed at every corner, by a factor of 2.3 to 3.0 at 1 MHz and 1.5 to 2.2 in
 the integral. The folding mirror (M3, M4, M3a, M4a) gives 88 to 89 % of the power, most of it
@@ -956,8 +957,8 @@ is referred to the input through the quad's transconductance, and M3's gm (1.23 
 8 in ``sizes.tcl``) is more than five times that of an input device (0.23 mS). The input quad gives
 under 10 %.
 
-The range bench took 17 to 39 s a corner and the noise bench 7 to 14 s, each with its code
-search, in that run.
+The range bench took 18.5 to 70.9 s a corner and the noise bench 11.6 to 27.6 s, each with its
+code search, in the signoff run of 2026-12-26 with the match bench, six runs at a time.
 
 Checks of the range and noise figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -984,8 +985,8 @@ with M1 and M2 reaching the folding nodes directly and M1a and M2a through the m
 the quad's input-referred density is 4kT gamma sum(w^2 gm) / (sum(w gm) / 2)^2 with w = 1 or k,
 which is 2 * 4kT gamma / gm * (1 + k^2) / (1 + k)^2 for four equal devices. With gamma taken as 1
 and the gm of the 16 quad fingers from an operating point at the bench's code, the schematic at
-tt gives 1.07 of this in power (test run of 2026-12-26), and the test holds it between 0.7 and
-1.43, refusing the density doubled or halved. A second simulation opens the loop at DC (1 GH from
+tt gave 1.07 of this in power before the 2 um VCN diode and 0.99 with it (test runs of
+2026-12-26), and the test holds it between 0.7 and 1.43, refusing the density doubled or halved. A second simulation opens the loop at DC (1 GH from
 the E sources, the input source coupled through 1 F) and must give the bench's input-referred
 density at 1 MHz within 5 %; its output density is over ten times its input density, so a run
 that read the output for the input would be caught. Made-up shares blocks hold the grouping, the
@@ -1049,7 +1050,7 @@ In unity feedback the loop holds INP - INN at A / (1 + A) of the input offset, s
 the offset as INP - INN at the operating point (0.01 % low at 76 dB). An injection into the input
 common mode or into VDD reaches the differential output divided by 1 + T, with T the loop gain
 that the probe measures in the same session, so the bench multiplies each response by
-|1 + T| / |T| to get the open-loop gain from that input relative to the differential gain, whose
+``|1 + T| / |T|`` to get the open-loop gain from that input relative to the differential gain, whose
 inverse is CMRR or PSRR. The deck tightens reltol to 1e-6: at the default 1e-3 the offset, a
 difference of two node voltages at the input common mode, was 0.12 mV (1.6 %) off at 0.35 V.
 

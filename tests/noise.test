@@ -162,8 +162,8 @@ test noise-groups-add-up "the groups' densities add up in power to the density a
 # split half to each side the quad's input-referred density is
 #     vn^2 = 4kT gamma sum(w^2 gm) / (sum(w gm) / 2)^2,  w = 1 or k,
 # which is 2 * 4kT gamma / gm * (1 + k^2) / (1 + k)^2 for four equal devices. gamma is taken as 1;
-# the schematic at tt gives 1.07 of this in power (run of 2026-12-26), and the check holds it
-# between 0.7 and 1.43, which a factor of 2 either way leaves.
+# the schematic at tt gave 1.07 of this in power before the 2 um VCN diode and 0.99 with it (runs of
+# 2026-12-26), and the check holds it between 0.7 and 1.43, which a factor of 2 either way leaves.
 proc quad_hand_v2 {gms weights temperature_c} {
     set kt4 [expr {4 * 1.380649e-23 * ($temperature_c + 273.15)}]
     set power 0.0
