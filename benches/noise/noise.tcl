@@ -18,7 +18,6 @@ namespace eval ::noise {
 # the CMFB (error amplifier, followers and their sources, resistors) and the rest (tail, trim,
 # bias cells and dummies).
 proc ::noise::group_of {model drain gate source} {
-    set ends [list $drain $source]
     if {$gate in {INP INN}} {
         return quad
     }
