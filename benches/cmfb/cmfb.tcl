@@ -74,43 +74,15 @@ proc figures {output} {
 proc main {} {
     global env here
     set start [clock milliseconds]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    ::calibrate::bench_env
     set work $env(SIGNOFF_DIR)
     ::calibrate::write_text [file join $work rfca_ota_cm.spice] [split_cmc [::calibrate::read_text $env(SIGNOFF_NETLIST)]]
 
-    # The search is valid because the loop bench shows GBW monotonic at the same corner.
-    set evaluate [list ::calibrate::gbw_at $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    lassign [::calibrate::search $evaluate [::calibrate::target_mhz] [::calibrate::floor_code [::calibrate::corner]]] code gbw calls
-    if {$code < 0} {
-        error "no trim code reaches [::calibrate::target_mhz] MHz, so the CMFB has no code to run at"
-    }
-    puts "trim_code = $code"
-    puts "calibration: GBW $gbw MHz at code $code, found in $calls runs"
+    set code [::calibrate::bench_code $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 
-    # The testbench between its title line and .end, after the header and the split netlist.
-    set bench [split [string trimright [::calibrate::set_code [::calibrate::read_text [file join $here cmfb_tb.spice]] $code]] \n]
-    if {[string tolower [lindex $bench end]] ne ".end"} {
-        error "benches/cmfb/cmfb_tb.spice does not end in .end"
-    }
-    set deck [list [lindex $bench 0] ".include $env(SIGNOFF_HEADER)" \
-        ".include [file join $work rfca_ota_cm.spice]" {*}[lrange $bench 1 end]]
-    set path [file join $work cmfb_deck.spice]
-    ::calibrate::write_text $path [join $deck \n]\n
-
-    # ngspice writes its parameter-check files into the folder it runs in.
-    cd $work
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        puts $output
-        error "ngspice failed on $path"
-    }
-    if {[regexp -nocase -line {^.*\m(error|fatal)\M.*$} $output line]} {
-        puts $output
-        error "ngspice: $line"
-    }
+    set deck [::calibrate::bench_deck [file join $here cmfb_tb.spice] $env(SIGNOFF_HEADER) \
+        [file join $work rfca_ota_cm.spice] $code]
+    set output [::calibrate::run_deck $work cmfb_deck $deck]
     set values [figures $output]
     foreach name {dc_gain_db ugf_mhz pm_deg} {
         if {![dict exists $values $name]} {
@@ -119,7 +91,7 @@ proc main {} {
         }
         puts "$name = [dict get $values $name]"
     }
-    puts [format "cmfb_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [::calibrate::wall_line cmfb $start]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,6 +3,8 @@
 # the run's spec folder (build/signoff/rfca_ota/spec). Every sample from 1 to COUNT (30) must
 # have printed the figure exactly once.
 
+source [file join [file dirname [file normalize [info script]]] .. .. blocks rfca_ota calibrate.tcl]
+
 namespace eval ::distribution {}
 
 proc ::distribution::samples {spec bench figure count} {
@@ -23,7 +25,7 @@ proc ::distribution::samples {spec bench figure count} {
             error "sample $sample printed $figure more than once"
         }
         set value [lindex $found 1]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![::calibrate::is_number $value]} {
             error "sample $sample printed $figure = $value, not a number"
         }
         dict set values $sample $value

@@ -230,21 +230,13 @@ proc ::noise::figures {output devices} {
 proc ::noise::main {} {
     global env here
     set start [clock milliseconds]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set work $env(SIGNOFF_DIR)
-    set code [::calibrate::bench_code $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    set deck [::calibrate::bench_deck [file join $here noise_tb.spice] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
-    set output [::calibrate::run_deck $work noise_deck $deck]
+    set output [::calibrate::run_bench [file join $here noise_tb.spice] noise_deck]
     lassign [figures $output [device_groups [::calibrate::read_text $env(SIGNOFF_NETLIST)]]] end worst
     puts "groups at 1 MHz at input end $end V"
     dict for {name value} $worst {
         puts [format "%s = %.4g" $name $value]
     }
-    puts [format "noise_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [::calibrate::wall_line noise $start]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

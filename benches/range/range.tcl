@@ -24,22 +24,7 @@ proc ::range::parse {output} {
         if {![string match "point *" $line]} {
             continue
         }
-        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $words] % 2} {
-            error "garbled point line: $line"
-        }
-        set values [dict create]
-        foreach {key value} $words {
-            if {![::calibrate::is_number $value]} {
-                error "garbled point line, $key is not a number: $line"
-            }
-            dict set values $key $value
-        }
-        foreach key [list vicm vd gain_db outp outn {*}$roles] {
-            if {![dict exists $values $key]} {
-                error "point line without $key: $line"
-            }
-        }
+        set values [::calibrate::point_values $line [list vicm vd gain_db outp outn {*}$roles]]
         set end [dict get $values vicm]
         set vd [dict get $values vd]
         set measured [expr {[dict get $values outp] - [dict get $values outn]}]
@@ -187,21 +172,12 @@ proc ::range::report {table} {
 }
 
 proc ::range::main {} {
-    global env here
+    global here
     set start [clock milliseconds]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set work $env(SIGNOFF_DIR)
-    set code [::calibrate::bench_code $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    set deck [::calibrate::bench_deck [file join $here range_tb.spice] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
-    set output [::calibrate::run_deck $work range_deck $deck]
-    foreach line [report [parse $output]] {
+    foreach line [report [parse [::calibrate::run_bench [file join $here range_tb.spice] range_deck]]] {
         puts $line
     }
-    puts [format "range_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [::calibrate::wall_line range $start]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

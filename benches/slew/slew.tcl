@@ -58,11 +58,7 @@ proc ::slewbench::main {} {
     global env here
     variable ends
     set start [clock milliseconds]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    ::calibrate::bench_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
     set work $env(SIGNOFF_DIR)
 
     set code [::calibrate::bench_code $work $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
@@ -84,7 +80,7 @@ proc ::slewbench::main {} {
     lassign [sr_neg_bounds $code] low high
     puts [format "sr_neg_low_vus = %.4g" $low]
     puts [format "sr_neg_high_vus = %.4g" $high]
-    puts [format "slew_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [::calibrate::wall_line slew $start]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

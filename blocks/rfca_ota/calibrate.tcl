@@ -70,16 +70,53 @@ proc ::calibrate::floor_code {corner} {
 
 # The corner that signoff runs a bench at.
 proc ::calibrate::corner {} {
+    return [dict get [bench_env SIGNOFF_CORNER] SIGNOFF_CORNER]
+}
+
+# BENCH COMMANDS
+# The signoff variables that a bench command reads, as a dict; one that is not set fails.
+proc ::calibrate::bench_env {{names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}}} {
     global env
-    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
-        error "SIGNOFF_CORNER is not set"
+    set out [dict create]
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set out $name $env($name)
     }
-    return $env(SIGNOFF_CORNER)
+    return $out
+}
+
+# The line of a bench's wall time since start (milliseconds).
+proc ::calibrate::wall_line {bench start} {
+    return [format "%s_wall_s = %.2f" $bench [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # A plain finite number as ngspice prints it; nan and inf are not.
 proc ::calibrate::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# One "point name value ..." line that a bench's control block echoes, as a dict name -> value.
+# Every value must be a number and every key given must be there.
+proc ::calibrate::point_values {line keys} {
+    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[llength $words] % 2} {
+        error "garbled point line: $line"
+    }
+    set values [dict create]
+    foreach {key value} $words {
+        if {![is_number $value]} {
+            error "garbled point line, $key is not a number: $line"
+        }
+        dict set values $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "point line without $key: $line"
+        }
+    }
+    return $values
 }
 
 # TABLE OF POINTS
@@ -92,22 +129,7 @@ proc ::calibrate::parse_points {output} {
         if {![string match "point *" $line]} {
             continue
         }
-        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $words] % 2} {
-            error "garbled point line: $line"
-        }
-        set values [dict create]
-        foreach {key value} $words {
-            if {![is_number $value]} {
-                error "garbled point line, $key is not a number: $line"
-            }
-            dict set values $key $value
-        }
-        foreach key [list code vicm {*}$names] {
-            if {![dict exists $values $key]} {
-                error "point line without $key: $line"
-            }
-        }
+        set values [point_values $line [list code vicm {*}$names]]
         set code [dict get $values code]
         if {![string is integer -strict $code]} {
             error "point line with code $code: $line"
@@ -473,6 +495,18 @@ proc ::calibrate::bench_deck {path header netlist code} {
     return [resolve $text\n $netlist]
 }
 
+# A bench that cannot sweep, as signoff runs it: its code found by search, its deck at that code
+# with signoff's header and netlist, and one ngspice run in signoff's folder, whose output it
+# returns.
+proc ::calibrate::run_bench {path name} {
+    set signoff [bench_env]
+    set work [dict get $signoff SIGNOFF_DIR]
+    set header [dict get $signoff SIGNOFF_HEADER]
+    set netlist [dict get $signoff SIGNOFF_NETLIST]
+    set code [bench_code $work $header $netlist]
+    return [run_deck $work $name [bench_deck $path $header $netlist $code]]
+}
+
 # The figures the loop bench prints at a code: the worst of both input ends.
 proc ::calibrate::figures_at {table code} {
     return [dict create \
@@ -517,11 +551,7 @@ proc ::calibrate::main {} {
     variable codes
     variable typical
     set start [clock milliseconds]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    bench_env
     set work $env(SIGNOFF_DIR)
     set target [target_mhz]
     set floor [floor_code [corner]]
@@ -556,7 +586,7 @@ proc ::calibrate::main {} {
     } else {
         puts "gbw_spread_pct = [expr {100 * abs($gbw / [lindex $reference 1] - 1)}]"
     }
-    puts [format "loop_wall_s = %.2f" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [wall_line loop $start]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -485,6 +485,11 @@ proc route_signal {net} {
 # Signals that fail move to the front of the order and the routing starts again from the
 # supplies' trunks, a fixed number of times. A supply port that the signals' wiring has shut off
 # is connected before the signals in the next attempt.
+proc supply_port {item} {
+    lassign $item net pair
+    return "$net: [dict get [lindex $pair 0] name].[lindex $pair 1]"
+}
+
 proc connect_supply {net pair} {
     lassign $pair instance port
     set result [connect $instance $port $net [dict get $::trunk_y $net] 0]
@@ -527,7 +532,7 @@ for {set attempt 1} {$attempt <= 6} {incr attempt} {
         }
     }
     if {![llength $failed] && ![llength $shut]} break
-    puts "attempt $attempt: [join [concat $failed [lmap item $shut {string cat [lindex $item 0] ": " [dict get [lindex $item 1 0] name] . [lindex $item 1 1]}]] {, }] unrouted"
+    puts "attempt $attempt: [join [concat $failed [lmap item $shut {supply_port $item}]] {, }] unrouted"
     set order [concat $failed [lmap net $order {expr {$net in $failed ? [continue] : $net}}]]
     foreach item $shut {
         if {$item ni $early} {
@@ -539,7 +544,7 @@ foreach net $failed {
     lappend failures "$net: no trunk height takes every port"
 }
 foreach item $shut {
-    lappend failures "[lindex $item 0]: [dict get [lindex $item 1 0] name].[lindex $item 1 1]"
+    lappend failures [supply_port $item]
 }
 
 if {[llength $failures]} {
