@@ -433,6 +433,9 @@ same 55 MHz. When no code reaches it, the script prints ``trim_code = -1`` and `
 and ``gbw_spread_pct`` is left out, so that both rows fail. ``gbw_monotonic`` is 1 when GBW rises
 strictly with the code at each input end.
 
+On a chip the code must be chosen at the temperature at which the OTA runs, as the calibration
+does at each corner. A code chosen at 27 C and kept at 125 C fails the GBW row on slow devices.
+
 The spread is taken against the typical corner on the same netlist. Where signoff's corner is not
 tt, the script rewrites signoff's header for tt (process, resistor and capacitor corners,
 temperature, and the supply set to 1.8 V, the specification's VDD at every corner; the seed and
@@ -1132,6 +1135,10 @@ schematic they must close on the bench's offset with the quad's share the larges
 What is left open
 -----------------
 
+* The crossing study is not complete. The OTA is known to fail at ff transistors at 125 C and at
+  fs transistors at 85 C and above. There the CMFB's lvt followers lose their level shift, the
+  common-mode loop runs out of range, the output common mode falls and the gain drops far under
+  60 dB, and this is not mended (pending ``delta:crossing_study``).
 * The NMOS reference diode MNR (two fingers of 0.59 um) is looked up in tables of 5 um devices,
   which leave out the narrow channel's higher threshold. The VCN diode was 0.5 um wide until the
   swing attempt, and its threshold stood up to 0.13 V above the tables' (ss_125).

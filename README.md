@@ -277,7 +277,9 @@ loop bench's deck sweeps the 16 trim codes in one ngspice session, and
 `blocks/rfca_ota/calibrate.tcl`, which signoff runs as the bench, picks the least code from its
 corner's floor code up whose GBW reaches 55 MHz (the row's 50 MHz and a 10 % guard), checks that
 GBW rises strictly with the code, and prints the loop's figures at that code, the current at
-code 8 and the spread against tt. The floor codes come from the simulated output current
+code 8 and the spread against tt. On a chip the code must be chosen at the temperature at which
+the OTA runs, as the calibration does at each corner, because a code chosen at 27 C and kept at
+125 C fails the GBW row on slow devices. The floor codes come from the simulated output current
 (`sizes.tcl`: 7 at ff_m40, 6 elsewhere). The CMFB and slew benches find the same code by a
 binary search, and so do the range, noise and match benches.
 
